@@ -1,0 +1,182 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+CODE_BITS = 5
+CODES = 1 << CODE_BITS
+TIMEOUT_SECONDS = 20 * 60
+
+LIBRARIES = (
+    "circuits/samlux_core.spice",
+    "circuits/samlux.spice",
+    "benches/lib/photodiode.spice",
+    "benches/lib/line.spice",
+    "benches/lib/far_end.spice",
+)
+
+FIXTURE = """\
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+ibias vdd ibias 100u
+rshunt vdd ibias 1meg
+xdut iin outp outn t4 t3 t2 t1 t0 ibias vdd vss samlux
+xpd iin vss photodiode
+xlinep outp farp vss line
+xlinen outn farn vss line
+xfar farp farn termp termn vss far_end
+"""
+
+RESULT_LINE = re.compile(r"^\s*offset_code_(\d+)\s*=\s*(\S+)\s*$")
+FAILURE_MARKS = ("timestep too small", "simulation(s) aborted", "singular matrix")
+
+
+class TrimError(Exception):
+    pass
+
+
+def search(offset_at):
+    measured = {}
+
+    def lookup(code):
+        if code not in measured:
+            measured[code] = offset_at(code)
+        return measured[code]
+
+    code = 0
+    for bit in reversed(range(CODE_BITS)):
+        trial = code | (1 << bit)
+        if lookup(trial) <= 0:
+            code = trial
+
+    # the search ends on the last code at or below zero, so the code above may be closer
+    if code + 1 < CODES and abs(lookup(code + 1)) < abs(lookup(code)):
+        code += 1
+    return code, lookup(code), list(measured)
+
+
+def offset_before(offset_at):
+    return (offset_at(CODES // 2 - 1) + offset_at(CODES // 2)) / 2
+
+
+def parse_session(text):
+    offsets = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if line.lstrip().lower().startswith("error") or any(
+            mark in line.lower() for mark in FAILURE_MARKS
+        ):
+            raise TrimError(f"ngspice failed, line {number}: {line.strip()}")
+
+        match = RESULT_LINE.match(line)
+        if not match:
+            continue
+        code = int(match.group(1))
+        try:
+            volts = float(match.group(2))
+        except ValueError:
+            raise TrimError(f"line {number}: offset of code {code} is not a number: {match.group(2)}") from None
+        if not math.isfinite(volts):
+            raise TrimError(f"line {number}: offset of code {code} is {match.group(2)}")
+        if code >= CODES:
+            raise TrimError(f"line {number}: code {code} is out of range")
+        millivolts = volts * 1e3
+        if code in offsets and offsets[code] != millivolts:
+            raise TrimError(f"line {number}: code {code} repeated with another offset")
+        offsets[code] = millivolts
+
+    missing = [code for code in range(CODES) if code not in offsets]
+    if missing:
+        raise TrimError(f"no offset for codes {', '.join(map(str, missing))}")
+    return offsets
+
+
+def code_bits(code):
+    return [(code >> bit) & 1 for bit in reversed(range(CODE_BITS))]
+
+
+def deck(header, netlist, root):
+    lines = ["* samlux offset trim, 32 operating points in one session"]
+    lines.append(f".include {Path(header).resolve()}")
+    lines.append(f".include {Path(netlist).resolve()}")
+    lines += [f".include {(Path(root) / library).resolve()}" for library in LIBRARIES]
+
+    lines += ["", "* supply, bias and output load"]
+    lines += FIXTURE.splitlines()
+
+    lines += ["", "* trim code sources"]
+    for bit in reversed(range(CODE_BITS)):
+        lines.append(f"rt{bit} d{bit} t{bit} 100")
+        lines.append(f"vt{bit} d{bit} 0 0")
+
+    # a trim one sits exactly at the corner supply, handed to the control block as a vector
+    lines.append(".csparam trim_high = {vdd}")
+
+    lines += ["", ".control"]
+    for code in range(CODES):
+        lines.append("")
+        for bit, level in zip(reversed(range(CODE_BITS)), code_bits(code)):
+            lines.append(f"alter vt{bit} dc = {'trim_high' if level else '0'}")
+        lines.append("op")
+        lines.append(f"let offset_code_{code} = v(outp) - v(outn)")
+        lines.append(f"print offset_code_{code}")
+    lines += ["", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise TrimError(f"{name} is not set")
+    return value
+
+
+def run(run_dir):
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", "trim.sp"],
+            cwd=run_dir,
+            stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT,
+            text=True,
+            timeout=TIMEOUT_SECONDS,
+        )
+    except subprocess.TimeoutExpired as expired:
+        log = expired.stdout or ""
+        if isinstance(log, bytes):
+            log = log.decode(errors="replace")
+        (run_dir / "trim.log").write_text(log)
+        raise TrimError(f"ngspice timed out after {TIMEOUT_SECONDS} s") from None
+    except OSError as error:
+        raise TrimError(f"cannot start ngspice: {error.strerror}") from None
+
+    (run_dir / "trim.log").write_text(result.stdout)
+    if result.returncode != 0:
+        raise TrimError(f"ngspice exited with status {result.returncode}, see {run_dir / 'trim.log'}")
+    return result.stdout
+
+
+def main():
+    try:
+        header = environment("SIGNOFF_HEADER")
+        netlist = environment("SIGNOFF_NETLIST")
+        run_dir = Path(environment("SIGNOFF_DIR"))
+        (run_dir / "trim.sp").write_text(deck(header, netlist, Path.cwd()))
+        offsets = parse_session(run(run_dir))
+    except (TrimError, OSError) as error:
+        print(f"samlux.trim: {error}", file=sys.stderr)
+        return 1
+
+    code, after, _ = search(offsets.__getitem__)
+    before = offset_before(offsets.__getitem__)
+    print(f"code = {code}")
+    print(f"offset_before_mv = {abs(before):.4f}")
+    print(f"offset_after_mv = {abs(after):.4f}")
+    print(f"offset_signed_before_mv = {before:.4f}")
+    print(f"step_mv = {(offsets[CODES - 1] - offsets[0]) / (CODES - 1):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
