@@ -1,0 +1,64 @@
+* binary-weighted current-steering offset trim
+.subckt trim_dac main replica trim4 trim3 trim2 trim1 trim0 nbias vdd vss
+
+* bit 0, one unit
+xc0a main replica trim0 nbias vdd vss trim_unit
+
+* bit 1, two units
+xc1a main replica trim1 nbias vdd vss trim_unit
+xc1b main replica trim1 nbias vdd vss trim_unit
+
+* bit 2, four units
+xc2a main replica trim2 nbias vdd vss trim_unit
+xc2b main replica trim2 nbias vdd vss trim_unit
+xc2c main replica trim2 nbias vdd vss trim_unit
+xc2d main replica trim2 nbias vdd vss trim_unit
+
+* bit 3, eight units
+xc3a main replica trim3 nbias vdd vss trim_unit
+xc3b main replica trim3 nbias vdd vss trim_unit
+xc3c main replica trim3 nbias vdd vss trim_unit
+xc3d main replica trim3 nbias vdd vss trim_unit
+xc3e main replica trim3 nbias vdd vss trim_unit
+xc3f main replica trim3 nbias vdd vss trim_unit
+xc3g main replica trim3 nbias vdd vss trim_unit
+xc3h main replica trim3 nbias vdd vss trim_unit
+
+* bit 4, sixteen units
+xc4a main replica trim4 nbias vdd vss trim_unit
+xc4b main replica trim4 nbias vdd vss trim_unit
+xc4c main replica trim4 nbias vdd vss trim_unit
+xc4d main replica trim4 nbias vdd vss trim_unit
+xc4e main replica trim4 nbias vdd vss trim_unit
+xc4f main replica trim4 nbias vdd vss trim_unit
+xc4g main replica trim4 nbias vdd vss trim_unit
+xc4h main replica trim4 nbias vdd vss trim_unit
+xc4i main replica trim4 nbias vdd vss trim_unit
+xc4j main replica trim4 nbias vdd vss trim_unit
+xc4k main replica trim4 nbias vdd vss trim_unit
+xc4l main replica trim4 nbias vdd vss trim_unit
+xc4m main replica trim4 nbias vdd vss trim_unit
+xc4n main replica trim4 nbias vdd vss trim_unit
+xc4o main replica trim4 nbias vdd vss trim_unit
+xc4p main replica trim4 nbias vdd vss trim_unit
+
+* estimated wire loads, the steering bus runs the length of the array
+cwmain main vss 6f
+cwrep replica vss 6f
+cwbias nbias vss 10f
+.ends trim_dac
+
+* one unit cell, a '1' steers its current out of the main tia input
+.subckt trim_unit main replica bit nbias vdd vss
+
+* long channel so that pelgrom mismatch of the 0.6 uA unit stays near 1%
+xmcell tail nbias vss vss sg13_lv_nmos w=1u l=20u
+
+* steering pair, minimum size because it only has to pass 0.6 uA
+xmon main bit tail vss sg13_lv_nmos w=0.5u l=0.13u
+xmoff replica bitb tail vss sg13_lv_nmos w=0.5u l=0.13u
+
+* local bit inverter
+xmin bitb bit vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmip bitb bit vdd vdd sg13_lv_pmos w=1u l=0.13u
+.ends trim_unit

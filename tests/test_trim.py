@@ -1,0 +1,440 @@
+import errno
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from samlux import trim
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+CODES = trim.CODES
+STEP = 6.2
+TIE = 3.1
+WEAK_MSB = -2.5
+
+
+def linear_dac(offset0, step=STEP, carry=0.0):
+    """offset in mV, with an extra carry * step on every code from 16 up"""
+    return [offset0 + step * (code - 15.5) + (carry * step if code >= CODES // 2 else 0.0) for code in range(CODES)]
+
+
+def bracketed_dac(lower, below, above, step=STEP):
+    """exact offsets below and above at codes lower and lower + 1, regular steps elsewhere"""
+    return [
+        below - step * (lower - code) if code <= lower else above + step * (code - lower - 1)
+        for code in range(CODES)
+    ]
+
+
+def mirrored(table):
+    return [-table[CODES - 1 - code] for code in range(CODES)]
+
+
+def brute_force(table):
+    return int(np.argmin(np.abs(table)))
+
+
+def sign_brackets(table):
+    return [code for code in range(CODES - 1) if table[code] <= 0 < table[code + 1]]
+
+
+@pytest.fixture(autouse=True)
+def no_ngspice(monkeypatch):
+    def refuse(*arguments, **options):
+        raise AssertionError("ngspice must not start in unit tests")
+
+    monkeypatch.setattr(trim.subprocess, "run", refuse)
+
+
+# monotonic dac
+
+LINEAR_OFFSETS = [-120.0, -98.0, -95.0, -23.7, -1.0, 3.1, 17.3, 90.0, 98.0, 120.0]
+
+
+@pytest.mark.parametrize("offset0", LINEAR_OFFSETS)
+def test_linear_offset_before_is_offset0(offset0):
+    table = linear_dac(offset0)
+    assert trim.offset_before(table.__getitem__) == pytest.approx(offset0, abs=1e-9)
+
+
+@pytest.mark.parametrize("offset0", LINEAR_OFFSETS)
+def test_linear_search_matches_brute_force(offset0):
+    table = linear_dac(offset0)
+    code, after, visited = trim.search(table.__getitem__)
+    assert code == brute_force(table)
+    assert after == table[code]
+    assert len(visited) <= 6
+    assert len(set(visited)) == len(visited)
+    if table[0] <= 0 <= table[-1]:
+        assert abs(after) <= STEP / 2 + 1e-9
+
+
+@pytest.mark.parametrize("offset0, expected", [(98.0, 0), (120.0, 0), (-98.0, 31), (-120.0, 31)])
+def test_offset_beyond_range_ends_on_rail(offset0, expected):
+    table = linear_dac(offset0)
+    assert all(value > 0 for value in table) or all(value < 0 for value in table)
+    code, after, _ = trim.search(table.__getitem__)
+    assert code == expected
+    assert after == table[expected]
+
+
+@pytest.mark.parametrize("offset0, path", [
+    (-23.7, [16, 24, 20, 18, 19]),
+    (-3.1, [16, 24, 20, 18, 17]),
+    (120.0, [16, 8, 4, 2, 1, 0]),
+    (-120.0, [16, 24, 28, 30, 31]),
+])
+def test_search_visits_trials_from_msb(offset0, path):
+    _, _, visited = trim.search(linear_dac(offset0).__getitem__)
+    assert visited == path
+
+
+def test_each_code_is_measured_once():
+    calls = []
+    table = linear_dac(-23.7)
+
+    def offset_at(code):
+        calls.append(code)
+        return table[code]
+
+    trim.search(offset_at)
+    assert sorted(calls) == sorted(set(calls))
+
+
+# carry dnl
+
+CARRY_CASES = [
+    (1.5, -23.7, 18),
+    (1.5, -5.0, 16),
+    (1.5, -2.0, 15),
+    (1.5, 10.0, 14),
+    (-0.7, 2.0, 16),
+    (-0.7, 5.0, 15),
+    (-0.7, -4.0, 17),
+]
+
+
+@pytest.mark.parametrize("carry", [1.5, -0.7])
+def test_carry_offset_before_is_mean_of_15_and_16(carry):
+    table = linear_dac(-23.7, carry=carry)
+    before = trim.offset_before(table.__getitem__)
+    assert before == (table[15] + table[16]) / 2
+    assert before == pytest.approx(-23.7 + carry * STEP / 2, abs=1e-9)
+
+
+@pytest.mark.parametrize("carry, offset0, expected", CARRY_CASES)
+def test_carry_search_picks_better_bracketing_code(carry, offset0, expected):
+    table = linear_dac(offset0, carry=carry)
+    assert np.all(np.diff(table) > 0)
+
+    [lower] = sign_brackets(table)
+    best = min((lower, lower + 1), key=lambda code: abs(table[code]))
+    code, after, visited = trim.search(table.__getitem__)
+    assert code == best == expected == brute_force(table)
+    assert after == table[code]
+    assert abs(after) <= (table[lower + 1] - table[lower]) / 2
+    assert len(visited) <= 6
+
+
+# non-monotonic carry
+
+def test_weak_msb_lands_on_crossing_above_carry():
+    # code 16 sits 1.5 steps below code 15, so there are sign changes at 13/14 and at 16/17
+    table = linear_dac(10.0, carry=WEAK_MSB)
+    assert table[16] < table[15]
+    assert sign_brackets(table) == [13, 16]
+
+    code, after, _ = trim.search(table.__getitem__)
+    assert code == 16
+    assert after == table[16] == pytest.approx(-2.4, abs=1e-9)
+    assert brute_force(table) == 14
+    assert abs(after) <= STEP * (1 + abs(WEAK_MSB))
+
+
+@pytest.mark.parametrize("offset0", np.linspace(-78.0, 78.0, 27))
+def test_weak_msb_residual_bound(offset0):
+    table = linear_dac(offset0, carry=WEAK_MSB)
+    code, after, _ = trim.search(table.__getitem__)
+    lower = code if table[code] <= 0 else code - 1
+    assert table[lower] <= 0 < table[lower + 1]
+    assert after == table[code]
+    assert abs(after) <= STEP * (1 + abs(WEAK_MSB))
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "the search follows the sign at its trial codes, so a weak MSB holds it on the crossing "
+    "above code 16 while code 14 is closer to zero"
+))
+def test_weak_msb_against_brute_force():
+    table = linear_dac(10.0, carry=WEAK_MSB)
+    code, _, _ = trim.search(table.__getitem__)
+    assert code == brute_force(table)
+
+
+# ties and unequal brackets
+
+@pytest.mark.parametrize("mirror", [False, True])
+@pytest.mark.parametrize("lower", [0, 15, 16, 30])
+def test_tie_keeps_negative_code(lower, mirror):
+    table = bracketed_dac(lower, -TIE, TIE)
+    if mirror:
+        table = mirrored(table)
+    negative = table.index(-TIE)
+    assert table[negative + 1] == TIE
+
+    result = trim.search(table.__getitem__)
+    assert result == trim.search(table.__getitem__)
+    code, after, _ = result
+    assert code == negative
+    assert abs(after) == TIE
+
+
+UNEQUAL = [
+    (15, -2.0, 4.0, -2.0),
+    (15, -4.0, 2.0, 2.0),
+    (16, -2.0, 4.0, -2.0),
+    (16, -4.0, 2.0, 2.0),
+    (0, -2.0, 4.0, -2.0),
+    (30, -4.0, 2.0, 2.0),
+]
+
+
+@pytest.mark.parametrize("lower, below, above, expected", UNEQUAL)
+def test_unequal_bracket_picks_smaller_magnitude(lower, below, above, expected):
+    table = bracketed_dac(lower, below, above)
+    code, after, _ = trim.search(table.__getitem__)
+    assert after == expected
+    assert code == (lower if expected == below else lower + 1)
+
+
+@pytest.mark.parametrize("lower, below, above, expected", UNEQUAL)
+def test_mirrored_unequal_bracket(lower, below, above, expected):
+    table = bracketed_dac(lower, below, above)
+    code, after, _ = trim.search(table.__getitem__)
+    mirror_code, mirror_after, _ = trim.search(mirrored(table).__getitem__)
+    assert mirror_after == -expected
+    assert mirror_code == CODES - 1 - code
+
+
+# wrong dac sign
+
+@pytest.mark.parametrize("offset0, rail", [(-23.7, 31), (0.0, 31), (3.2, 1), (23.7, 1)])
+def test_falling_dac_ends_on_rail(offset0, rail):
+    # with every trial rejected the search compares codes 0 and 1, and code 1 is closer
+    table = [-value for value in linear_dac(-offset0)]
+    assert np.all(np.diff(table) < 0)
+
+    code, after, _ = trim.search(table.__getitem__)
+    before = trim.offset_before(table.__getitem__)
+    assert code == rail
+    assert after == table[rail]
+    assert abs(after) >= abs(before) + 14 * STEP
+
+
+# session log
+
+def test_session_log_parses_to_millivolts():
+    offsets = trim.parse_session((CASES / "trim_session.log").read_text())
+    assert sorted(offsets) == list(range(CODES))
+    assert offsets[0] == pytest.approx(-57.4, abs=1e-9)
+    assert offsets[23] == pytest.approx(0.1, abs=1e-9)
+    assert offsets[31] == pytest.approx(20.1, abs=1e-9)
+    assert np.allclose(np.diff([offsets[code] for code in range(CODES)]), 2.5, atol=1e-9)
+
+
+def test_session_log_trims_to_code_23():
+    offsets = trim.parse_session((CASES / "trim_session.log").read_text())
+    code, after, _ = trim.search(offsets.__getitem__)
+    assert code == 23
+    assert after == pytest.approx(0.1, abs=1e-9)
+    assert trim.offset_before(offsets.__getitem__) == pytest.approx(-18.65, abs=1e-9)
+
+
+def test_volts_become_millivolts():
+    text = "".join(f"offset_code_{code} = 0.0031\n" for code in range(CODES))
+    offsets = trim.parse_session(text)
+    assert all(value == pytest.approx(3.1, abs=1e-12) for value in offsets.values())
+
+
+def test_repeated_code_with_same_value_is_kept():
+    text = "".join(f"  offset_code_{code} = {code * 1e-3:.6e}\r\n" for code in range(CODES))
+    offsets = trim.parse_session(text + "offset_code_4 = 4.000000e-03\n")
+    assert offsets[4] == pytest.approx(4.0, abs=1e-12)
+
+
+GARBLED = [
+    ("trim_missing_code.log", r"^no offset for codes 7$"),
+    ("trim_truncated.log", r"^no offset for codes 14, 15, .*, 31$"),
+    ("trim_text_in_number.log", r"offset of code 5 is not a number: -4\.49O00e-02"),
+    ("trim_nan.log", r"offset of code 9 is nan"),
+    ("trim_inf.log", r"offset of code 30 is inf"),
+    ("trim_repeated_code.log", r"code 4 repeated with another offset"),
+    ("trim_code_32.log", r"code 32 is out of range"),
+    ("trim_error.log", r"ngspice failed, line \d+: Error\(parse\.c--checkvalid\)"),
+    ("trim_timestep.log", r"ngspice failed, line \d+: .*Timestep too small"),
+    ("trim_aborted.log", r"ngspice failed, line \d+: op simulation\(s\) aborted"),
+    ("trim_singular_matrix.log", r"ngspice failed, line \d+: Warning: singular matrix"),
+]
+
+
+@pytest.mark.parametrize("name, message", GARBLED)
+def test_garbled_log_raises(name, message):
+    with pytest.raises(trim.TrimError, match=message):
+        trim.parse_session((CASES / name).read_text())
+
+
+def test_failure_names_its_line():
+    with pytest.raises(trim.TrimError, match=r"^ngspice failed, line 2: Error: no such vector v\(outp\)$"):
+        trim.parse_session("offset_code_0 = 1e-3\n  Error: no such vector v(outp)\n")
+
+
+# deck
+
+def alter_blocks(text):
+    lines = text.splitlines()
+    blocks = {}
+    for index, line in enumerate(lines):
+        match = re.fullmatch(r"let offset_code_(\d+) = v\(outp\) - v\(outn\)", line)
+        if match:
+            assert lines[index - 1] == "op"
+            assert lines[index + 1] == f"print offset_code_{match.group(1)}"
+            blocks[int(match.group(1))] = lines[index - 6:index - 1]
+    return blocks
+
+
+def test_deck_has_32_operating_points(tmp_path):
+    text = trim.deck(tmp_path / "corner.spice", tmp_path / "samlux.spice", ROOT)
+    lines = text.splitlines()
+    assert lines[0].startswith("*")
+    assert sum(line == "op" for line in lines) == CODES
+    assert sorted(alter_blocks(text)) == list(range(CODES))
+    assert lines[-3:] == ["quit", ".endc", ".end"]
+
+
+def test_deck_includes_header_netlist_and_libraries(tmp_path):
+    header = tmp_path / "corner.spice"
+    netlist = tmp_path / "samlux.spice"
+    lines = trim.deck(header, netlist, ROOT).splitlines()
+    includes = [line for line in lines if line.startswith(".include ")]
+    assert includes[:2] == [f".include {header.resolve()}", f".include {netlist.resolve()}"]
+    assert includes[2:] == [f".include {(ROOT / library).resolve()}" for library in trim.LIBRARIES]
+
+
+def test_deck_sets_code_21_bits(tmp_path):
+    text = trim.deck(tmp_path / "corner.spice", tmp_path / "samlux.spice", ROOT)
+    assert ".csparam trim_high = {vdd}" in text.splitlines()
+    assert alter_blocks(text)[21] == [
+        "alter vt4 dc = trim_high",
+        "alter vt3 dc = 0",
+        "alter vt2 dc = trim_high",
+        "alter vt1 dc = 0",
+        "alter vt0 dc = trim_high",
+    ]
+
+
+def test_deck_alters_spell_every_code(tmp_path):
+    text = trim.deck(tmp_path / "corner.spice", tmp_path / "samlux.spice", ROOT)
+    for code, block in alter_blocks(text).items():
+        bits = [re.fullmatch(r"alter vt(\d) dc = (trim_high|0)", line).groups() for line in block]
+        assert [int(bit) for bit, _ in bits] == [4, 3, 2, 1, 0]
+        assert sum(1 << int(bit) for bit, level in bits if level == "trim_high") == code
+
+
+def test_code_bits_are_msb_first():
+    assert trim.code_bits(21) == [1, 0, 1, 0, 1]
+    assert trim.code_bits(16) == [1, 0, 0, 0, 0]
+    assert trim.code_bits(15) == [0, 1, 1, 1, 1]
+
+
+# ngspice run
+
+def fake_ngspice(monkeypatch, outcome):
+    calls = []
+
+    def run(command, **options):
+        calls.append((command, options))
+        if isinstance(outcome, BaseException):
+            raise outcome
+        return subprocess.CompletedProcess(command, outcome[0], stdout=outcome[1])
+
+    monkeypatch.setattr(trim.subprocess, "run", run)
+    return calls
+
+
+def test_run_keeps_log(monkeypatch, tmp_path):
+    calls = fake_ngspice(monkeypatch, (0, "offset_code_0 = 1e-3\n"))
+    assert trim.run(tmp_path) == "offset_code_0 = 1e-3\n"
+    assert (tmp_path / "trim.log").read_text() == "offset_code_0 = 1e-3\n"
+    [(command, options)] = calls
+    assert command == ["ngspice", "-b", "trim.sp"]
+    assert options["cwd"] == tmp_path
+
+
+@pytest.mark.parametrize("outcome, message", [
+    ((1, "Error: deck\n"), r"^ngspice exited with status 1, see .*trim\.log$"),
+    (subprocess.TimeoutExpired(["ngspice"], trim.TIMEOUT_SECONDS, output=b"Error: deck\n"), r"^ngspice timed out after 1200 s$"),
+    (FileNotFoundError(errno.ENOENT, os.strerror(errno.ENOENT), "ngspice"), r"^cannot start ngspice: No such file or directory$"),
+])
+def test_run_failures(monkeypatch, tmp_path, outcome, message):
+    fake_ngspice(monkeypatch, outcome)
+    with pytest.raises(trim.TrimError, match=message):
+        trim.run(tmp_path)
+    if not isinstance(outcome, OSError):
+        assert (tmp_path / "trim.log").read_text() == "Error: deck\n"
+
+
+# command line
+
+NAMES = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+
+
+def set_environment(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "corner.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "samlux.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+
+@pytest.mark.parametrize("name", NAMES)
+@pytest.mark.parametrize("empty", [False, True])
+def test_main_without_environment(monkeypatch, tmp_path, capsys, name, empty):
+    set_environment(monkeypatch, tmp_path)
+    if empty:
+        monkeypatch.setenv(name, "")
+    else:
+        monkeypatch.delenv(name)
+
+    assert trim.main() == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.splitlines() == [f"samlux.trim: {name} is not set"]
+    assert not (tmp_path / "trim.sp").exists()
+
+
+def test_main_prints_figures(monkeypatch, tmp_path, capsys):
+    set_environment(monkeypatch, tmp_path)
+    monkeypatch.setattr(trim, "run", lambda run_dir: (CASES / "trim_session.log").read_text())
+
+    assert trim.main() == 0
+    assert capsys.readouterr().out.splitlines() == [
+        "code = 23",
+        "offset_before_mv = 18.6500",
+        "offset_after_mv = 0.1000",
+        "offset_signed_before_mv = -18.6500",
+        "step_mv = 2.5000",
+    ]
+    assert (tmp_path / "trim.sp").read_text() == trim.deck(tmp_path / "corner.spice", tmp_path / "samlux.spice", Path.cwd())
+
+
+def test_main_reports_garbled_log(monkeypatch, tmp_path, capsys):
+    set_environment(monkeypatch, tmp_path)
+    monkeypatch.setattr(trim, "run", lambda run_dir: (CASES / "trim_missing_code.log").read_text())
+
+    assert trim.main() == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.splitlines() == ["samlux.trim: no offset for codes 7"]
