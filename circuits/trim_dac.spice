@@ -47,18 +47,3 @@ cwmain main vss 6f
 cwrep replica vss 6f
 cwbias nbias vss 10f
 .ends trim_dac
-
-* one unit cell, a '1' steers its current out of the main tia input
-.subckt trim_unit main replica bit nbias vdd vss
-
-* long channel so that pelgrom mismatch of the 0.6 uA unit stays near 1%
-xmcell tail nbias vss vss sg13_lv_nmos w=1u l=20u
-
-* steering pair, minimum size because it only has to pass 0.6 uA
-xmon main bit tail vss sg13_lv_nmos w=0.5u l=0.13u
-xmoff replica bitb tail vss sg13_lv_nmos w=0.5u l=0.13u
-
-* local bit inverter
-xmin bitb bit vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmip bitb bit vdd vdd sg13_lv_pmos w=1u l=0.13u
-.ends trim_unit

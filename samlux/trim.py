@@ -10,11 +10,14 @@ CODES = 1 << CODE_BITS
 TIMEOUT_SECONDS = 20 * 60
 
 LIBRARIES = (
+    "circuits/tia.spice",
+    "circuits/trim_dac.spice",
     "circuits/samlux_core.spice",
     "circuits/samlux.spice",
     "benches/lib/photodiode.spice",
     "benches/lib/line.spice",
     "benches/lib/far_end.spice",
+    "benches/lib/output_load.spice",
 )
 
 FIXTURE = """\
@@ -24,9 +27,7 @@ ibias vdd ibias 100u
 rshunt vdd ibias 1meg
 xdut iin outp outn t4 t3 t2 t1 t0 ibias vdd vss samlux
 xpd iin vss photodiode
-xlinep outp farp vss line
-xlinen outn farn vss line
-xfar farp farn termp termn vss far_end
+xload outp outn termp termn vss output_load
 """
 
 RESULT_LINE = re.compile(r"^\s*offset_code_(\d+)\s*=\s*(\S+)\s*$")
@@ -90,6 +91,17 @@ def parse_session(text):
     if missing:
         raise TrimError(f"no offset for codes {', '.join(map(str, missing))}")
     return offsets
+
+
+def dac_figures(offsets):
+    steps = [offsets[code + 1] - offsets[code] for code in range(CODES - 1)]
+    middle = offset_before(offsets.__getitem__)
+    return {
+        "span_mv": min(offsets[CODES - 1] - middle, middle - offsets[0]),
+        "step_min_mv": min(steps),
+        "step_max_mv": max(steps),
+        "offset_mid_mv": middle,
+    }
 
 
 def code_bits(code):
@@ -157,7 +169,12 @@ def run(run_dir):
     return result.stdout
 
 
-def main():
+def main(argv=None):
+    arguments = sys.argv[1:] if argv is None else argv
+    if arguments not in ([], ["--dac"]):
+        print(f"samlux.trim: unknown arguments {' '.join(arguments)}", file=sys.stderr)
+        return 1
+
     try:
         header = environment("SIGNOFF_HEADER")
         netlist = environment("SIGNOFF_NETLIST")
@@ -167,6 +184,11 @@ def main():
     except (TrimError, OSError) as error:
         print(f"samlux.trim: {error}", file=sys.stderr)
         return 1
+
+    if arguments == ["--dac"]:
+        for name, value in dac_figures(offsets).items():
+            print(f"{name} = {value:.4f}")
+        return 0
 
     code, after, _ = search(offsets.__getitem__)
     before = offset_before(offsets.__getitem__)

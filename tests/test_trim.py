@@ -408,7 +408,7 @@ def test_main_without_environment(monkeypatch, tmp_path, capsys, name, empty):
     else:
         monkeypatch.delenv(name)
 
-    assert trim.main() == 1
+    assert trim.main([]) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
     assert captured.err.splitlines() == [f"samlux.trim: {name} is not set"]
@@ -419,7 +419,7 @@ def test_main_prints_figures(monkeypatch, tmp_path, capsys):
     set_environment(monkeypatch, tmp_path)
     monkeypatch.setattr(trim, "run", lambda run_dir: (CASES / "trim_session.log").read_text())
 
-    assert trim.main() == 0
+    assert trim.main([]) == 0
     assert capsys.readouterr().out.splitlines() == [
         "code = 23",
         "offset_before_mv = 18.6500",
@@ -434,7 +434,46 @@ def test_main_reports_garbled_log(monkeypatch, tmp_path, capsys):
     set_environment(monkeypatch, tmp_path)
     monkeypatch.setattr(trim, "run", lambda run_dir: (CASES / "trim_missing_code.log").read_text())
 
-    assert trim.main() == 1
+    assert trim.main([]) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
     assert captured.err.splitlines() == ["samlux.trim: no offset for codes 7"]
+
+
+def test_dac_figures_of_linear_dac():
+    offsets = {code: -2.0 + 6.2 * (code - 15.5) for code in range(trim.CODES)}
+    figures = trim.dac_figures(offsets)
+    assert figures["offset_mid_mv"] == pytest.approx(-2.0)
+    assert figures["span_mv"] == pytest.approx(6.2 * 15.5)
+    assert figures["step_min_mv"] == pytest.approx(6.2)
+    assert figures["step_max_mv"] == pytest.approx(6.2)
+
+
+@pytest.mark.parametrize("short_side", ["low", "high"])
+def test_dac_span_is_the_smaller_side(short_side):
+    offsets = {code: 5.0 * (code - 15.5) for code in range(trim.CODES)}
+    if short_side == "low":
+        offsets[0] = offsets[1] - 1.0
+        expected = 5.0 * 14.5 + 1.0
+    else:
+        offsets[31] = offsets[30] + 1.0
+        expected = 5.0 * 14.5 + 1.0
+    figures = trim.dac_figures(offsets)
+    assert figures["span_mv"] == pytest.approx(expected)
+    assert figures["step_min_mv"] == pytest.approx(1.0)
+    assert figures["step_max_mv"] == pytest.approx(5.0)
+
+
+def test_dac_carry_step_shows_as_extreme():
+    offsets = {code: 6.0 * (code - 15.5) for code in range(trim.CODES)}
+    for code in range(16, trim.CODES):
+        offsets[code] += 3.0
+    figures = trim.dac_figures(offsets)
+    assert figures["step_max_mv"] == pytest.approx(9.0)
+    assert figures["step_min_mv"] == pytest.approx(6.0)
+    assert figures["offset_mid_mv"] == pytest.approx(1.5)
+
+
+def test_main_rejects_unknown_argument(capsys):
+    assert trim.main(["--spam"]) == 1
+    assert capsys.readouterr().err.startswith("samlux.trim:")

@@ -1,0 +1,31 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+EYE_RUN := build/signoff/samlux.sim.eye/spec/eye/typ
+
+.PHONY: all eye devices line prbs test pytest signoff
+
+all: eye
+
+eye:
+	signoff sim signoff/samlux.toml eye --corner typ
+	$(PYTHON) -m samlux.plots $(EYE_RUN)/eye.txt doc/eye_typ.png --title "typical corner"
+
+devices:
+	$(PYTHON) -m samlux.devices
+
+line:
+	$(PYTHON) -m samlux.line benches/lib/line.spice
+
+prbs:
+	$(PYTHON) -m samlux.prbs benches/lib/prbs7.spice
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config -j 8"; \
+		signoff run $$config -j 8 || exit 1; \
+	done

@@ -1,0 +1,53 @@
+* samlux eye, two periods of prbs7 at 4 Gb/s
+.include $ROOT/circuits/tia.spice
+.include $ROOT/circuits/trim_dac.spice
+.include $ROOT/circuits/samlux_core.spice
+.include $ROOT/circuits/samlux.spice
+.include $ROOT/benches/lib/photodiode.spice
+.include $ROOT/benches/lib/line.spice
+.include $ROOT/benches/lib/far_end.spice
+.include $ROOT/benches/lib/output_load.spice
+.include $ROOT/benches/lib/trim_pins.spice
+.include $ROOT/benches/lib/prbs7.spice
+
+* supply, bench current and mid-scale code
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+ibias vdd ibias 100u
+rshunt vdd ibias 1meg
+xcode t4 t3 t2 t1 t0 vss trim_pins
+
+xdut iin outp outn t4 t3 t2 t1 t0 ibias vdd vss samlux
+xload outp outn termp termn vss output_load
+
+* pattern drawn out of iin, sensed for the delay search
+xpd iin vss photodiode
+vsense iin pat 0
+xpat pat vss prbs7_current
+
+.csparam vdd = {vdd}
+.control
+save v(termp) v(termn) i(vsense) i(vsup) v(xdut.xgain.tail) v(xdut.xbufp.src) v(xdut.xbufn.src)
+tran 2p 65.5n
+let vdiff = v(termp) - v(termn)
+let vsrc = i(vsense)
+set wr_vecnames
+set wr_singlescale
+wrdata eye.txt vdiff vsrc
+
+* supply power and headroom over the pattern
+meas tran supply_a avg i(vsup) from=1n to=65.5n
+let power_mw = -supply_a * vdd * 1e3
+print power_mw
+meas tran tail_min min v(xdut.xgain.tail) from=1n to=65.5n
+meas tran sinkp_min min v(xdut.xbufp.src) from=1n to=65.5n
+meas tran sinkn_min min v(xdut.xbufn.src) from=1n to=65.5n
+let tail_vds_min_mv = tail_min * 1e3
+let sink_vds_min_mv = sinkp_min * 1e3
+if sinkn_min < sinkp_min
+  let sink_vds_min_mv = sinkn_min * 1e3
+end
+print tail_vds_min_mv sink_vds_min_mv
+quit
+.endc
+.end
