@@ -27,7 +27,8 @@ xpat pat vss prbs7_current
 
 .control
 save v(termp) v(termn) i(vsense)
-tran 2p 9.5n
+* the run ends 1 ns after the last decoded bit, the longest delay that samlux.eye searches
+tran 2p 10.5n
 let vdiff = v(termp) - v(termn)
 let vsrc = i(vsense)
 set wr_vecnames

@@ -2,14 +2,15 @@
 .subckt bias ibias nbias ncgm pcgm vdd vss
 
 * bench current, 100 uA into a long nmos diode
-xmin ibias ibias vss vss sg13_lv_nmos w=10u l=1u
+* ten 1 um fingers, so the 1 um copy below is an exact tenth with no narrow-width error
+xmin ibias ibias vss vss sg13_lv_nmos w=10u l=1u ng=10
 
 * one tenth to a pmos diode, then back down to the trim unit reference
 xmdown pmir ibias vss vss sg13_lv_nmos w=1u l=1u
 xmpd pmir pmir vdd vdd sg13_lv_pmos w=4u l=1u
 xmpup nbias pmir vdd vdd sg13_lv_pmos w=4u l=1u
-* sixteen units wide at the unit length, so the unit current is 10 uA / 16
-xmnb nbias nbias vss vss sg13_lv_nmos w=16u l=20u
+* eight fingers of the trim unit's own 1 um x 20 um, so the unit current is 10 uA / 8
+xmnb nbias nbias vss vss sg13_lv_nmos w=8u l=20u ng=8
 
 * constant-gm core, k = 4 with r_s about 1 kohm sets about 100 uA
 xm1 ncgm ncgm vss vss sg13_lv_nmos w=10u l=0.5u

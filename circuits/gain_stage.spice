@@ -1,19 +1,21 @@
 * resistively loaded differential gain stage with pmos bleeds
 .subckt gain_stage inp inn outp outn ncgm pcgm vdd vss
 
-* pair at 1 mA a side, gm/id about 10 at minimum length
+* pair at about 1.15 mA a side
+* l = 0.35 um lowers the threshold (halo), so the tail keeps 0.1 V at slow and hot
 * inp drains into outn, so the stage does not invert from the tia to the lines
-xmp outn inp tail vss sg13_lv_nmos w=40u l=0.13u ng=8
-xmn outp inn tail vss sg13_lv_nmos w=40u l=0.13u ng=8
+xmp outn inp tail vss sg13_lv_nmos w=20u l=0.35u ng=4
+xmn outp inn tail vss sg13_lv_nmos w=20u l=0.35u ng=4
 
-* tail, twenty copies of the 100 uA constant-gm diode
-xmt tail ncgm vss vss sg13_lv_nmos w=200u l=0.5u ng=20
+* tail, 23 copies of the 100 uA constant-gm diode
+xmt tail ncgm vss vss sg13_lv_nmos w=230u l=0.5u ng=23
 
-* loads about 420 ohm, so a2 = gm r_l is about 4 and the pole stays near 4 GHz
-xrlp vdd outp vss rppd w=4u l=6u b=0
-xrln vdd outn vss rppd w=4u l=6u b=0
+* loads about 630 ohm, so a2 = gm r_l is about 2.8 with the output pole near 2 GHz
+* the 0.4 V drop leaves the rising side 0.2 V across its bleed at 50 uA, slow and cold
+xrlp vdd outp vss rppd w=4u l=9.5u b=0
+xrln vdd outn vss rppd w=4u l=9.5u b=0
 
-* bleeds take 0.4 mA a side, so the loads drop only about 0.25 V
+* bleeds, 0.4 mA a side from four times the 100 uA pmos reference
 xmbp outp pcgm vdd vdd sg13_lv_pmos w=24u l=0.2u ng=4
 xmbn outn pcgm vdd vdd sg13_lv_pmos w=24u l=0.2u ng=4
 

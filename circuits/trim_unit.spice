@@ -1,10 +1,10 @@
 * trim dac unit cell, a '1' steers its current out of the main tia input
 .subckt trim_unit main replica bit nbias vdd vss
 
-* long channel so that pelgrom mismatch of the 0.6 uA unit stays near 1%
+* long channel so that pelgrom mismatch of the 1.25 uA unit stays near 1%
 xmcell tail nbias vss vss sg13_lv_nmos w=1u l=20u
 
-* steering pair, minimum size because it only has to pass 0.6 uA
+* steering pair, minimum size because it only has to pass 1.25 uA
 xmon main bit tail vss sg13_lv_nmos w=0.5u l=0.13u
 xmoff replica bitb tail vss sg13_lv_nmos w=0.5u l=0.13u
 

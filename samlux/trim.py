@@ -144,29 +144,36 @@ def environment(name):
     return value
 
 
+def text_of(stream):
+    if stream is None:
+        return ""
+    if isinstance(stream, bytes):
+        return stream.decode(errors="replace")
+    return stream
+
+
 def run(run_dir):
+    # stderr is kept apart because ngspice's unbuffered notes would otherwise split result lines
     try:
         result = subprocess.run(
             ["ngspice", "-b", "trim.sp"],
             cwd=run_dir,
             stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT,
+            stderr=subprocess.PIPE,
             text=True,
             timeout=TIMEOUT_SECONDS,
         )
     except subprocess.TimeoutExpired as expired:
-        log = expired.stdout or ""
-        if isinstance(log, bytes):
-            log = log.decode(errors="replace")
-        (run_dir / "trim.log").write_text(log)
+        (run_dir / "trim.log").write_text(text_of(expired.stdout) + text_of(expired.stderr))
         raise TrimError(f"ngspice timed out after {TIMEOUT_SECONDS} s") from None
     except OSError as error:
         raise TrimError(f"cannot start ngspice: {error.strerror}") from None
 
-    (run_dir / "trim.log").write_text(result.stdout)
+    log = text_of(result.stdout) + text_of(result.stderr)
+    (run_dir / "trim.log").write_text(log)
     if result.returncode != 0:
         raise TrimError(f"ngspice exited with status {result.returncode}, see {run_dir / 'trim.log'}")
-    return result.stdout
+    return log
 
 
 def main(argv=None):

@@ -477,3 +477,12 @@ def test_dac_carry_step_shows_as_extreme():
 def test_main_rejects_unknown_argument(capsys):
     assert trim.main(["--spam"]) == 1
     assert capsys.readouterr().err.startswith("samlux.trim:")
+
+
+def test_run_keeps_stderr_apart(monkeypatch, tmp_path):
+    def run(command, **options):
+        assert options["stderr"] == subprocess.PIPE
+        return subprocess.CompletedProcess(command, 0, stdout="offset_code_0 = 1e-3\n", stderr="Note: gmin stepping\n")
+
+    monkeypatch.setattr(trim.subprocess, "run", run)
+    assert trim.run(tmp_path) == "offset_code_0 = 1e-3\nNote: gmin stepping\n"
