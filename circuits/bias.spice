@@ -5,12 +5,13 @@
 * ten 1 um fingers, so the 1 um copy below is an exact tenth with no narrow-width error
 xmin ibias ibias vss vss sg13_lv_nmos w=10u l=1u ng=10
 
-* one tenth to a pmos diode, then back down to the trim unit reference
+* one tenth to a pmos diode, then four times that back down to the trim unit reference
 xmdown pmir ibias vss vss sg13_lv_nmos w=1u l=1u
 xmpd pmir pmir vdd vdd sg13_lv_pmos w=4u l=1u
-xmpup nbias pmir vdd vdd sg13_lv_pmos w=4u l=1u
-* eight fingers of the trim unit's own 1 um x 20 um, so the unit current is 10 uA / 8
-xmnb nbias nbias vss vss sg13_lv_nmos w=8u l=20u ng=8
+xmpup nbias pmir vdd vdd sg13_lv_pmos w=16u l=1u ng=4
+* 32 fingers of the trim unit's own 1 um x 20 um, so the unit current is 40 uA / 32
+* 40 uA rather than 10 uA slews the 9 pF of unit gates within about 130 ns at power-up
+xmnb nbias nbias vss vss sg13_lv_nmos w=32u l=20u ng=32
 
 * constant-gm core, k = 4 with r_s about 1 kohm sets about 100 uA
 xm1 ncgm ncgm vss vss sg13_lv_nmos w=10u l=0.5u
