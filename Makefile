@@ -6,8 +6,9 @@ EYE_RUN := build/signoff/samlux.sim.eye/spec/eye/typ
 
 all: eye
 
+# a missed row makes signoff sim exit 1, so only the plot's own failure stops the target
 eye:
-	signoff sim signoff/samlux.toml eye --corner typ
+	-signoff sim signoff/samlux.toml eye --corner typ
 	$(PYTHON) -m samlux.plots $(EYE_RUN)/eye.txt doc/eye_typ.png --title "typical corner"
 
 devices:

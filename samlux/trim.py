@@ -194,7 +194,7 @@ def main(argv=None):
 
     if arguments == ["--dac"]:
         for name, value in dac_figures(offsets).items():
-            print(f"{name} = {value:.4f}")
+            print(f"{name} = {value + 0.0:.4f}")
         return 0
 
     code, after, _ = search(offsets.__getitem__)
