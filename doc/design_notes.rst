@@ -6,11 +6,12 @@ Each note records a design failure met while the front end was built, with its c
 Transimpedance and bandwidth short of the specification
 -------------------------------------------------------
 
-No sizing of the planned chain has reached 66 dBOhm and 2 GHz together at any corner, typical included. The signoff run of this revision gives 60.9 to 63.1 dBOhm and 1.24 to 1.68 GHz over the four corners, with slow_hot the worst for both. Three attempts are recorded.
+No sizing of the planned chain has reached 66 dBOhm and 2 GHz together at any corner, typical included. The signoff run of this revision gives 60.9 to 63.1 dBOhm and 1.24 to 1.68 GHz over the four corners, with slow_hot the worst for both. Four attempts are recorded.
 
 1. First cut (inverter 16/40 um, R_F of 5.5 squares, pair 40 um at minimum length, 420 ohm loads). The ac bench gave 61.6 dBOhm and 1.67 GHz at typ and 60.1 dBOhm and 1.40 GHz at slow_cold (signoff sim, ac). With 50 uA drawn out of iin, the bleed kept only 0.105 V at slow_cold and the follower source fell to 0.148 V at slow_hot, so the DC floors did not hold.
 2. A sizing search over 15 device and resistor sizes, about 1000 operating-point and AC evaluations of a scratch copy of the chain at typ and slow_cold with the DC floors enforced. The product of transimpedance and bandwidth never rose above about 2 THzOhm at typical, where the specification needs 4 (2 kOhm at 2 GHz). The sizes now in circuits/ are its best balanced point, the only one found with every floor held. Scaling R_L, R_F and R_LS together along that point gave the trade-off below.
 3. Capacitive degeneration of the gain stage (split tails with an rppd R_S and a cap_cmim C_S between the sources), to put a zero on the TIA's pole. It gave 57.9 dBOhm at 2.45 GHz with 1.3 dB of peaking, or 61.1 dBOhm at 1.82 GHz, at typical. The product stayed near 1.9 THzOhm, because the gain stage's own gm against the capacitance of its output node sets it.
+4. Single changes on scratch copies, each run through the ac bench and a DC operating point in the dark and at 50 uA drawn, at typ, slow_hot and slow_cold. The follower at l = 0.13 um gave 2.03 THzOhm at typical but took the sink below 120 mV at slow_hot. The pair at l = 0.25 um gave 2.14 THzOhm. An inverter at 0.6 of its width lowered the TIA's own bandwidth to 1.86 GHz (1.73 THzOhm), and with R_F and R_LS lengthened by a third it gave 64.6 dBOhm at 1.30 GHz (2.20 THzOhm). A pair of 30 um gave 2.20 THzOhm with the sink at 85 mV at slow_hot. Twice the gain stage's current, with the pair, bleeds and load widths doubled, gave 2.25 THzOhm at 13.5 mW, because the wider pair loads the TIA output as much as it speeds up the stage. The follower's gate, about 41 fF of C_gd and 106 fF of C_gs at typical, is most of the gain stage's output load, and the pair's gate is most of the TIA's. No single change moved the product by more than 15%, so the planned chain is left as it is and a faster one needs a change of architecture with its own review.
 
 .. list-table:: Trade-off along the chosen point (scratch copy of the chain, ac analysis)
    :header-rows: 1

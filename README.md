@@ -27,8 +27,8 @@ Figures are from `signoff run signoff/samlux.toml -j 8` on this revision, all on
 | TIA peaking | at most 1 dB | 0.003 dB | fast_cold | met |
 | loop phase margin | at least 55 deg | 76.7 deg | slow_cold | met |
 | input-referred noise to 2 GHz | at most 0.6 uA | 0.42 uA | slow_hot | met |
-| offset after trim, 20 samples | at most 4 mV | 3.5 mV | fast_cold | met |
-| offset before trim, 20 samples | printed | 22.3 mV | slow_cold | stretch, no limit |
+| offset after trim, 20 samples | at most 4 mV | 3.3 mV | typ | met |
+| offset before trim, 20 samples | printed | 22.3 mV | fast_cold | stretch, no limit |
 | trim span | at least 80 mV | 81.4 mV | slow_hot | met |
 | S22, 1 MHz to 2 GHz | at most -10 dB | -14.7 dB | slow_cold | met |
 | supply power | at most 35 mW | 10.8 mW | typ | met |
@@ -37,7 +37,7 @@ Figures are from `signoff run signoff/samlux.toml -j 8` on this revision, all on
 | bandwidth stretch | at least 3 GHz | 1.24 GHz | slow_hot | stretch, missed |
 | noise stretch | at most 0.35 uA | 0.42 uA | slow_hot | stretch, missed |
 
-The transimpedance-bandwidth product of the chain is about half of what the specification needs. doc/design_notes.rst records the three sizing attempts and the trade-off between the two rows.
+The transimpedance-bandwidth product of the chain is about half of what the specification needs. doc/design_notes.rst records the four sizing attempts and the trade-off between the two rows.
 
 ![eye at typical](doc/eye_typ.png)
 
