@@ -39,6 +39,8 @@ Figures are from `signoff run signoff/samlux.toml -j 8` on this revision, all on
 
 The transimpedance-bandwidth product of the chain is about half of what the specification needs. doc/design_notes.rst records the four sizing attempts and the trade-off between the two rows.
 
+The pytest suite carries one listed miss, a strict xfail: on a synthetic DAC with a weak MSB the trim search does not end on the code closest to zero, though its residual stays within the bound that the other cases check. It is listed in signoff/pending.
+
 ![eye at typical](doc/eye_typ.png)
 
 ## Use
