@@ -23,6 +23,11 @@ xload outp outn termp termn vss output_load
 xpd iin vss photodiode
 isig iin vss dc 0 ac 1
 
+* lone copy of the feedback network, whose dc current into rfout is v(rfin) / r_f alone
+xrfcheck rfin rfout vss tia_feedback
+vrfin rfin vss dc 0.1
+vrfout rfout vss dc 0
+
 .control
 op
 
@@ -37,7 +42,8 @@ let tia_gain = gm_total / gds_total
 let tia_cgd_ff = (cgd_n + cgd_p) * 1e15
 let tia_cgs_ff = (cgs_n + cgs_p) * 1e15
 let tia_current_ua = @n.xdut.xcore.xmain.xinverter.xmn.nsg13_lv_nmos[ids] * 1e6
-print tia_gain tia_cgd_ff tia_cgs_ff tia_current_ua
+let tia_rf_kohm = 0.1 / i(vrfout) / 1e3
+print tia_gain tia_cgd_ff tia_cgs_ff tia_current_ua tia_rf_kohm
 
 ac dec 40 10meg 20g
 let tz = vdb(termp, termn)
@@ -57,14 +63,13 @@ let tia_bw_ghz = tia_bw / 1e9
 print tz_dbohm bw_ghz peaking_db peaking_whole_db tia_dbohm tia_bw_ghz
 
 * pole placement check, b1 from r_f, c_f + c_gd and c_t = 150 fF + c_gs + 8 fF of wiring
-let r_f = 10^(tia_dbohm / 20) * (op1.tia_gain + 1) / op1.tia_gain
+let r_f = op1.tia_rf_kohm * 1e3
 let c_f = 1.14e-6 * 1.14e-6 * 1.5e-3
 let c_t = 150e-15 + op1.tia_cgs_ff * 1e-15 + 8e-15
 let b1 = r_f * (c_f + op1.tia_cgd_ff * 1e-15) + r_f * c_t / (op1.tia_gain + 1)
 let tia_b1_ps = b1 * 1e12
 let tia_pole_cap_ghz = sqrt(2) / (2 * pi * b1) / 1e9
-let tia_rf_kohm = r_f / 1e3
-print tia_rf_kohm tia_b1_ps tia_pole_cap_ghz
+print tia_b1_ps tia_pole_cap_ghz
 quit
 .endc
 .end

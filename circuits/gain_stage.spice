@@ -10,7 +10,8 @@ xmn outp inn tail vss sg13_lv_nmos w=20u l=0.35u ng=4
 * tail, 23 copies of the 100 uA constant-gm diode
 xmt tail ncgm vss vss sg13_lv_nmos w=230u l=0.5u ng=23
 
-* loads about 630 ohm, so a2 = gm r_l is about 2.8 with the output pole near 2 GHz
+* loads about 630 ohm, output pole near 2 GHz against about 120 fF, mostly the follower gate
+* a2 stays below gm r_l (3.7) because of the pair's and bleeds' output conductance
 * the 0.4 V drop leaves the rising side 0.2 V across its bleed at 50 uA, slow and cold
 xrlp vdd outp vss rppd w=4u l=9.5u b=0
 xrln vdd outn vss rppd w=4u l=9.5u b=0

@@ -1,7 +1,7 @@
 * trim dac unit cell, a '1' steers its current out of the main tia input
 .subckt trim_unit main replica bit nbias vdd vss
 
-* long channel so that pelgrom mismatch of the 1.25 uA unit stays near 1%
+* long channel for unit matching
 xmcell tail nbias vss vss sg13_lv_nmos w=1u l=20u
 
 * steering pair, minimum size because it only has to pass 1.25 uA

@@ -37,7 +37,7 @@ No sizing of the planned chain has reached 66 dBOhm and 2 GHz together at any co
      - 66.2, 1.09
      - follower sink, slow_hot, 50 uA
 
-The TIA alone gives 61.0 dBOhm at 1.94 GHz at typical (ac bench, tia_bw_ghz). Its inverter's C_gd of 26 fF lies across R_F, and its output pole against the gain stage input leaves the loop overdamped at 78 degrees. The gain stage adds about 9 dB with a pole near 2.1 GHz, and the follower into the back-matched line loses 7.9 dB. At slow_hot the whole swing, about 1.1 kOhm times 50 uA or 55 mV, is already below the 60 mV eye, which is 18.0 mV there (signoff run, eye). The transimpedance, bandwidth and eye rows stay in signoff/pending with these figures. Scaling the loads and R_F by 0.8 to 1.1 around the chosen point moved the eye at slow_hot only between 16.5 and 18.2 mV (signoff sim, eye, slow_hot, on scratch copies).
+The TIA alone gives 60.9 dBOhm at 1.94 GHz at typical (signoff run, ac, tia_bw_ghz). Its inverter's C_gd of 26 fF lies across R_F, and its output pole against the gain stage input leaves the loop overdamped at 79 degrees (signoff run, loop, typ). The gain stage adds 9.2 dB, with an output pole that R_L and the operating-point capacitances put near 2.1 GHz, and the follower into the back-matched line loses 7.7 dB (ac analysis at typical, read at the gain stage outputs of a scratch copy). At slow_hot the whole swing, about 1.1 kOhm times 50 uA or 55 mV, is already below the 60 mV eye, which is 18.0 mV there (signoff run, eye). The transimpedance, bandwidth and eye rows stay in signoff/pending with these figures. Scaling the loads and R_F by 0.8 to 1.1 around the chosen point moved the eye at slow_hot only between 16.5 and 18.2 mV (signoff sim, eye, slow_hot, on scratch copies).
 
 Trim unit current a third short
 -------------------------------
@@ -62,19 +62,19 @@ With the gain stage's drains swapped in a copy, the function bench did not repor
 Loop gain read with the wrong sign
 ----------------------------------
 
-The first loop bench used Tian's closed formula with the probe current taken in ngspice's sign convention. At typical it gave a loop gain of -4.8 dB at 10 MHz with a phase of -180 degrees, which no shunt-feedback TIA with an inverter gain of 10 can have. The cause was the sign of the probe current and of the injected current against the orientation that the formula assumes. The bench now uses Middlebrook's double-injection form, T = (T_v T_i - 1) / (T_v + T_i + 2), with T_v and T_i taken as plain ratios of the probe voltages and currents, which leaves no sign to choose. Its 13.0 dB at 10 MHz (signoff sim, loop, typ) agrees with a hand solution of the same four probe values under a unilateral model of the break (inverter gain -5.98, source 1.15 kOhm, load 3.57 kOhm, T = 4.53 or 13.1 dB).
+The first loop bench used Tian's closed formula with the probe current taken in ngspice's sign convention. At typical it gave a loop gain of -4.8 dB at 10 MHz with a phase of -180 degrees, which no shunt-feedback TIA with an inverter gain of 10 can have. The cause was the sign of the probe current and of the injected current against the orientation that the formula assumes. The bench now uses Middlebrook's double-injection form, T = (T_v T_i - 1) / (T_v + T_i + 2), with T_v and T_i taken as plain ratios of the probe voltages and currents, which leaves no sign to choose. At the first sizing its 13.0 dB at 10 MHz (signoff sim, loop, typ) agreed with a closed-form solution of the same four probe values under a unilateral model of the break (inverter gain -5.98, source 1.15 kOhm, load 3.57 kOhm, T = 4.53 or 13.1 dB). The present sizing gives 16.2 dB at 10 MHz and a phase margin of 79 degrees (signoff run, loop, typ).
 
 Outputs that had not settled after a microsecond
 ------------------------------------------------
 
-With 1 nF coupling capacitors and a 1 kOhm bias resistor on the termination's centre tap, both outputs of the startup bench were still 5.4 mV from their operating-point values at 1 us (signoff sim, startup, typ). The coupling capacitors charge at power-up through the tap resistor and the follower's 50 ohm output, a time constant near 1 us, and their charging current flows through the follower's output resistance. The coupling capacitors are now 300 pF and the tap resistor about 30 ohm, which gives a time constant near 45 ns, and the droop over a PRBS7 run of seven ones stays near 6%. The outputs then settle within 1 mV 157 ns after the end of the ramps (signoff sim, startup, typ).
+With 1 nF coupling capacitors and a 1 kOhm bias resistor on the termination's centre tap, both outputs of the startup bench were still 5.4 mV from their operating-point values at 1 us (signoff sim, startup, typ). The coupling capacitors charge at power-up through the tap resistor and the follower's 50 ohm output, a time constant near 1 us, and their charging current flows through the follower's output resistance. The coupling capacitors are now 300 pF and the tap resistor about 30 ohm, which gives a time constant near 45 ns, and the droop over a PRBS7 run of seven ones stays near 6%. The outputs then settle within 1 mV 172 ns after the end of the ramps (signoff run, startup, typ).
 
-The startup bench does not prove the start-up device
-----------------------------------------------------
+Start-up device proven at one corner only
+-----------------------------------------
 
-With the start-up transistor of the constant-gm reference removed from a copy of the netlist, the reference still came up in the startup bench at typical, and every node settled within 198 ns. The displacement currents of the supply ramp start the loop on their own. The bench still catches a reference that stays off, because it judges ncgm and both outputs against the live operating point, but a slow ramp or a different corner could hide a missing start-up path. No bench covers that case yet.
+With the start-up transistor of the constant-gm reference removed from a copy of the netlist, the reference still came up at typ, slow_hot and fast_cold, and every node settled within 233, 273 and 187 ns (signoff sim, startup, each corner). The displacement currents of the supply ramp start the loop on their own there. At slow_cold the same copy left both outputs and ncgm outside 1 mV at the end of the run, so the startup row fails. The planted fault tests/faults/no_startup_device.patch keeps that case. A slower supply ramp, which no bench runs, could still hide a missing start-up path at the other corners.
 
 rppd noise in .noise
 --------------------
 
-A lone rppd resistor (w = 1 um, l = 4 um, 1.098 kOhm at typical) gives 4.27 nV/sqrt(Hz) in .noise, which equals sqrt(4kTR) at 27 C to three digits, so the kit's resistors carry their thermal noise into the noise bench. This was run once by hand at typical and is not part of CI.
+A lone rppd resistor (w = 1 um, l = 4 um, 1.098 kOhm at typical) gives 4.27 nV/sqrt(Hz) in .noise, which equals sqrt(4kTR) at 27 C to three digits, so the kit's resistors carry their thermal noise into the noise bench. This was run once outside CI, at typical.

@@ -19,7 +19,7 @@ Cases of the first review
    * - R1
      - The inverter's C_gd lies across C_F. A large inverter (about 1.5 mA) gives C_gd of at least 19 fF, so b1 reaches 123 ps and the TIA stops near 1.8 GHz. A model that takes the drawn C_F misses the transistors by far more than 10%.
      - fatal
-     - Small inverter (0.45 mA typical), C_F the smallest MIM, and the rest of the gain moved to the gain stage. The ac bench prints the inverter's gain, C_gd and C_gs from the operating point with the b1 that they give.
+     - Small inverter (0.45 mA typical), C_F the smallest MIM, and the rest of the gain moved to the gain stage. The ac bench prints the inverter's gain, C_gd and C_gs from the operating point, and R_F from a lone copy of the feedback network, with the b1 that they give.
      - ac bench (tia_bw_ghz, bw_ghz) at every corner; model_agreement row
      - ac yes, model no
    * - R2
@@ -88,7 +88,7 @@ Cases of the second review
      - A start-up row judged on the termination voltage against its own final value passes when the constant-gm reference never starts, because both outputs then sit at the same level.
      - serious
      - The startup bench runs two copies of the circuit, one with the bias current ramped before the supply and one after it. It judges each output voltage and the reference node ncgm against their values at the live operating point, and a node still outside 1 mV at the end of the run counts as never settled.
-     - startup bench at every corner
+     - startup bench at every corner; the planted fault tests/faults/no_startup_device.patch, which the startup row catches at slow_cold
      - yes
    * - S2
      - No run puts the extracted core back into the whole circuit, so a 20 fF wiring load on the TIA input could take the bandwidth below 2 GHz while every schematic row passes.

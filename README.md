@@ -11,7 +11,7 @@ Samlux is a trimmed, pseudo-differential shunt-feedback transimpedance front end
  ibias --> bias: nbias for the DAC, constant-gm ncgm / pcgm for the gain stage and followers
 ```
 
-The TIA's pole placement, R_F and C_F against the photodiode with the inverter's own C_gd counted, is written out in circuits/tia.spice, and the ac bench prints the inverter's gain, C_gd, C_gs and the b1 coefficient that they give at each corner.
+The TIA's pole placement, R_F and C_F against the photodiode with the inverter's own C_gd counted, is written out in circuits/tia.spice, and the ac bench prints the inverter's gain, C_gd, C_gs, R_F and the b1 coefficient that they give at each corner.
 
 ## Results
 
@@ -63,7 +63,7 @@ The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT` (ihp-sg13
 | benches/lib/ | photodiode, line (generated), far end, output load, trim pins, PRBS7 source (generated) |
 | samlux/ | device sweep, line and PRBS generators, eye measurement, trim search and DAC figures (the dac and trim benches), plots |
 | signoff/ | the locked limits, the configuration and the pending list |
-| tests/ | pytest tests, their inputs in tests/cases/, and the planted fault in tests/faults/ |
+| tests/ | pytest tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | design review, design notes, device table and plots |
 
 ## Ports
