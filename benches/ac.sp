@@ -1,26 +1,9 @@
 * samlux transimpedance, bandwidth and peaking
-.include $ROOT/circuits/tia.spice
-.include $ROOT/circuits/trim_dac.spice
-.include $ROOT/circuits/samlux_core.spice
-.include $ROOT/circuits/samlux.spice
-.include $ROOT/benches/lib/photodiode.spice
-.include $ROOT/benches/lib/line.spice
-.include $ROOT/benches/lib/far_end.spice
-.include $ROOT/benches/lib/output_load.spice
-.include $ROOT/benches/lib/trim_pins.spice
+.include $ROOT/benches/lib/fixture.spice
 
-* supply, bench current and mid-scale code
-vsup vdd 0 {vdd}
-vgnd vss 0 0
-ibias vdd ibias 100u
-rshunt vdd ibias 1meg
-xcode t4 t3 t2 t1 t0 vss trim_pins
-
-xdut iin outp outn t4 t3 t2 t1 t0 ibias vdd vss samlux
 xload outp outn termp termn vss output_load
 
 * unit ac current drawn out of iin
-xpd iin vss photodiode
 isig iin vss dc 0 ac 1
 
 * lone copy of the feedback network, whose dc current into rfout is v(rfin) / r_f alone

@@ -1,20 +1,6 @@
 * samlux differential output reflection against 50 ohm a side
-.include $ROOT/circuits/tia.spice
-.include $ROOT/circuits/trim_dac.spice
-.include $ROOT/circuits/samlux_core.spice
-.include $ROOT/circuits/samlux.spice
-.include $ROOT/benches/lib/photodiode.spice
-.include $ROOT/benches/lib/trim_pins.spice
+.include $ROOT/benches/lib/fixture.spice
 
-* supply, bench current and mid-scale code
-vsup vdd 0 {vdd}
-vgnd vss 0 0
-ibias vdd ibias 100u
-rshunt vdd ibias 1meg
-xcode t4 t3 t2 t1 t0 vss trim_pins
-
-xdut iin outp outn t4 t3 t2 t1 t0 ibias vdd vss samlux
-xpd iin vss photodiode
 
 * 50 ohm ports in place of the lines, driven in antiphase, dc blocked
 vportp sp vss dc 0 ac 0.5

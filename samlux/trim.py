@@ -9,26 +9,8 @@ CODE_BITS = 5
 CODES = 1 << CODE_BITS
 TIMEOUT_SECONDS = 20 * 60
 
-LIBRARIES = (
-    "circuits/tia.spice",
-    "circuits/trim_dac.spice",
-    "circuits/samlux_core.spice",
-    "circuits/samlux.spice",
-    "benches/lib/photodiode.spice",
-    "benches/lib/line.spice",
-    "benches/lib/far_end.spice",
-    "benches/lib/output_load.spice",
-)
-
-FIXTURE = """\
-vsup vdd 0 {vdd}
-vgnd vss 0 0
-ibias vdd ibias 100u
-rshunt vdd ibias 1meg
-xdut iin outp outn t4 t3 t2 t1 t0 ibias vdd vss samlux
-xpd iin vss photodiode
-xload outp outn termp termn vss output_load
-"""
+FIXTURE = "benches/lib/fixture.spice"
+LOAD = "xload outp outn termp termn vss output_load"
 
 RESULT_LINE = re.compile(r"^\s*offset_code_(\d+)\s*=\s*(\S+)\s*$")
 FAILURE_MARKS = ("timestep too small", "simulation(s) aborted", "singular matrix")
@@ -112,15 +94,9 @@ def deck(header, netlist, root):
     lines = ["* samlux offset trim, 32 operating points in one session"]
     lines.append(f".include {Path(header).resolve()}")
     lines.append(f".include {Path(netlist).resolve()}")
-    lines += [f".include {(Path(root) / library).resolve()}" for library in LIBRARIES]
-
-    lines += ["", "* supply, bias and output load"]
-    lines += FIXTURE.splitlines()
-
-    lines += ["", "* trim code sources"]
-    for bit in reversed(range(CODE_BITS)):
-        lines.append(f"rt{bit} d{bit} t{bit} 100")
-        lines.append(f"vt{bit} d{bit} 0 0")
+    # the fixture names the project's files by $ROOT, which only signoff expands in decks
+    fixture = (Path(root) / FIXTURE).read_text().replace("$ROOT", str(Path(root).resolve()))
+    lines += ["", fixture, LOAD, ""]
 
     # a trim one sits exactly at the corner supply, handed to the control block as a vector
     lines.append(".csparam trim_high = {vdd}")

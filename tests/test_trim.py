@@ -322,7 +322,11 @@ def test_deck_includes_header_netlist_and_libraries(tmp_path):
     lines = trim.deck(header, netlist, ROOT).splitlines()
     includes = [line for line in lines if line.startswith(".include ")]
     assert includes[:2] == [f".include {header.resolve()}", f".include {netlist.resolve()}"]
-    assert includes[2:] == [f".include {(ROOT / library).resolve()}" for library in trim.LIBRARIES]
+    fixture = (ROOT / trim.FIXTURE).read_text()
+    expected = [line.replace("$ROOT", str(ROOT.resolve())) for line in fixture.splitlines() if line.startswith(".include ")]
+    assert includes[2:] == expected
+    assert "$ROOT" not in "\n".join(lines)
+    assert trim.LOAD in lines
 
 
 def test_deck_sets_code_21_bits(tmp_path):

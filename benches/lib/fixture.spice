@@ -1,0 +1,31 @@
+* bench fixture: the front end with its supply, bench current, trim pins and photodiode
+.include $ROOT/circuits/tia.spice
+.include $ROOT/circuits/trim_dac.spice
+.include $ROOT/circuits/samlux_core.spice
+.include $ROOT/circuits/samlux.spice
+.include $ROOT/benches/lib/photodiode.spice
+.include $ROOT/benches/lib/line.spice
+.include $ROOT/benches/lib/far_end.spice
+.include $ROOT/benches/lib/output_load.spice
+
+* supply and bench current
+* flat pwl so that the start-up bench can ramp both with alter
+vsup vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+vgnd vss 0 0
+ibias vdd ibias dc 100u pwl(0 100u 1 100u)
+rshunt vdd ibias 1meg
+
+* trim pins through 100 ohm of pad resistance, mid-scale code 10000
+vt4 d4 vss {vdd}
+vt3 d3 vss 0
+vt2 d2 vss 0
+vt1 d1 vss 0
+vt0 d0 vss 0
+rt4 d4 t4 100
+rt3 d3 t3 100
+rt2 d2 t2 100
+rt1 d1 t1 100
+rt0 d0 t0 100
+
+xdut iin outp outn t4 t3 t2 t1 t0 ibias vdd vss samlux
+xpd iin vss photodiode
