@@ -1,78 +1,66 @@
 * samlux start-up, bias current ramped before and after the supply
-.include $ROOT/circuits/tia.spice
-.include $ROOT/circuits/trim_dac.spice
-.include $ROOT/circuits/samlux_core.spice
-.include $ROOT/circuits/samlux.spice
-.include $ROOT/benches/lib/photodiode.spice
-.include $ROOT/benches/lib/line.spice
-.include $ROOT/benches/lib/far_end.spice
-.include $ROOT/benches/lib/output_load.spice
-.include $ROOT/benches/lib/trim_pins.spice
+.include $ROOT/benches/lib/fixture.spice
 
-* bench rail for the bias current, always up
-vbench bench 0 {vdd}
-vgnd vss 0 0
-xcode t4 t3 t2 t1 t0 vss trim_pins
+xload outp outn termp termn vss output_load
 
-* copy a, bias current in the first 100 ns, supply in the next 100 ns
-vsupa vdda 0 dc {vdd} pwl(0 0 100n 0 200n {vdd})
-ibiasa bench ibiasa dc 100u pwl(0 0 100n 100u)
-rshunta bench ibiasa 1meg
-xa iina outpa outna t4 t3 t2 t1 t0 ibiasa vdda vss samlux
-xpda iina vss photodiode
-xloada outpa outna termpa termna vss output_load
-
-* copy b, supply first, bias current after it
-vsupb vddb 0 dc {vdd} pwl(0 0 100n {vdd})
-ibiasb bench ibiasb dc 100u pwl(0 0 100n 0 200n 100u)
-rshuntb bench ibiasb 1meg
-xb iinb outpb outnb t4 t3 t2 t1 t0 ibiasb vddb vss samlux
-xpdb iinb vss photodiode
-xloadb outpb outnb termpb termnb vss output_load
-
+.csparam vdd = {vdd}
 .control
-* live operating point with both supplies and currents up, as every other bench starts
+* live operating point, as every other bench starts
 op
-let live_outpa = v(outpa)
-let live_outna = v(outna)
-let live_ncgma = v(xa.ncgm)
-let live_outpb = v(outpb)
-let live_outnb = v(outnb)
-let live_ncgmb = v(xb.ncgm)
-print live_outpa live_outna live_ncgma live_outpb live_outnb live_ncgmb
+let live_ncgm = v(xdut.ncgm)
+let live_nbias = v(xdut.nbias)
+let live_tia = v(xdut.tia_out)
+let live_ref = v(xdut.ref_out)
+let live_out = v(outp) - v(outn)
+print live_ncgm live_nbias live_tia live_ref live_out
 
-save v(outpa) v(outna) v(xa.ncgm) v(outpb) v(outnb) v(xb.ncgm)
-tran 0.2n 1u
+save v(xdut.ncgm) v(xdut.nbias) v(xdut.tia_out) v(xdut.ref_out) v(outp) v(outn)
 
-* each node settles when it last leaves 1 mV of its live value; one still outside at 1 us never settled
-let tolerance = 1m
-let ramp_end = 200n
-let run_end = 1u
-let settle_ns = 0
-let reached = 1
-let error_outpa = abs(v(outpa) - op1.live_outpa)
-let error_outna = abs(v(outna) - op1.live_outna)
-let error_ncgma = abs(v(xa.ncgm) - op1.live_ncgma)
-let error_outpb = abs(v(outpb) - op1.live_outpb)
-let error_outnb = abs(v(outnb) - op1.live_outnb)
-let error_ncgmb = abs(v(xb.ncgm) - op1.live_ncgmb)
-foreach node outpa outna ncgma outpb outnb ncgmb
-  let error = error_$node
-  meas tran final_error find error at=1u
-  meas tran last_out when error=tolerance cross=last
-  let node_settle = (last_out - ramp_end) * 1e9
-  if final_error > tolerance
-    let node_settle = (run_end - ramp_end) * 1e9
-    let reached = 0
+* bias current in the first 100 ns, supply in the next 100 ns, then the reverse order
+foreach order 1 2
+  if $order = 1
+    set label = bias_first
+    alter @ibias[pwl] = [ 0 0 100n 100u ]
+    alter @vsup[pwl] = [ 0 0 100n 0 200n $&vdd ]
+  else
+    set label = supply_first
+    alter @vsup[pwl] = [ 0 0 100n $&vdd ]
+    alter @ibias[pwl] = [ 0 0 100n 0 200n 100u ]
   end
-  if node_settle < 0
-    let node_settle = 0
-  end
-  echo settle_ns_$node = $&node_settle
-  if node_settle > settle_ns
-    let settle_ns = node_settle
+  tran 0.2n 1u
+  let tolerance = 1m
+  let ramp_end = 200n
+  let run_end = 1u
+  let settle_order = 0
+  let reached_order = 1
+
+  * each node settles when it last leaves 1 mV of its live value; one still outside at 1 us never settled
+  let error_ncgm = abs(v(xdut.ncgm) - op1.live_ncgm)
+  let error_nbias = abs(v(xdut.nbias) - op1.live_nbias)
+  let error_tia = abs(v(xdut.tia_out) - op1.live_tia)
+  let error_ref = abs(v(xdut.ref_out) - op1.live_ref)
+  let error_out = abs(v(outp) - v(outn) - op1.live_out)
+  foreach node ncgm nbias tia ref out
+    let error = error_$node
+    meas tran final_error find error at=1u
+    meas tran last_out when error=tolerance cross=last
+    let node_settle = (last_out - ramp_end) * 1e9
+    if final_error > tolerance
+      let node_settle = (run_end - ramp_end) * 1e9
+      let reached_order = 0
+    end
+    if node_settle < 0
+      let node_settle = 0
+    end
+    echo settle_ns_{$label}_$node = $&node_settle
+    if node_settle > settle_order
+      let settle_order = node_settle
+    end
   end
 end
+
+let settle_ns = max(vector(1) * 0 + tran1.settle_order, tran2.settle_order)
+let reached = tran1.reached_order * tran2.reached_order
 print settle_ns reached
 quit
 .endc

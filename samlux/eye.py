@@ -10,6 +10,10 @@ CORRELATION_STEPS = 100
 PHASE_STEPS = 50
 DELAY_SEARCH_BITS = 4
 
+# a dead chain still shows some millivolts of feedthrough and settling, far below any
+# eye worth reading, so a smaller output span fails the run
+MIN_OUTPUT_SPAN = 5e-3
+
 
 class WaveformError(Exception):
     pass
@@ -101,15 +105,21 @@ def require_span(time, first, last, what):
         )
 
 
-def decode(time, out, source, bit_period, start, bits):
-    delay = chain_delay(time, out, source, bit_period)
+def decode(time, out, source, bit_period, start, bits, min_span=MIN_OUTPUT_SPAN):
     centres = bit_centres(start, bit_period, 0, bits)
-    require_span(time, start, start + bits * bit_period + delay, f"decoding {bits} bits")
-
     sent = source_bits(time, source, centres)
+    if sent.all() or not sent.any():
+        raise WaveformError(f"source holds one level over the {bits} decoded bits")
+
+    delay = chain_delay(time, out, source, bit_period)
+    require_span(time, start, start + bits * bit_period + delay, f"decoding {bits} bits")
     window = (time >= start + delay) & (time <= start + bits * bit_period + delay)
     if not window.any():
         raise WaveformError("no output point in the decoded window")
+    span = out[window].max() - out[window].min()
+    if span < min_span:
+        raise WaveformError(
+            f"output spans {span * 1e3:.3g} mV over the decoded bits, at least {min_span * 1e3:g} mV needed")
     threshold = (out[window].max() + out[window].min()) / 2
     received = np.interp(centres + delay, time, out) > threshold
     return int(np.count_nonzero(sent != received)), delay

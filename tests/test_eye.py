@@ -113,12 +113,14 @@ def committed_pwl():
 def test_committed_pattern_levels_and_edges():
     times, currents = committed_pwl()
     assert np.all(np.diff(times) > 0)
-    assert set(np.round(currents * 1e6, 9)) == {0.0, 50.0}
+    mean = 50e-6 * sum(BITS[:127]) / 127
+    assert set(np.round(currents * 1e6, 4)) == {0.0, 50.0, round(mean * 1e6, 4)}
     assert times[-1] == pytest.approx(START + prbs.PATTERN_BITS * T)
 
     centres = START + (np.arange(prbs.PATTERN_BITS) + 0.5) * T
     assert np.allclose(np.interp(centres, times, currents), 50e-6 * np.array(BITS), atol=1e-12)
-    assert np.all(np.interp(np.linspace(0, START - 13e-12, 50), times, currents) == 0)
+    lead_in = np.interp(np.linspace(0, START - 13e-12, 50), times, currents)
+    assert np.allclose(lead_in, mean, rtol=1e-5, atol=0)
 
     for index in np.nonzero(np.diff(currents))[0]:
         first, last = times[index], times[index + 1]
@@ -204,6 +206,47 @@ def test_filtered_output_against_direct_sampling():
     assert height == pytest.approx(max(dense), abs=2e-3 * 0.2)
     assert height > 0.1
     assert eye.decode(time, out, source, T, START, 254)[0] == 0
+
+
+# dead circuits and dead sources
+
+def test_flat_source_and_flat_output_fail():
+    time, _, _ = synthetic_run(0.5 * T, bit_levels())
+    flat = np.zeros_like(time)
+    with pytest.raises(eye.WaveformError, match="source holds one level"):
+        eye.decode(time, flat, flat, T, START, 32)
+
+
+def test_source_stuck_at_full_current_fails():
+    time, out, _ = synthetic_run(0.5 * T, bit_levels())
+    stuck = np.full_like(time, 50e-6)
+    with pytest.raises(eye.WaveformError, match="source holds one level"):
+        eye.decode(time, out, stuck, T, START, 32)
+    with pytest.raises(eye.WaveformError, match="source holds one level"):
+        eye.eye_height(time, out, stuck, T, START)
+
+
+@pytest.mark.parametrize("swing", [0.0, 1e-3, 4.9e-3])
+def test_output_span_below_floor_fails(swing):
+    time, out, source = synthetic_run(0.5 * T, bit_levels())
+    with pytest.raises(eye.WaveformError, match="output spans"):
+        eye.decode(time, out * swing / (HIGH - LOW), source, T, START, 32)
+
+
+def test_output_span_just_above_floor_decodes():
+    time, out, source = synthetic_run(0.5 * T, bit_levels())
+    errors, _ = eye.decode(time, out * 6e-3 / (HIGH - LOW), source, T, START, 32)
+    assert errors == 0
+
+
+def test_dead_chain_fails_cli(tmp_path):
+    time, out, source = synthetic_run(0.5 * T, bit_levels())
+    path = tmp_path / "dead.txt"
+    write_run(path, time, np.full_like(time, 2e-3), source)
+    result = run_cli(path, "--bits", 32)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "output spans" in result.stderr
 
 
 def test_short_run_is_refused():

@@ -3,7 +3,7 @@
 .subckt far_end inp inn termp termn vss
 
 * coupling, 300 pF, so a PRBS7 run of 7 bits droops about 6% against 50 ohm and the
-* driver's own 50 ohm, and the caps charge within about 0.25 us of power-up
+* driver's own 50 ohm
 xcp inp termp cap_cmim w=447u l=447u
 xcn inn termn cap_cmim w=447u l=447u
 
@@ -11,8 +11,11 @@ xcn inn termn cap_cmim w=447u l=447u
 xrp termp tap vss rppd w=8u l=1.27u
 xrn termn tap vss rppd w=8u l=1.27u
 xct tap vss cap_cmim w=80u l=80u
-* receiver bias, about 30 ohm so that the tap does not slow the charging
-xrt tap vss vss rppd w=10u l=1u
+
+* receiver input common mode at half the supply through about 1 kohm
+* the source is the receiver's own bias, outside the front end
+vrxbias rxbias vss {vdd / 2}
+xrt tap rxbias vss rppd w=1u l=3.6u b=0
 
 * receiver input
 xrxp termp vss cap_cmim w=5.77u l=5.77u
