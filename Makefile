@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 EYE_RUN := build/signoff/samlux.sim.eye/spec/eye/typ
 
-.PHONY: all eye devices line prbs test pytest signoff
+.PHONY: all eye devices line prbs crossings test pytest signoff
 
 all: eye
 
@@ -19,6 +19,10 @@ line:
 
 prbs:
 	$(PYTHON) -m samlux.prbs benches/lib/prbs7.spice
+
+# outside ci: every bench's rows at the crossings that no locked corner covers
+crossings:
+	$(PYTHON) -m samlux.crossings
 
 test: pytest signoff
 

@@ -1,0 +1,109 @@
+import subprocess
+import sys
+from pathlib import Path
+
+CONFIG = "crossings/samlux.toml"
+CORNERS = ("fast_hot_low", "slow_cold_bcs")
+BENCHES = ("ac", "loop", "noise", "s22", "floors", "dac", "startup")
+RUNS = Path("build/crossings")
+REPORT = Path("doc/crossings.rst")
+TIMEOUT_SECONDS = 20 * 60
+
+
+class CrossingError(Exception):
+    pass
+
+
+def table_rows(path):
+    """rows of the table.md that signoff sim writes, as lists of cells"""
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise CrossingError(f"{path}: cannot read ({error.strerror})") from None
+    rows = [line.strip().strip("|").split("|") for line in lines if line.startswith("|")]
+    if len(rows) < 2 or rows[0][0].strip() != "Row":
+        raise CrossingError(f"{path}: no table")
+    header = [cell.strip() for cell in rows[0]]
+    body = [[cell.strip() for cell in row] for row in rows[2:]]
+    for row in body:
+        if len(row) != len(header):
+            raise CrossingError(f"{path}: a row has {len(row)} cells, the header {len(header)}")
+    return header, body
+
+
+def run_bench(bench, corner):
+    out = RUNS / corner / bench
+    if out.exists():
+        subprocess.run(["rm", "-rf", str(out)], check=True)
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out)]
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT_SECONDS)
+    except subprocess.TimeoutExpired:
+        return " ".join(command), None, f"timed out after {TIMEOUT_SECONDS} s"
+    table = out / "spec" / "table.md"
+    if not table.exists():
+        last = (result.stdout + result.stderr).strip().splitlines()
+        return " ".join(command), None, last[-1] if last else f"exit {result.returncode}, no table"
+    return " ".join(command), table_rows(table), None
+
+
+def rst_table(rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines
+
+
+def main():
+    rows = [["Corner", "Bench", "Row", "Limit", "Figure", "Status"]]
+    commands = []
+    failures = 0
+    for corner in CORNERS:
+        for bench in BENCHES:
+            command, table, error = run_bench(bench, corner)
+            commands.append(command)
+            if error:
+                rows.append([corner, bench, "", "", "", f"did not run: {error}"])
+                failures += 1
+                continue
+            header, body = table
+            for row in body:
+                cells = dict(zip(header, row))
+                status = cells["Status"]
+                if not status.startswith("met") and "stretch" not in status:
+                    failures += 1
+                rows.append([corner, bench, cells["Row"], cells["Limit"],
+                             f"{cells['Worst']} {cells['Unit']}", status])
+            print(f"{corner} {bench}: {len(body)} rows")
+
+    text = [
+        "Crossings",
+        "=========",
+        "",
+        "Each block's short benches are run at the two crossings of the specification's ranges that",
+        "no locked corner covers: fast transistors at 1.14 V and 85 C against wcs passives",
+        "(fast_hot_low), and slow transistors at 1.14 V and -40 C against bcs passives",
+        "(slow_cold_bcs). Every row of the sign-off configuration is judged there with its own limit.",
+        f"The table is written by ``make crossings`` (samlux/crossings.py), from the runs below,",
+        "failures included.",
+        "",
+        *rst_table(rows),
+        "",
+        "Runs",
+        "----",
+        "",
+        *[f"- ``{command}``" for command in commands],
+        "",
+    ]
+    REPORT.write_text("\n".join(text))
+    print(f"{REPORT}: {len(rows) - 1} rows, {failures} not met or not run")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except CrossingError as error:
+        print(f"samlux.crossings: {error}", file=sys.stderr)
+        sys.exit(1)
