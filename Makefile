@@ -2,7 +2,13 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 EYE_RUN := build/signoff/samlux.sim.eye/spec/eye/typ
 
-.PHONY: all eye devices line prbs crossings test pytest signoff
+.PHONY: all eye devices line prbs crossings test pytest signoff gds schematic layout-rules layout-png
+
+KLAYOUT ?= klayout
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+CORE_CIRCUITS := samlux_core tia $(notdir $(basename $(wildcard circuits/tia_*.spice))) trim_dac trim_unit
+CORE_SCHEMATIC := $(addprefix build/schematic/,$(addsuffix .spice,$(CORE_CIRCUITS)))
+CORE_GDS := build/gds/samlux_core.gds
 
 all: eye
 
@@ -26,10 +32,31 @@ crossings:
 
 test: pytest signoff
 
+gds: $(CORE_GDS) schematic
+
+$(CORE_GDS): layout/samlux_core.py $(addprefix circuits/,$(addsuffix .spice,$(CORE_CIRCUITS)))
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/samlux_core.py
+
+# lvs refuses the ideal wire-load capacitors, so the core is compared with copies without them
+schematic: $(CORE_SCHEMATIC)
+	@for file in build/schematic/*.spice; do \
+		case " $(CORE_SCHEMATIC) " in *" $$file "*) ;; *) rm -f $$file ;; esac; \
+	done
+
+build/schematic/%.spice: circuits/%.spice
+	@mkdir -p $(@D)
+	grep -v -i '^cw' $< > $@
+
+layout-rules: $(CORE_GDS)
+	$(PYTHON) -m layout.rules $(CORE_GDS)
+
+layout-png: $(CORE_GDS)
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/picture.py
+
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff:
+signoff: gds
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config -j 8"; \
 		signoff run $$config -j 8 || exit 1; \

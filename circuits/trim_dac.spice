@@ -41,9 +41,4 @@ xc4m main replica trim4 nbias vdd vss trim_unit
 xc4n main replica trim4 nbias vdd vss trim_unit
 xc4o main replica trim4 nbias vdd vss trim_unit
 xc4p main replica trim4 nbias vdd vss trim_unit
-
-* estimated wire loads, the steering bus runs the length of the array
-cwmain main vss 6f
-cwrep replica vss 6f
-cwbias nbias vss 10f
 .ends trim_dac

@@ -1,0 +1,660 @@
+import math
+import os
+import re
+from pathlib import Path
+
+import pya
+
+ROOT = Path(os.environ.get("SAMLUX_ROOT", os.getcwd()))
+OUTPUT = ROOT / os.environ.get("SAMLUX_GDS", "build/gds/samlux_core.gds")
+GRID = 0.005
+MIM_AREA = 1.3
+NOTES = set()
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
+    "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0),
+    "v3": (49, 0), "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0),
+}
+TEXT = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25)}
+METALS = ["m1", "m2", "m3", "m4", "m5"]
+VIAS = ["v1", "v2", "v3", "v4"]
+
+# routing widths; every wire stays under the wide-metal thresholds
+WIRE = 0.3
+WIRE_M1 = 0.28
+END = 0.15
+CUT = 0.19
+
+
+# netlists
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.lower())
+    if not match:
+        raise ValueError(f"not a number: {text}")
+    return float(match[1]) * SCALE.get(match[2] or "", 1.0)
+
+
+def read_subcircuits(*paths):
+    found = {}
+    for path in paths:
+        lines = []
+        for raw in path.read_text().splitlines():
+            line = raw.strip()
+            if not line or line.startswith("*"):
+                continue
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+        current = None
+        for line in lines:
+            words = line.split()
+            head = words[0].lower()
+            if head == ".subckt":
+                current = {"ports": [w.lower() for w in words[2:] if "=" not in w], "elements": []}
+                found[words[1].lower()] = current
+            elif head == ".ends":
+                current = None
+            elif current is not None and head.startswith("x"):
+                nodes = [w.lower() for w in words[1:] if "=" not in w]
+                params = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
+                current["elements"].append({"name": head, "nodes": nodes[:-1], "model": nodes[-1], "params": params})
+    return found
+
+
+def tia_devices():
+    """The TIA's transistors and passives, on the TIA's own net names."""
+    circuits = ROOT / "circuits"
+    names = ["tia.spice", "tia_feedback.spice"]
+    names += ["tia_amplifier.spice"] if (circuits / "tia_amplifier.spice").exists() else ["tia_inverter.spice"]
+    subcircuits = read_subcircuits(*(circuits / name for name in names))
+    top = subcircuits["tia"]
+    transistors, passives = [], []
+    for instance in top["elements"]:
+        inner = subcircuits[instance["model"]]
+        nets = dict(zip(inner["ports"], instance["nodes"]))
+        for element in inner["elements"]:
+            pins = [nets.get(node, f"{instance['name']}.{node}") for node in element["nodes"]]
+            device = {"name": element["name"], "model": element["model"], "pins": pins,
+                      **{key: number(value) * 1e6 for key, value in element["params"].items() if key in ("w", "l")},
+                      "ng": int(number(element["params"].get("ng", "1")))}
+            if element["model"] in ("sg13_lv_nmos", "sg13_lv_pmos"):
+                transistors.append(device)
+            elif element["model"] == "rppd" and pins[2] == "vss" or element["model"] == "cap_cmim":
+                passives.append(device)
+            else:
+                raise SystemExit(f"{instance['model']}: no layout for {element['model']} {element['name']} on {pins}")
+    return transistors, passives
+
+
+def tia_stages(transistors):
+    """Inverters in signal order, each with the diode-connected loads on its output."""
+    inverters = []
+    for nmos in (t for t in transistors if t["model"] == "sg13_lv_nmos"):
+        drain, gate = nmos["pins"][0], nmos["pins"][1]
+        partner = [t for t in transistors if t["model"] == "sg13_lv_pmos" and t["pins"][0] == drain and t["pins"][1] == gate]
+        if len(partner) != 1:
+            raise SystemExit(f"{nmos['name']} has no single pmos partner")
+        if nmos["pins"][2:] != ["vss", "vss"] or partner[0]["pins"][2:] != ["vdd", "vdd"]:
+            raise SystemExit(f"{nmos['name']} and {partner[0]['name']} are not an inverter between the rails")
+        inverters.append({"gate": gate, "drain": drain, "n": nmos, "p": partner[0], "diode": gate == drain})
+    if len(inverters) * 2 != len(transistors):
+        raise SystemExit("the amplifier holds transistors that are not inverters")
+    stages, net = [], "in"
+    while True:
+        driven = [i for i in inverters if i["gate"] == net and not i["diode"]]
+        if not driven:
+            break
+        stage = driven[0]
+        loads = [i for i in inverters if i["diode"] and i["drain"] == stage["drain"]]
+        stages.append({"gate": net, "drain": stage["drain"], "columns": [stage, *loads]})
+        net = stage["drain"]
+    if net != "out" or sum(len(s["columns"]) for s in stages) != len(inverters):
+        raise SystemExit("the amplifier is not a chain of inverters from in to out")
+    return stages
+
+
+UNIT_PINS = {
+    "xmcell": ["tail", "nbias", "vss", "vss"], "xmon": ["main", "bit", "tail", "vss"],
+    "xmoff": ["replica", "bitb", "tail", "vss"], "xmin": ["bitb", "bit", "vss", "vss"],
+    "xmip": ["bitb", "bit", "vdd", "vdd"],
+}
+
+
+def trim_units():
+    """Sizes of the unit's devices, and the bit of every unit."""
+    subcircuits = read_subcircuits(ROOT / "circuits/trim_dac.spice", ROOT / "circuits/trim_unit.spice")
+    unit = subcircuits["trim_unit"]
+    if {e["name"]: e["nodes"] for e in unit["elements"]} != UNIT_PINS:
+        raise SystemExit("trim_unit is not wired as the layout draws it")
+    sizes = {e["name"]: (number(e["params"]["w"]) * 1e6, number(e["params"]["l"]) * 1e6, int(number(e["params"].get("ng", "1"))))
+             for e in unit["elements"]}
+    bits = [int(i["nodes"][2][-1]) for i in subcircuits["trim_dac"]["elements"] if i["model"] == "trim_unit"]
+    return sizes, bits
+
+
+# geometry
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Canvas:
+    def __init__(self, layout, cell, trans=None):
+        self.layout, self.cell = layout, cell
+        self.trans = trans or pya.DTrans()
+        self.index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+        self.text = {name: layout.layer(*spec) for name, spec in TEXT.items()}
+
+    def view(self, trans):
+        """The same cell, drawn through one more placement."""
+        return Canvas(self.layout, self.cell, self.trans * trans)
+
+    def box(self, layer, x1, y1, x2, y2, cell=None):
+        box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+        if cell is None:
+            self.cell.shapes(self.index[layer]).insert(box.transformed(self.trans))
+        else:
+            cell.shapes(self.index[layer]).insert(box)
+
+    def hwire(self, layer, x1, x2, y, width=None):
+        width = width or (WIRE_M1 if layer == "m1" else WIRE)
+        self.box(layer, min(x1, x2) - END, y - width / 2, max(x1, x2) + END, y + width / 2)
+
+    def vwire(self, layer, x, y1, y2, width=None):
+        width = width or (WIRE_M1 if layer == "m1" else WIRE)
+        self.box(layer, x - width / 2, min(y1, y2) - END, x + width / 2, max(y1, y2) + END)
+
+    def via(self, x, y, lower, upper, pad=0.4):
+        """Cuts from metal lower to metal upper (1 = Metal1), with pads on the metals between."""
+        x, y = snap(x), snap(y)
+        for level in range(lower, upper):
+            self.box(VIAS[level - 1], x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+        for level in range(lower + 1, upper):
+            self.box(METALS[level - 1], x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.text[layer]).insert(pya.DText(text, pya.DTrans(pya.DVector(snap(x), snap(y)))))
+
+    def place(self, child, trans):
+        self.cell.insert(pya.DCellInstArray(child.cell_index(), self.trans * trans))
+
+    def pcell(self, name, params):
+        cell = self.layout.create_cell(name, "SG13_dev", params)
+        if cell is None:
+            raise SystemExit(f"SG13_dev has no PCell {name}; run under klayout with KLAYOUT_PATH set to the kit's klayout folder")
+        return cell
+
+    def boxes(self, cell, layer):
+        region = pya.Region(cell.begin_shapes_rec(self.index[layer])).merged()
+        return sorted((polygon.bbox().to_dtype(self.layout.dbu) for polygon in region.each()), key=lambda b: (b.left, b.bottom))
+
+
+def um(value):
+    return f"{value:.4g}u"
+
+
+class Transistor:
+    """A kit MOS with a poly gate strap on top, a Metal1 source bar below and a Metal2 drain strap across."""
+
+    def __init__(self, canvas, kind, w, l, ng, drain_y=None):
+        if w / ng < 0.3:
+            raise SystemExit(f"{kind} w={w:g}u ng={ng}: fingers under 0.3 um leave no room for the drain via")
+        key = f"{kind}_w{w:g}_l{l:g}_ng{ng}_d{drain_y}".replace(".", "p")
+        layout = canvas.layout
+        existing = layout.cell(key)
+        device = canvas.pcell(kind, {"w": um(w), "l": um(l), "ng": str(ng)})
+        columns = canvas.boxes(device, "m1")
+        fingers = canvas.boxes(device, "poly")
+        active = max(canvas.boxes(device, "activ"), key=lambda b: b.area())
+        self.wf = wf = active.height()
+        self.left, self.right = columns[0].left, columns[-1].right
+        self.finger_x = [f.center().x for f in fingers]
+        if existing is not None:
+            self.cell = existing
+        else:
+            self.cell = cell = layout.create_cell(key)
+            cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans()))
+            box = lambda layer, *xy: canvas.box(layer, *xy, cell=cell)
+
+            # gate strap
+            poly_left = min(fingers[0].left, self.finger_x[0] - 0.15)
+            poly_right = max(fingers[-1].right, self.finger_x[-1] + 0.15)
+            box("poly", poly_left, wf + 0.10, poly_right, wf + 0.48)
+            for x in self.finger_x:
+                box("cont", x - 0.08, wf + 0.25, x + 0.08, wf + 0.41)
+            box("m1", min(self.left, self.finger_x[0] - 0.13), wf + 0.20, max(self.right, self.finger_x[-1] + 0.13), wf + 0.46)
+
+            # source bar
+            for column in columns[0::2]:
+                box("m1", column.left, -0.40, column.right, 0.05)
+            box("m1", self.left, -0.70, self.right, -0.40)
+
+            # drain strap
+            dy = wf / 2 if drain_y is None else drain_y
+            drains = [c.center().x for c in columns[1::2]]
+            for x in drains:
+                # tall enough to meet M1.d on the narrowest fingers, yet 0.18 um clear of the gate strap
+                box("m1", x - 0.135, max(dy - 0.185, -0.1), x + 0.135, min(dy + 0.185, wf + 0.02))
+                box("v1", x - CUT / 2, dy - CUT / 2, x + CUT / 2, dy + CUT / 2)
+            left, right = drains[0] - 0.15, drains[-1] + 0.15
+            if right - left < 0.6:
+                middle = (left + right) / 2
+                left, right = middle - 0.3, middle + 0.3
+            box("m2", left, dy - 0.15, right, dy + 0.15)
+        self.drain_y = wf / 2 if drain_y is None else drain_y
+        self.drain_x = [c.center().x for c in columns[1::2]]
+        self.gate_y = wf + 0.33
+
+
+def place(canvas, transistor, x, y, flip=False):
+    """Places a transistor; flip mirrors it about its own base line, so its gate strap faces down."""
+    canvas.place(transistor.cell, pya.DTrans(pya.DTrans.M0 if flip else pya.DTrans.R0, pya.DVector(snap(x), snap(y))))
+    sign = -1 if flip else 1
+    return lambda local_y: y + sign * local_y
+
+
+# tia
+
+GAP = 3.0
+RAIL_IN, RAIL_OUT = 0.40, 2.20
+PITCH = 1.0
+
+
+def inverter_column(canvas, column, x0, y0, top, gate_y, drain_y):
+    """Nmos from y0 up, pmos mirrored down from top so the gates face; gate pad left, drain link right."""
+    n = Transistor(canvas, "nmos", column["n"]["w"], column["n"]["l"], column["n"]["ng"])
+    p = Transistor(canvas, "pmos", column["p"]["w"], column["p"]["l"], column["p"]["ng"])
+    ny = place(canvas, n, x0, y0)
+    py = place(canvas, p, x0, top, flip=True)
+    gate_x = x0 + 0.45
+    drain_x = x0 + max(n.right, p.right) + 0.45
+
+    canvas.box("m1", gate_x - WIRE_M1 / 2, ny(n.wf + 0.20), gate_x + WIRE_M1 / 2, py(p.wf + 0.20))
+    canvas.via(gate_x, gate_y, 1, 2)
+    canvas.box("m2", gate_x - 0.2, gate_y - 0.2, gate_x + 0.2, gate_y + 0.2)
+    canvas.hwire("m2", x0 + n.drain_x[0], drain_x, ny(n.drain_y))
+    canvas.hwire("m2", x0 + p.drain_x[0], drain_x, py(p.drain_y))
+    canvas.vwire("m2", drain_x, ny(n.drain_y), py(p.drain_y))
+    if column["diode"]:
+        canvas.hwire("m2", gate_x, drain_x, gate_y)
+    else:
+        canvas.via(gate_x, gate_y, 2, 3)
+    canvas.via(drain_x, drain_y, 2, 3)
+    return {"gate": gate_x, "drain": drain_x, "left": x0 + min(n.left, p.left), "right": drain_x + END,
+            "pmos": (x0 + p.left - 0.31, x0 + p.right + 0.31)}
+
+
+def draw_rows(canvas, stages, right):
+    """One row per stage, stacked upwards; its inverter sits at the right, its loads to the left."""
+    rows, y0 = [], 0.0
+    for stage in stages:
+        sized = [(c, Transistor(canvas, "nmos", c["n"]["w"], c["n"]["l"], c["n"]["ng"]),
+                  Transistor(canvas, "pmos", c["p"]["w"], c["p"]["l"], c["p"]["ng"])) for c in stage["columns"]]
+        n_wf = max(n.wf for _, n, _ in sized)
+        p_wf = max(p.wf for _, _, p in sized)
+        top = y0 + n_wf + GAP + p_wf
+        gate_y, drain_y = y0 + n_wf + GAP / 2 - 0.4, y0 + n_wf + GAP / 2 + 0.4
+        placed, x_right = [], right
+        for column, n, p in sized:
+            width = max(n.right, p.right) + 0.45 + END
+            placed.append(inverter_column(canvas, column, x_right - width, y0, top, gate_y, drain_y))
+            x_right -= width + 1.2
+        rows.append({"stage": stage, "columns": placed, "bottom": y0, "top": top, "gate_y": gate_y, "drain_y": drain_y,
+                     "left": min(c["left"] for c in placed), "right": right, "p_wf": p_wf})
+        y0 = top + RAIL_OUT + 0.05 + 1.0 + RAIL_OUT
+    return rows
+
+
+def draw_rails(canvas, rows, left, right):
+    """Vss rail with a substrate tie under every row, vdd rail with an n-well tie over it."""
+    for row in rows:
+        bottom, top = row["bottom"], row["top"]
+        canvas.box("m1", left, bottom - RAIL_OUT, right, bottom - RAIL_IN)
+        canvas.box("m1", left, top + RAIL_IN, right, top + RAIL_OUT)
+        # ties stop 1 um short of the axis, so the mirrored ties' buried layers keep NBL.b apart
+        tie_left, tie_right = row["left"] - 0.5, right - 1.0
+        tie = canvas.pcell("ptap1", {"w": um(tie_right - tie_left), "l": "0.8u"})
+        canvas.place(tie, pya.DTrans(pya.DVector(snap(tie_left), snap(bottom - 1.85))))
+        tie = canvas.pcell("ntap1", {"w": um(tie_right - tie_left), "l": "1u"})
+        canvas.place(tie, pya.DTrans(pya.DVector(snap(tie_left), snap(top + 0.95))))
+        well_left = min([tie_left - 0.24] + [c["pmos"][0] for c in row["columns"]])
+        canvas.box("nwell", well_left, top - row["p_wf"] - 0.31, right, top + RAIL_OUT + 0.05)
+
+
+def draw_tia(canvas, transistors, passives, extra=()):
+    """One TIA left of the core axis at x = 0; the other is its mirror image."""
+    stages = tia_stages(transistors)
+    rows = draw_rows(canvas, stages, -1.0)
+
+    # channel of spines; the input sits next to the rows and far from the output, to keep coupling across R_F low
+    nets = ["in", "vss", "vdd", "out"]
+    channel_right = min(r["left"] for r in rows) - 1.5
+    spine = {net: channel_right - k * PITCH for k, net in enumerate(nets)}
+    channel_left = min(spine.values())
+    reach = {net: [] for net in spine}
+    draw_rails(canvas, rows, spine["vdd"] - 0.3, 0.0)
+    for row in rows:
+        canvas.via(spine["vss"], row["bottom"] - 1.3, 1, 2)
+        canvas.via(spine["vdd"], row["top"] + 1.3, 1, 2)
+        reach["vss"].append(row["bottom"] - 1.3)
+        reach["vdd"].append(row["top"] + 1.3)
+
+    # row tracks; an inner node climbs straight up on Metal4 from one stage's output to the next stage's input
+    for k, row in enumerate(rows):
+        stage, first, last = row["stage"], row["columns"][0], row["columns"][-1]
+        if stage["gate"] in spine:
+            canvas.hwire("m3", spine[stage["gate"]], first["gate"], row["gate_y"])
+            canvas.via(spine[stage["gate"]], row["gate_y"], 2, 3)
+            reach[stage["gate"]].append(row["gate_y"])
+        else:
+            below = rows[k - 1]
+            riser = below["columns"][0]["drain"]
+            canvas.hwire("m3", first["gate"], riser, row["gate_y"])
+            canvas.via(riser, row["gate_y"], 3, 4)
+            canvas.vwire("m4", riser, below["drain_y"], row["gate_y"])
+            canvas.via(riser, below["drain_y"], 3, 4)
+        if stage["drain"] in spine:
+            canvas.hwire("m3", spine[stage["drain"]], first["drain"], row["drain_y"])
+            canvas.via(spine[stage["drain"]], row["drain_y"], 2, 3)
+            reach[stage["drain"]].append(row["drain_y"])
+        else:
+            canvas.hwire("m3", last["drain"] - 0.3, first["drain"], row["drain_y"])
+
+    # passives left of the channel, their tracks in a field above the rows
+    field = rows[-1]["top"] + RAIL_OUT + 1.5
+    devices = list(passives) + list(extra)
+    # one track a net, with vss between output and input to shield R_F's ends from each other
+    order = ["out"] + [net for net in spine if net not in ("out", "vss", "in")] + ["vss", "in"]
+    used = {pin for device in devices for pin in device["pins"][:2]}
+    track = {net: field + k * 1.0 for k, net in enumerate(n for n in order if n in used)}
+    base = max(track.values()) + 1.5
+    x = channel_left - 1.5
+    terminals = []
+    for device in devices:
+        if device["model"] == "rppd":
+            resistor = canvas.pcell("rppd", {"w": um(device["w"]), "l": um(device["l"]), "b": "0"})
+            x -= device["w"] + 1.2
+            origin_y = base + 0.61
+            canvas.place(resistor, pya.DTrans(pya.DVector(snap(x), snap(origin_y))))
+            middle = x + device["w"] / 2
+            low_y, high_y = origin_y - 0.28, origin_y + device["l"] + 0.28
+            canvas.via(middle, low_y, 1, 2)
+            canvas.box("m2", middle - 0.15, low_y - 0.2, middle + 0.15, low_y + 0.15)
+            terminals.append((device["pins"][0], middle, low_y))
+            side = x + device["w"] + 0.45
+            canvas.via(middle, high_y, 1, 2)
+            canvas.hwire("m2", middle, side, high_y)
+            terminals.append((device["pins"][1], side, high_y))
+            x -= 0.6
+        else:
+            x -= device["w"] + 0.6 + 3.0
+            origin = (x, base + 1.6)
+            length = device["l"]
+            if device["w"] * length < MIM_AREA:
+                # MIM.f: grow the length to the next grid step, a change that stays inside the lvs size tolerance
+                length = math.ceil(MIM_AREA / device["w"] / GRID) * GRID
+                NOTES.add(f"note: {device['name']} is drawn {device['w']:g} x {length:g} um to meet MIM.f")
+            capacitor = canvas.pcell("cmim", {"w": um(device["w"]), "l": um(length)})
+            canvas.place(capacitor, pya.DTrans(pya.DVector(snap(origin[0]), snap(origin[1]))))
+            middle_x, middle_y = snap(origin[0] + device["w"] / 2), snap(origin[1] + length / 2)
+
+            # bottom plate by a Metal5 tab below the plate
+            tab_y = origin[1] - 0.6 - 0.55
+            canvas.box("m5", middle_x - 0.3, tab_y - 0.3, middle_x + 0.3, origin[1] - 0.5)
+            canvas.via(middle_x, tab_y, 2, 5)
+            canvas.box("m2", middle_x - 0.15, tab_y - 0.2, middle_x + 0.15, tab_y + 0.2)
+            terminals.append((device["pins"][1], middle_x, tab_y))
+
+            # top plate by a TopMetal1 strap out to the right, down through a Metal5 island
+            via_x = snap(origin[0] + device["w"] + 0.6 + 0.3 + 0.31)
+            canvas.box("tm1", min(middle_x - 0.82, origin[0]), middle_y - 0.82, via_x + 0.82, middle_y + 0.82)
+            canvas.box("tv1", via_x - 0.21, middle_y - 0.21, via_x + 0.21, middle_y + 0.21)
+            canvas.box("m5", via_x - 0.31, middle_y - 0.31, via_x + 0.31, middle_y + 0.31)
+            canvas.via(via_x, middle_y, 2, 5)
+            canvas.box("m2", via_x - 0.15, middle_y - 0.2, via_x + 0.15, middle_y + 0.2)
+            terminals.append((device["pins"][0], via_x, middle_y))
+            x -= 0.6
+    for net, y in track.items():
+        ends = [tx for pin, tx, _ in terminals if pin == net]
+        canvas.hwire("m3", min(ends), spine[net], y)
+        canvas.via(spine[net], y, 2, 3)
+        reach[net].append(y)
+    for net, tx, ty in terminals:
+        canvas.vwire("m2", tx, track[net], ty)
+        canvas.via(tx, track[net], 2, 3)
+    return {"spine": spine, "reach": reach, "bottom": rows[0]["bottom"] - RAIL_OUT}
+
+
+# trim dac
+
+BITS = ["trim0", "trim1", "trim2", "trim3", "trim4"]
+CORE_ROWS, CORE_COLUMNS = 2, 16
+
+
+def centroid_plan(bits, rows, columns):
+    """Slots of the core, filled in point-symmetric pairs so every bit's centroid is the array's centre."""
+    mirror = lambda rc: (rows - 1 - rc[0], columns - 1 - rc[1])
+    pairs = sorted(((r, c) for r in range(rows) for c in range(columns) if (r, c) < mirror((r, c))),
+                   key=lambda rc: ((rc[0] - (rows - 1) / 2) ** 2 + (rc[1] - (columns - 1) / 2) ** 2, rc))
+    counts = {bit: bits.count(bit) for bit in set(bits)}
+    if rows * columns != len(bits) + 1 or any(counts[bit] != 2 ** bit for bit in counts) or 0 not in counts:
+        raise SystemExit("the trim dac is not 31 binary-weighted units")
+
+    # the unpaired unit of bit 0 takes the centre pair, with a dummy as its twin
+    first = pairs.pop(0)
+    plan = {first: 0, mirror(first): None}
+    wanted = {bit: counts[bit] // 2 for bit in counts if bit > 0}
+    given = {bit: 0 for bit in wanted}
+    for k, pair in enumerate(pairs, 1):
+        open_bits = [b for b in wanted if given[b] < wanted[b]]
+        bit = max(open_bits, key=lambda b: (wanted[b] * k / len(pairs) - given[b], b))
+        given[bit] += 1
+        plan[pair] = plan[mirror(pair)] = bit
+    return plan
+
+
+class Unit:
+    """A trim unit upright: the current cell with its drain up, the bit inverter, then the steering pair.
+
+    Two rows face each other about main_y, where the shared main input line runs.
+    """
+
+    def __init__(self, canvas, sizes):
+        self.current = c = Transistor(canvas, "nmos", *sizes["xmcell"])
+        self.on = Transistor(canvas, "nmos", *sizes["xmon"])
+        self.off = Transistor(canvas, "nmos", *sizes["xmoff"])
+        self.inverter_n = n = Transistor(canvas, "nmos", *sizes["xmin"])
+        self.inverter_p = p = Transistor(canvas, "pmos", *sizes["xmip"])
+
+        # the current cell is turned a quarter: its (x, y) lands on (X - y, Y0 + x)
+        self.X, self.Y0 = 0.34 + c.wf + 0.46, RAIL_OUT + 0.6
+        self.gate_x = self.X - c.gate_y
+        self.tail_x = self.X - c.drain_y
+        self.tail_y = self.Y0 + c.drain_x[-1]
+        cell_top = self.Y0 + max(c.right, c.drain_x[-1] + 0.3)
+        self.nbias_y = self.Y0 + 1.5
+        self.bit_y = {net: self.Y0 + 3.0 + 0.8 * k for k, net in enumerate(BITS)}
+        if max(self.bit_y.values()) > cell_top - 2.0:
+            raise SystemExit("the current cell is too short for the bit lines beside it")
+
+        self.inverter_x = self.X + 0.5
+        self.bit_x = 0.2
+        self.inverter_y = cell_top + 2.5
+        self.well_top = self.inverter_y + n.wf + 2.0 + p.wf
+        self.link_x = self.inverter_x + max(n.right, p.right) + 0.45
+        self.switch_y = self.well_top + 3.3
+        self.on_x = 0.3
+        self.off_x = self.on_x + self.on.right + 0.9
+        # short drain stubs keep the inputs light: replica line just below the pair, main line just above
+        self.replica_y = self.switch_y - 0.9
+        self.main_y = self.switch_y + max(self.on.wf, self.off.wf) + 1.46
+        self.width = max(self.link_x + 0.44, self.X + 0.7 + 1.0)
+
+    def draw(self, canvas, bit):
+        c = self.current
+        canvas.place(c.cell, pya.DTrans(pya.DTrans.R90, pya.DVector(snap(self.X), snap(self.Y0))))
+        canvas.box("m1", self.X + 0.4, RAIL_OUT - 0.3, self.X + 0.7, self.Y0 + 0.2)
+        if bit is None:
+            canvas.box("m1", self.gate_x - 0.13, RAIL_OUT - 0.3, self.gate_x + 0.13, self.Y0 + 0.3)
+            canvas.vwire("m2", self.tail_x, 1.0, self.tail_y)
+            canvas.via(self.tail_x, 1.0, 1, 2)
+            return
+        canvas.via(self.gate_x, self.nbias_y, 1, 3)
+
+        # bit inverter, nmos up and pmos mirrored down so the gates face
+        n, p = self.inverter_n, self.inverter_p
+        x, y = self.inverter_x, self.inverter_y
+        place(canvas, n, x, y)
+        place(canvas, p, x, self.well_top, flip=True)
+        gate_x, gate_y = x + 0.45, y + n.wf + 1.0
+        canvas.box("m1", gate_x - WIRE_M1 / 2, y + n.wf + 0.2, gate_x + WIRE_M1 / 2, self.well_top - p.wf - 0.2)
+        canvas.via(gate_x, gate_y, 1, 3)
+        canvas.hwire("m3", self.bit_x, gate_x, gate_y)
+        canvas.via(self.bit_x, gate_y, 2, 3)
+        canvas.hwire("m2", x + n.drain_x[0], self.link_x, y + n.drain_y)
+        canvas.hwire("m2", x + p.drain_x[0], self.link_x, self.well_top - p.drain_y)
+
+        # steering pair on a shared tail
+        on, off, switch_y = self.on, self.off, self.switch_y
+        place(canvas, on, self.on_x, switch_y)
+        place(canvas, off, self.off_x, switch_y)
+        canvas.box("m1", self.on_x + on.left, switch_y - 0.70, self.off_x + off.right, switch_y - 0.40)
+        canvas.via(self.tail_x, switch_y - 0.55, 1, 2)
+        canvas.vwire("m2", self.tail_x, self.tail_y, switch_y - 0.55)
+
+        # bit to the line and the main switch, bitb to the replica switch
+        on_gate, off_gate = switch_y + on.gate_y, switch_y + off.gate_y
+        canvas.box("m1", self.bit_x - 0.15, on_gate - 0.13, self.on_x + on.left, on_gate + 0.13)
+        canvas.via(self.bit_x, on_gate, 1, 2)
+        canvas.vwire("m2", self.bit_x, self.bit_y[f"trim{bit}"], on_gate)
+        canvas.via(self.bit_x, self.bit_y[f"trim{bit}"], 2, 3)
+        canvas.box("m1", self.off_x + off.right, off_gate - 0.13, self.link_x + 0.15, off_gate + 0.13)
+        canvas.via(self.link_x, off_gate, 1, 2)
+        canvas.vwire("m2", self.link_x, y + n.drain_y, off_gate)
+
+        # drains to the input lines
+        for device, origin, line in ((on, self.on_x, self.main_y), (off, self.off_x, self.replica_y)):
+            stub = origin + device.drain_x[-1]
+            canvas.vwire("m2", stub, switch_y + device.drain_y, line)
+            canvas.via(stub, line, 2, 3)
+
+
+def draw_dac(canvas, sizes, bits, x_left, risers):
+    """Two facing rows of upright units with a dummy column at each end, from y = 0 up.
+
+    The input lines leave on Metal4 at the x that risers gives for main and replica.
+    """
+    unit = Unit(canvas, sizes)
+    plan = centroid_plan(bits, CORE_ROWS, CORE_COLUMNS)
+    columns = CORE_COLUMNS + 2
+    x_right = x_left + columns * unit.width
+    strap = {net: x_left - 1.5 - k * PITCH for k, net in enumerate(["nbias", *BITS, "vss", "vdd"])}
+    top = 2 * unit.main_y
+    p = unit.inverter_p
+    for r in range(CORE_ROWS):
+        row = canvas.view(pya.DTrans(pya.DTrans.M0, pya.DVector(0, snap(top))) if r else pya.DTrans())
+        for c in range(columns):
+            slot = (r, c - 1)
+            unit.draw(row.view(pya.DTrans(pya.DVector(snap(x_left + c * unit.width), 0))), plan.get(slot))
+
+        # rails and their ties
+        rails = [("vss", 0.0, RAIL_OUT, "ptap1", 0.5, "0.8u"),
+                 ("vss", unit.inverter_y - RAIL_OUT, unit.inverter_y - RAIL_IN, "ptap1", unit.inverter_y - 1.85, "0.8u"),
+                 ("vdd", unit.well_top + RAIL_IN, unit.well_top + RAIL_OUT, "ntap1", unit.well_top + 0.95, "1u")]
+        for net, bottom, upper, tie_name, tie_y, tie_l in rails:
+            row.box("m1", strap[net] - 0.3, bottom, x_right, upper)
+            row.via(strap[net], (bottom + upper) / 2, 1, 2)
+            tie = row.pcell(tie_name, {"w": um(x_right - x_left - 1.0), "l": tie_l})
+            row.place(tie, pya.DTrans(pya.DVector(snap(x_left + 0.5), snap(tie_y))))
+        row.box("nwell", x_left + 0.2, unit.well_top - p.wf - 0.31, x_right - 0.2, unit.well_top + RAIL_OUT + 0.05)
+
+        # bias and bit lines over the current cells, replica line under the switches
+        for net, y in [("nbias", unit.nbias_y), *unit.bit_y.items()]:
+            row.hwire("m3", strap[net], x_right - 0.3, y)
+            row.via(strap[net], y, 2, 3)
+        row.hwire("m3", x_left + 0.3, x_right - 0.3, unit.replica_y)
+        row.via(risers["replica"], unit.replica_y, 3, 4)
+    canvas.hwire("m3", x_left + 0.3, x_right - 0.3, unit.main_y)
+    canvas.via(risers["main"], unit.main_y, 3, 4)
+    for net, x in strap.items():
+        canvas.vwire("m2", x, 0.5, top - 0.5)
+    return {"strap": strap, "top": top, "start": {"main": unit.main_y, "replica": unit.replica_y}}
+
+# core
+
+def replica_load():
+    core = read_subcircuits(ROOT / "circuits/samlux_core.spice")["samlux_core"]
+    loads = [e for e in core["elements"] if e["model"] == "cap_cmim"]
+    if len(loads) != 1:
+        raise SystemExit("samlux_core should hold exactly one cap_cmim, the replica input load")
+    load = loads[0]
+    return {"name": load["name"], "model": "cap_cmim", "pins": ["in", "vss"],
+            "w": number(load["params"]["w"]) * 1e6, "l": number(load["params"]["l"]) * 1e6}
+
+
+def build():
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    top = layout.create_cell("samlux_core")
+    canvas = Canvas(layout, top)
+
+    transistors, passives = tia_devices()
+    main_cell, replica_cell = layout.create_cell("tia_main"), layout.create_cell("tia_replica")
+    main = draw_tia(Canvas(layout, main_cell), transistors, passives)
+    replica = draw_tia(Canvas(layout, replica_cell), transistors, passives, extra=[replica_load()])
+
+    sizes, bits = trim_units()
+    width = Unit(canvas, sizes).width
+    risers = {"main": main["spine"]["in"], "replica": -replica["spine"]["in"]}
+    dac = draw_dac(canvas, sizes, bits, -(CORE_COLUMNS + 2) * width / 2, risers)
+
+    # supply links from the dac straps, then the input risers up into the tia spines
+    links = {net: dac["top"] + 1.5 + k * 0.8 for k, net in enumerate(["vss", "vdd", "in"])}
+    tia_y = max(links.values()) + 2.0 - main["bottom"]
+    canvas.place(main_cell, pya.DTrans(pya.DVector(0, snap(tia_y))))
+    canvas.place(replica_cell, pya.DTrans(pya.DTrans.M90, pya.DVector(0, snap(tia_y))))
+    for side, x in risers.items():
+        canvas.vwire("m4", x, dac["start"][side], links["in"])
+        canvas.via(x, links["in"], 2, 4)
+    ends = {("main", "in"): links["in"], ("replica", "in"): links["in"],
+            ("main", "vss"): links["vss"], ("main", "vdd"): links["vdd"]}
+    # each spine runs only between its own connections, to keep the inner nodes light
+    spine_x, spine_low = {}, {}
+    for side, tia in (("main", main), ("replica", replica)):
+        for net, x in tia["spine"].items():
+            x = x if side == "main" else -x
+            spine_x[side, net] = x
+            points = [tia_y + y for y in tia["reach"][net]] + ([ends[side, net]] if (side, net) in ends else [])
+            spine_low[side, net] = min(points)
+            canvas.vwire("m2", x, min(points), max(max(points), min(points) + 0.5))
+    for net in ("vss", "vdd"):
+        strap, y = dac["strap"][net], links[net]
+        canvas.vwire("m2", strap, dac["top"] - 0.5, y)
+        canvas.hwire("m3", strap, spine_x["main", net], y)
+        canvas.via(strap, y, 2, 3)
+        canvas.via(spine_x["main", net], y, 2, 3)
+
+    # port labels
+    for name, key in (("iin", ("main", "in")), ("tia_out", ("main", "out")), ("ref_out", ("replica", "out")),
+                      ("vdd", ("main", "vdd")), ("vss", ("main", "vss"))):
+        canvas.label("m2", name, spine_x[key], spine_low[key])
+    for net in ["trim4", "trim3", "trim2", "trim1", "trim0", "nbias"]:
+        canvas.label("m2", net, dac["strap"][net], dac["top"] - 0.5)
+
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    options = pya.SaveLayoutOptions()
+    options.write_context_info = False
+    layout.write(str(OUTPUT), options)
+    for note in sorted(NOTES):
+        print(note)
+    print(f"wrote {OUTPUT} ({top.dbbox().width():.1f} x {top.dbbox().height():.1f} um)")
+
+
+build()
