@@ -1,4 +1,4 @@
-* samlux transimpedance, bandwidth and peaking
+* samlux transimpedance, bandwidth and peaking, with the tia's cells and the later blocks apart
 .include $ROOT/benches/lib/fixture.spice
 
 xload outp outn termp termn vss output_load
@@ -6,7 +6,7 @@ xload outp outn termp termn vss output_load
 * unit ac current drawn out of iin
 isig iin vss dc 0 ac 1
 
-* lone copy of the feedback network, whose dc current into rfout is v(rfin) / r_f alone
+* lone copy of the feedback network, read at dc for r_f and r_lift
 xrfcheck rfin rfout vss tia_feedback
 vrfin rfin vss dc 0.1
 vrfout rfout vss dc 0
@@ -14,29 +14,41 @@ vrfout rfout vss dc 0
 .control
 op
 
-* inverter small-signal values at the operating point, for the pole placement
-let gm_total = @n.xdut.xcore.xmain.xinverter.xmn.nsg13_lv_nmos[gm] + @n.xdut.xcore.xmain.xinverter.xmp.nsg13_lv_pmos[gm]
-let gds_total = @n.xdut.xcore.xmain.xinverter.xmn.nsg13_lv_nmos[gds] + @n.xdut.xcore.xmain.xinverter.xmp.nsg13_lv_pmos[gds]
-let cgd_n = @n.xdut.xcore.xmain.xinverter.xmn.nsg13_lv_nmos[cgd] + @n.xdut.xcore.xmain.xinverter.xmn.nsg13_lv_nmos[cgdol]
-let cgd_p = @n.xdut.xcore.xmain.xinverter.xmp.nsg13_lv_pmos[cgd] + @n.xdut.xcore.xmain.xinverter.xmp.nsg13_lv_pmos[cgdol]
-let cgs_n = @n.xdut.xcore.xmain.xinverter.xmn.nsg13_lv_nmos[cgs] + @n.xdut.xcore.xmain.xinverter.xmn.nsg13_lv_nmos[cgsol]
-let cgs_p = @n.xdut.xcore.xmain.xinverter.xmp.nsg13_lv_pmos[cgs] + @n.xdut.xcore.xmain.xinverter.xmp.nsg13_lv_pmos[cgsol]
-let tia_gain = gm_total / gds_total
-let tia_cgd_ff = (cgd_n + cgd_p) * 1e15
-let tia_cgs_ff = (cgs_n + cgs_p) * 1e15
-let tia_current_ua = @n.xdut.xcore.xmain.xinverter.xmn.nsg13_lv_nmos[ids] * 1e6
+* dc levels and supply current of the main tia, dark
+let tia_in_v = v(iin)
+let tia_out_v = v(xdut.tia_out)
+let ref_out_v = v(xdut.ref_out)
+let tia_supply_ma = abs(@n.xdut.xcore.xmain.xamplifier.xmp1.nsg13_lv_pmos[ids] + @n.xdut.xcore.xmain.xamplifier.xmp2.nsg13_lv_pmos[ids] + @n.xdut.xcore.xmain.xamplifier.xmpd2.nsg13_lv_pmos[ids] + @n.xdut.xcore.xmain.xamplifier.xmp3.nsg13_lv_pmos[ids] + @n.xdut.xcore.xmain.xamplifier.xmpd3.nsg13_lv_pmos[ids]) * 1e3
 let tia_rf_kohm = 0.1 / i(vrfout) / 1e3
-print tia_gain tia_cgd_ff tia_cgs_ff tia_current_ua tia_rf_kohm
+let tia_rlift_kohm = 0.1 / (-i(vrfin) - i(vrfout)) / 1e3
+print tia_in_v tia_out_v ref_out_v tia_supply_ma tia_rf_kohm tia_rlift_kohm
 
-ac dec 40 10meg 20g
+* small-signal gain of each stage at the operating point
+let gm1 = @n.xdut.xcore.xmain.xamplifier.xmn1.nsg13_lv_nmos[gm] + @n.xdut.xcore.xmain.xamplifier.xmp1.nsg13_lv_pmos[gm]
+let go1 = @n.xdut.xcore.xmain.xamplifier.xmn1.nsg13_lv_nmos[gds] + @n.xdut.xcore.xmain.xamplifier.xmp1.nsg13_lv_pmos[gds]
+let gm2 = @n.xdut.xcore.xmain.xamplifier.xmn2.nsg13_lv_nmos[gm] + @n.xdut.xcore.xmain.xamplifier.xmp2.nsg13_lv_pmos[gm]
+let go2 = @n.xdut.xcore.xmain.xamplifier.xmn2.nsg13_lv_nmos[gds] + @n.xdut.xcore.xmain.xamplifier.xmp2.nsg13_lv_pmos[gds] + @n.xdut.xcore.xmain.xamplifier.xmnd2.nsg13_lv_nmos[gm] + @n.xdut.xcore.xmain.xamplifier.xmpd2.nsg13_lv_pmos[gm] + @n.xdut.xcore.xmain.xamplifier.xmnd2.nsg13_lv_nmos[gds] + @n.xdut.xcore.xmain.xamplifier.xmpd2.nsg13_lv_pmos[gds]
+let gm3 = @n.xdut.xcore.xmain.xamplifier.xmn3.nsg13_lv_nmos[gm] + @n.xdut.xcore.xmain.xamplifier.xmp3.nsg13_lv_pmos[gm]
+let go3 = @n.xdut.xcore.xmain.xamplifier.xmn3.nsg13_lv_nmos[gds] + @n.xdut.xcore.xmain.xamplifier.xmp3.nsg13_lv_pmos[gds] + @n.xdut.xcore.xmain.xamplifier.xmnd3.nsg13_lv_nmos[gm] + @n.xdut.xcore.xmain.xamplifier.xmpd3.nsg13_lv_pmos[gm] + @n.xdut.xcore.xmain.xamplifier.xmnd3.nsg13_lv_nmos[gds] + @n.xdut.xcore.xmain.xamplifier.xmpd3.nsg13_lv_pmos[gds]
+let input_gain = gm1 / go1
+let cell2_gain = gm2 / go2
+let cell3_gain = gm3 / go3
+let amplifier_db = db(input_gain * cell2_gain * cell3_gain)
+print input_gain cell2_gain cell3_gain amplifier_db
+
+ac dec 40 10meg 50g
+
+* whole chain at the termination
 let tz = vdb(termp, termn)
-let tz_tia = vdb(xdut.tia_out)
 meas ac tz_dbohm find tz at=100meg
 meas ac tz_peak max tz
 let peaking_whole_db = tz_peak - tz_dbohm
 let tz_lower = tz_dbohm - 3
 meas ac bw when tz=tz_lower fall=last
 let bw_ghz = bw / 1e9
+
+* tia at tia_out, loaded by the gain stage
+let tz_tia = vdb(xdut.tia_out)
 meas ac tia_dbohm find tz_tia at=100meg
 meas ac tia_peak max tz_tia
 let peaking_db = tia_peak - tia_dbohm
@@ -45,14 +57,51 @@ meas ac tia_bw when tz_tia=tia_lower fall=last
 let tia_bw_ghz = tia_bw / 1e9
 print tz_dbohm bw_ghz peaking_db peaking_whole_db tia_dbohm tia_bw_ghz
 
-* pole placement check, b1 from r_f, c_f + c_gd and c_t = 150 fF + c_gs + 8 fF of wiring
-let r_f = op1.tia_rf_kohm * 1e3
-let c_f = 1.14e-6 * 1.14e-6 * 1.5e-3
-let c_t = 150e-15 + op1.tia_cgs_ff * 1e-15 + 8e-15
-let b1 = r_f * (c_f + op1.tia_cgd_ff * 1e-15) + r_f * c_t / (op1.tia_gain + 1)
-let tia_b1_ps = b1 * 1e12
-let tia_pole_cap_ghz = sqrt(2) / (2 * pi * b1) / 1e9
-print tia_b1_ps tia_pole_cap_ghz
+* second-order fit at the tia's 90 degree point, where |h| / h(0) = q
+let tia_phase = 180 / pi * cph(v(xdut.tia_out))
+meas ac phase_low find tia_phase at=10meg
+let phase_90 = phase_low - 90
+meas ac tia_f0 when tia_phase=phase_90 fall=1
+meas ac tz_f0 find tz_tia at=tia_f0
+let tia_q = 10 ^ ((tz_f0 - tia_dbohm) / 20)
+let tia_f0_ghz = tia_f0 / 1e9
+print tia_q tia_f0_ghz
+
+* each stage's gain and pole, as ratios of node voltages
+let input_ratio = db(v(xdut.xcore.xmain.xamplifier.a) / v(iin))
+let cell2_ratio = db(v(xdut.xcore.xmain.xamplifier.b) / v(xdut.xcore.xmain.xamplifier.a))
+let cell3_ratio = db(v(xdut.tia_out) / v(xdut.xcore.xmain.xamplifier.b))
+let gain_ratio = db((v(xdut.gp) - v(xdut.gn)) / (v(xdut.tia_out) - v(xdut.ref_out)))
+let buffer_ratio = db((v(termp) - v(termn)) / (v(xdut.gp) - v(xdut.gn)))
+meas ac input_db find input_ratio at=100meg
+meas ac cell2_db find cell2_ratio at=100meg
+meas ac cell3_db find cell3_ratio at=100meg
+meas ac gain_stage_db find gain_ratio at=100meg
+meas ac buffer_line_db find buffer_ratio at=100meg
+let input_lower = input_db - 3
+let cell2_lower = cell2_db - 3
+let cell3_lower = cell3_db - 3
+let gain_lower = gain_stage_db - 3
+let buffer_lower = buffer_line_db - 3
+meas ac input_pole when input_ratio=input_lower fall=1
+meas ac cell2_pole when cell2_ratio=cell2_lower fall=1
+meas ac cell3_pole when cell3_ratio=cell3_lower fall=1
+meas ac gain_pole when gain_ratio=gain_lower fall=1
+meas ac buffer_pole when buffer_ratio=buffer_lower fall=1
+let input_pole_ghz = input_pole / 1e9
+let cell2_pole_ghz = cell2_pole / 1e9
+let cell3_pole_ghz = cell3_pole / 1e9
+let gain_stage_pole_ghz = gain_pole / 1e9
+let buffer_line_pole_ghz = buffer_pole / 1e9
+print input_db input_pole_ghz cell2_db cell2_pole_ghz cell3_db cell3_pole_ghz
+print gain_stage_db gain_stage_pole_ghz buffer_line_db buffer_line_pole_ghz
+
+* dc levels with 50 uA drawn out of iin
+alter isig dc = 50u
+op
+let tia_in_lit_v = v(iin)
+let tia_out_lit_v = v(xdut.tia_out)
+print tia_in_lit_v tia_out_lit_v
 quit
 .endc
 .end

@@ -1,15 +1,15 @@
 * tia feedback and lift resistors
 .subckt tia_feedback in out vss
 
-* feedback, r_f about 1.4 kohm typical with its contacts
-xrf in out vss rppd w=1u l=5.2u b=0
-* smallest mim, about 2 fF, so c_f + c_gd is about 27 fF
-xcf in out cap_cmim w=1.14u l=1.14u
+* r_f, 2.18 kohm at typical with its contacts
+xrf in out vss rppd w=1u l=8.2u b=0
+* c_f, about 25 fF, placed for about 60 degrees of loop margin at slow_cold and slow_hot_bcs
+xcf in out cap_cmim w=4.1u l=4.1u
 
-* lift, about 2.5 kohm, raises the output by about 0.3 V
-* less lift would leave the gain stage tail under 0.1 V at slow and hot
-xrls in vss vss rppd w=1u l=9.3u b=0
+* lift, r_f / r_lift about 0.34, sets tia_out near 0.73 V at slow_hot for the gain stage's pair and tail
+xrlift in vss vss rppd w=1u l=25u b=0
 
-* estimated wire load, input node
-cwin in vss 8f
+* estimated wire loads
+* 20 fF on the input, the wiring that the extracted input node will carry
+cwin in vss 20f
 .ends tia_feedback
