@@ -9,27 +9,36 @@ xmin ibias ibias vss vss sg13_lv_nmos w=10u l=1u ng=10
 xmdown pmir ibias vss vss sg13_lv_nmos w=1u l=1u
 xmpd pmir pmir vdd vdd sg13_lv_pmos w=4u l=1u
 xmpup nbias pmir vdd vdd sg13_lv_pmos w=16u l=1u ng=4
-* 32 fingers of the trim unit's own 1 um x 20 um, so the unit current is 40 uA / 32
-* 40 uA rather than 10 uA slews the 9 pF of unit gates within about 130 ns at power-up
-xmnb nbias nbias vss vss sg13_lv_nmos w=32u l=20u ng=32
+* 52 fingers of the trim unit's own 1 um x 20 um, so the unit current is 40 uA / 52
+* 40 uA rather than 10 uA slews the unit gates, so nbias settles within 260 ns of the ramps
+xmnb nbias nbias vss vss sg13_lv_nmos w=52u l=20u ng=52
 
-* constant-gm core, k = 4 with r_s about 1 kohm sets about 100 uA
-xm1 ncgm ncgm vss vss sg13_lv_nmos w=10u l=0.5u
-xm2a pcore ncgm src vss sg13_lv_nmos w=10u l=0.5u
-xm2b pcore ncgm src vss sg13_lv_nmos w=10u l=0.5u
-xm2c pcore ncgm src vss sg13_lv_nmos w=10u l=0.5u
-xm2d pcore ncgm src vss sg13_lv_nmos w=10u l=0.5u
-xrs src vss vss rppd w=2u l=7u b=0
-xmp1 ncgm pcore vdd vdd sg13_lv_pmos w=16u l=0.5u
-xmp2 pcore pcore vdd vdd sg13_lv_pmos w=16u l=0.5u
+* constant-gm core, k = 4 with r_s about 1 kohm sets 83 uA at typ and 49 uA at slow_cold
+* 2.5 um fingers at l = 0.2 um, the gain stage pair's own
+xm1 ncore ncore vss vss sg13_lv_nmos w=12.5u l=0.2u ng=5
+xm2a pcgm ncore src vss sg13_lv_nmos w=12.5u l=0.2u ng=5
+xm2b pcgm ncore src vss sg13_lv_nmos w=12.5u l=0.2u ng=5
+xm2c pcgm ncore src vss sg13_lv_nmos w=12.5u l=0.2u ng=5
+xm2d pcgm ncore src vss sg13_lv_nmos w=12.5u l=0.2u ng=5
+* 0.3 of the conductance of r_s in rhigh, whose negative temperature coefficient raises gm
+* at 85 C and lowers it at -40 C, so the trim step spreads less between fast_cold and
+* slow_hot_bcs
+* the two sit in parallel, because in series they left a singular matrix in some mismatch
+* samples of the trim bench at slow_hot and slow_cold
+xrs src vss vss rppd w=2u l=9.8u b=0
+xrh src vss vss rhigh w=1u l=2.3u b=0
+xmp1 ncore pcgm vdd vdd sg13_lv_pmos w=16u l=0.5u
+xmp2 pcgm pcgm vdd vdd sg13_lv_pmos w=16u l=0.5u
 
 * start-up, 2 uA from the bench mirror pulled out of the pmos diode
-* keeps the zero-current state from being stable whenever the bench current is on
-xmstart pcore ibias vss vss sg13_lv_nmos w=0.2u l=1u
+* the l = 0.2 um core also leaves its zero-current state on its own leakage at every corner,
+* even under a 5 us supply ramp, so this device is a guard rather than the only start-up path
+xmstart pcgm ibias vss vss sg13_lv_nmos w=0.2u l=1u
 
-* pmos reference at the bleed length, 100 uA from an nmos copy of the core
-xmpn pcgm ncgm vss vss sg13_lv_nmos w=10u l=0.5u
-xmpp pcgm pcgm vdd vdd sg13_lv_pmos w=6u l=0.2u
+* low-vdsat diode for the tail and the follower sinks, one copy of the core current
+* into four 10 um fingers, about 2 uA/um, where v_dsat is near its weak-inversion floor
+xmsn ncgm pcgm vdd vdd sg13_lv_pmos w=16u l=0.5u
+xmsd ncgm ncgm vss vss sg13_lv_nmos w=40u l=0.3u ng=4
 
 * estimated wire loads
 cwncgm ncgm vss 20f

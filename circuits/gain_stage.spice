@@ -1,24 +1,23 @@
-* resistively loaded differential gain stage with pmos bleeds
+* resistively loaded nmos differential gain stage
 .subckt gain_stage inp inn outp outn ncgm pcgm vdd vss
 
-* pair at about 1.15 mA a side
-* l = 0.35 um lowers the threshold (halo), so the tail keeps 0.1 V at slow and hot
+* pair at the constant-gm core's length and current per finger, so gm r_l follows r_l / r_s
+* 0.63 mA and 134 fF of c_gs + c_gd a side at typ
 * inp drains into outn, so the stage does not invert from the tia to the lines
-xmp outn inp tail vss sg13_lv_nmos w=20u l=0.35u ng=4
-xmn outp inn tail vss sg13_lv_nmos w=20u l=0.35u ng=4
+xmp outn inp tail vss sg13_lv_nmos w=97.5u l=0.2u ng=39
+xmn outp inn tail vss sg13_lv_nmos w=97.5u l=0.2u ng=39
 
-* tail, 23 copies of the 100 uA constant-gm diode
-xmt tail ncgm vss vss sg13_lv_nmos w=230u l=0.5u ng=23
+* tail, 62 fingers of the 10 um low-vdsat diode in the bias block, 1.26 mA at typ
+xmt tail ncgm vss vss sg13_lv_nmos w=620u l=0.3u ng=62
 
-* loads about 630 ohm, output pole near 2 GHz against about 120 fF, mostly the follower gate
-* a2 stays below gm r_l (3.7) because of the pair's and bleeds' output conductance
-* the 0.4 V drop leaves the rising side 0.2 V across its bleed at 50 uA, slow and cold
-xrlp vdd outp vss rppd w=4u l=9.5u b=0
-xrln vdd outn vss rppd w=4u l=9.5u b=0
+* loads about 380 ohm at typ
+* no pmos bleeds, because with 50 uA drawn the rising side sits only 102 mV under the supply
+* at slow_hot and 23 mV at slow_cold, below a bleed's own v_dsat
+xrlp vdd outp vss rppd w=5u l=7.1u b=0
+xrln vdd outn vss rppd w=5u l=7.1u b=0
 
-* bleeds, 0.4 mA a side from four times the 100 uA pmos reference
-xmbp outp pcgm vdd vdd sg13_lv_pmos w=24u l=0.2u ng=4
-xmbn outn pcgm vdd vdd sg13_lv_pmos w=24u l=0.2u ng=4
+* pcgm is left open here since the bleeds went, and the port stays because the loop bench
+* wires the blocks by these ports
 
 * estimated wire loads
 cwtail tail vss 10f
