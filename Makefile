@@ -2,12 +2,11 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 EYE_RUN := build/signoff/samlux.sim.eye/spec/eye/typ
 
-.PHONY: all eye devices line prbs crossings test pytest signoff gds schematic layout-rules layout-png
+.PHONY: all eye devices line prbs crossings test pytest signoff gds layout-rules layout-png
 
 KLAYOUT ?= klayout
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-CORE_CIRCUITS := samlux_core tia $(notdir $(basename $(wildcard circuits/tia_*.spice))) trim_dac trim_unit
-CORE_SCHEMATIC := $(addprefix build/schematic/,$(addsuffix .spice,$(CORE_CIRCUITS)))
+CORE_CIRCUITS := samlux_core tia tia_amplifier tia_feedback trim_dac trim_unit
 CORE_GDS := build/gds/samlux_core.gds
 
 all: eye
@@ -30,22 +29,12 @@ prbs:
 crossings:
 	$(PYTHON) -m samlux.crossings
 
-test: pytest signoff
+test: pytest layout-rules signoff
 
-gds: $(CORE_GDS) schematic
+gds: $(CORE_GDS)
 
 $(CORE_GDS): layout/samlux_core.py $(addprefix circuits/,$(addsuffix .spice,$(CORE_CIRCUITS)))
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/samlux_core.py
-
-# lvs refuses the ideal wire-load capacitors, so the core is compared with copies without them
-schematic: $(CORE_SCHEMATIC)
-	@for file in build/schematic/*.spice; do \
-		case " $(CORE_SCHEMATIC) " in *" $$file "*) ;; *) rm -f $$file ;; esac; \
-	done
-
-build/schematic/%.spice: circuits/%.spice
-	@mkdir -p $(@D)
-	grep -v -i '^cw' $< > $@
 
 layout-rules: $(CORE_GDS)
 	$(PYTHON) -m layout.rules $(CORE_GDS)

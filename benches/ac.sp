@@ -1,5 +1,6 @@
 * samlux transimpedance, bandwidth and peaking, with the tia's cells and the later blocks apart
 .include $ROOT/benches/lib/fixture.spice
+.include $ROOT/circuits/tia_feedback.spice
 
 xload outp outn termp termn vss output_load
 
@@ -7,6 +8,7 @@ xload outp outn termp termn vss output_load
 isig iin vss dc 0 ac 1
 
 * lone copy of the feedback network, read at dc for r_f and r_lift
+* it comes from the schematic, since the drawn core's netlist is flat
 xrfcheck rfin rfout vss tia_feedback
 vrfin rfin vss dc 0.1
 vrfout rfout vss dc 0
@@ -14,27 +16,13 @@ vrfout rfout vss dc 0
 .control
 op
 
-* dc levels and supply current of the main tia, dark
+* dc levels of the main tia, dark
 let tia_in_v = v(iin)
 let tia_out_v = v(xdut.tia_out)
 let ref_out_v = v(xdut.ref_out)
-let tia_supply_ma = abs(@n.xdut.xcore.xmain.xamplifier.xmp1.nsg13_lv_pmos[ids] + @n.xdut.xcore.xmain.xamplifier.xmp2.nsg13_lv_pmos[ids] + @n.xdut.xcore.xmain.xamplifier.xmpd2.nsg13_lv_pmos[ids] + @n.xdut.xcore.xmain.xamplifier.xmp3.nsg13_lv_pmos[ids] + @n.xdut.xcore.xmain.xamplifier.xmpd3.nsg13_lv_pmos[ids]) * 1e3
 let tia_rf_kohm = 0.1 / i(vrfout) / 1e3
 let tia_rlift_kohm = 0.1 / (-i(vrfin) - i(vrfout)) / 1e3
-print tia_in_v tia_out_v ref_out_v tia_supply_ma tia_rf_kohm tia_rlift_kohm
-
-* small-signal gain of each stage at the operating point
-let gm1 = @n.xdut.xcore.xmain.xamplifier.xmn1.nsg13_lv_nmos[gm] + @n.xdut.xcore.xmain.xamplifier.xmp1.nsg13_lv_pmos[gm]
-let go1 = @n.xdut.xcore.xmain.xamplifier.xmn1.nsg13_lv_nmos[gds] + @n.xdut.xcore.xmain.xamplifier.xmp1.nsg13_lv_pmos[gds]
-let gm2 = @n.xdut.xcore.xmain.xamplifier.xmn2.nsg13_lv_nmos[gm] + @n.xdut.xcore.xmain.xamplifier.xmp2.nsg13_lv_pmos[gm]
-let go2 = @n.xdut.xcore.xmain.xamplifier.xmn2.nsg13_lv_nmos[gds] + @n.xdut.xcore.xmain.xamplifier.xmp2.nsg13_lv_pmos[gds] + @n.xdut.xcore.xmain.xamplifier.xmnd2.nsg13_lv_nmos[gm] + @n.xdut.xcore.xmain.xamplifier.xmpd2.nsg13_lv_pmos[gm] + @n.xdut.xcore.xmain.xamplifier.xmnd2.nsg13_lv_nmos[gds] + @n.xdut.xcore.xmain.xamplifier.xmpd2.nsg13_lv_pmos[gds]
-let gm3 = @n.xdut.xcore.xmain.xamplifier.xmn3.nsg13_lv_nmos[gm] + @n.xdut.xcore.xmain.xamplifier.xmp3.nsg13_lv_pmos[gm]
-let go3 = @n.xdut.xcore.xmain.xamplifier.xmn3.nsg13_lv_nmos[gds] + @n.xdut.xcore.xmain.xamplifier.xmp3.nsg13_lv_pmos[gds] + @n.xdut.xcore.xmain.xamplifier.xmnd3.nsg13_lv_nmos[gm] + @n.xdut.xcore.xmain.xamplifier.xmpd3.nsg13_lv_pmos[gm] + @n.xdut.xcore.xmain.xamplifier.xmnd3.nsg13_lv_nmos[gds] + @n.xdut.xcore.xmain.xamplifier.xmpd3.nsg13_lv_pmos[gds]
-let input_gain = gm1 / go1
-let cell2_gain = gm2 / go2
-let cell3_gain = gm3 / go3
-let amplifier_db = db(input_gain * cell2_gain * cell3_gain)
-print input_gain cell2_gain cell3_gain amplifier_db
+print tia_in_v tia_out_v ref_out_v tia_rf_kohm tia_rlift_kohm
 
 ac dec 40 10meg 50g
 
@@ -68,9 +56,10 @@ let tia_f0_ghz = tia_f0 / 1e9
 print tia_q tia_f0_ghz
 
 * each stage's gain and pole, as ratios of node voltages
-let input_ratio = db(v(xdut.xcore.xmain.xamplifier.a) / v(iin))
-let cell2_ratio = db(v(xdut.xcore.xmain.xamplifier.b) / v(xdut.xcore.xmain.xamplifier.a))
-let cell3_ratio = db(v(xdut.tia_out) / v(xdut.xcore.xmain.xamplifier.b))
+* inner nodes by their names in the drawn core's flat netlist
+let input_ratio = db(v(xdut.xcore.xmain_xamplifier_a) / v(iin))
+let cell2_ratio = db(v(xdut.xcore.xmain_xamplifier_b) / v(xdut.xcore.xmain_xamplifier_a))
+let cell3_ratio = db(v(xdut.tia_out) / v(xdut.xcore.xmain_xamplifier_b))
 let gain_ratio = db((v(xdut.gp) - v(xdut.gn)) / (v(xdut.tia_out) - v(xdut.ref_out)))
 let buffer_ratio = db((v(termp) - v(termn)) / (v(xdut.gp) - v(xdut.gn)))
 meas ac input_db find input_ratio at=100meg

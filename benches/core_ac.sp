@@ -5,9 +5,9 @@
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 
-* bench bias for the trim units, 40 uA into a diode of 32 unit fingers
+* bench bias for the trim units, 40 uA into a diode of 52 unit fingers as in the bias block
 ibench vdd nbias dc 40u
-xmbias nbias nbias vss vss sg13_lv_nmos w=32u l=20u ng=32
+xmbias nbias nbias vss vss sg13_lv_nmos w=52u l=20u ng=52
 
 * mid-scale code 10000 through 100 ohm of pad resistance
 xpins t4 t3 t2 t1 t0 vss trim_pins
@@ -15,9 +15,9 @@ xpins t4 t3 t2 t1 t0 vss trim_pins
 xdut iin tia_out ref_out t4 t3 t2 t1 t0 nbias vdd vss samlux_core
 xpd iin vss photodiode
 
-* gain stage input, about 40 fF on each side
-xloadmain tia_out vss cap_cmim w=5.15u l=5.15u
-xloadref ref_out vss cap_cmim w=5.15u l=5.15u
+* gain stage input, about 134 fF on each side (c_gs + c_gd of its pair at typical)
+xloadmain tia_out vss cap_cmim w=9.45u l=9.45u
+xloadref ref_out vss cap_cmim w=9.45u l=9.45u
 
 * unit ac current drawn out of iin
 isig iin vss dc 0 ac 1

@@ -1,4 +1,12 @@
 * samlux floors, v_ds minus v_dsat of every current source and sink
+* the core's current cells are probed by name, which its flat extracted netlist does not keep,
+* so the floors run on the core's schematic; the schematic top comes first, so ngspice keeps it
+.include $ROOT/benches/lib/samlux_schematic.spice
+.include $ROOT/circuits/tia.spice
+.include $ROOT/circuits/tia_amplifier.spice
+.include $ROOT/circuits/tia_feedback.spice
+.include $ROOT/circuits/trim_dac.spice
+.include $ROOT/circuits/trim_unit.spice
 .include $ROOT/benches/lib/fixture.spice
 
 xload outp outn termp termn vss output_load

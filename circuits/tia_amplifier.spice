@@ -23,8 +23,4 @@ xmp3 out b vdd vdd sg13_lv_pmos w=54u l=0.13u ng=27
 xmnd3 out out vss vss sg13_lv_nmos w=20u l=0.13u ng=10
 xmpd3 out out vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
-* estimated wire loads
-cwa a vss 4f
-cwb b vss 4f
-cwout out vss 6f
 .ends tia_amplifier

@@ -9,7 +9,4 @@ xcf in out cap_cmim w=4.1u l=4.1u
 * lift, r_f / r_lift about 0.34, sets tia_out near 0.73 V at slow_hot for the gain stage's pair and tail
 xrlift in vss vss rppd w=1u l=25u b=0
 
-* estimated wire loads
-* 20 fF on the input, the wiring that the extracted input node will carry
-cwin in vss 20f
 .ends tia_feedback

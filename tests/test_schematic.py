@@ -48,3 +48,33 @@ def test_every_other_line_is_kept():
 def test_missing_pieces_fail(top, core, message):
     with pytest.raises(schematic.SchematicError, match=message):
         schematic.netlist(top, core)
+
+
+AMPLIFIER = """* amplifier
+.subckt tia_amplifier in out vdd vss
+xmn1 a in vss vss sg13_lv_nmos w=1u l=0.13u
+.ends tia_amplifier
+"""
+
+
+def test_committed_opened_tia_is_fresh():
+    committed = schematic.OPEN_OUTPUT.read_text()
+    assert committed == schematic.opened_tia(schematic.AMPLIFIER.read_text())
+
+
+def test_opened_tia_breaks_between_amplifier_and_feedback():
+    text = schematic.opened_tia(AMPLIFIER, {"in": 1, "a": 2, "b": 3, "out": 4})
+    lines = text.splitlines()
+    assert "xamplifier in drain vdd vss tia_amplifier_wired" in lines
+    assert "vprobe drain out dc 0 ac 0" in lines
+    assert "iprobe vss out dc 0 ac 0" in lines
+    assert "xfeedback in out vss tia_feedback" in lines
+    assert "xmn1 a in vss vss sg13_lv_nmos w=1u l=0.13u" in lines
+    wiring = {line.split()[1]: line.split()[3] for line in lines if line.startswith("cw")}
+    assert wiring == {"a": "2f", "b": "3f", "in": "1f", "out": "4f"}
+    assert lines.index("cwa a vss 2f") < lines.index(".ends tia_amplifier_wired")
+
+
+def test_opened_tia_needs_the_amplifier():
+    with pytest.raises(schematic.SchematicError, match="no subcircuit tia_amplifier"):
+        schematic.opened_tia(AMPLIFIER.replace("tia_amplifier", "other"))

@@ -1,7 +1,5 @@
 * bench fixture: the front end with its supply, bench current, trim pins and photodiode
-.include $ROOT/circuits/tia.spice
-.include $ROOT/circuits/trim_dac.spice
-.include $ROOT/circuits/samlux_core.spice
+* samlux_core comes from the sign-off netlist, extracted from the drawn core
 .include $ROOT/circuits/samlux.spice
 .include $ROOT/benches/lib/photodiode.spice
 .include $ROOT/benches/lib/line.spice
