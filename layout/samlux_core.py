@@ -23,6 +23,8 @@ VIAS = ["v1", "v2", "v3", "v4"]
 # routing widths; every wire stays under the wide-metal thresholds
 WIRE = 0.3
 WIRE_M1 = 0.28
+# minimum width on the long input runs, which are mostly fringe capacitance (0.5 fF less on iin in signoff extract)
+INPUT_WIRE = 0.2
 END = 0.15
 CUT = 0.19
 
@@ -242,11 +244,8 @@ class Transistor:
                 # tall enough to meet M1.d on the narrowest fingers, yet 0.18 um clear of the gate strap
                 box("m1", x - 0.135, max(dy - 0.185, -0.1), x + 0.135, min(dy + 0.185, wf + 0.02))
                 box("v1", x - CUT / 2, dy - CUT / 2, x + CUT / 2, dy + CUT / 2)
-            left, right = drains[0] - 0.15, drains[-1] + 0.15
-            if right - left < 0.6:
-                middle = (left + right) / 2
-                left, right = middle - 0.3, middle + 0.3
-            box("m2", left, dy - 0.15, right, dy + 0.15)
+            # a lone drain keeps a bare pad, because every caller runs a wire out of it
+            box("m2", drains[0] - 0.15, dy - 0.15, drains[-1] + 0.15, dy + 0.15)
         self.drain_y = wf / 2 if drain_y is None else drain_y
         self.drain_x = [c.center().x for c in columns[1::2]]
         self.gate_y = wf + 0.33
@@ -349,7 +348,7 @@ def draw_tia(canvas, transistors, passives, extra=()):
     for k, row in enumerate(rows):
         stage, first, last = row["stage"], row["columns"][0], row["columns"][-1]
         if stage["gate"] in spine:
-            canvas.hwire("m3", spine[stage["gate"]], first["gate"], row["gate_y"])
+            canvas.hwire("m3", spine[stage["gate"]], first["gate"], row["gate_y"], INPUT_WIRE if stage["gate"] == "in" else None)
             canvas.via(spine[stage["gate"]], row["gate_y"], 2, 3)
             reach[stage["gate"]].append(row["gate_y"])
         else:
@@ -366,13 +365,16 @@ def draw_tia(canvas, transistors, passives, extra=()):
         else:
             canvas.hwire("m3", last["drain"] - 0.3, first["drain"], row["drain_y"])
 
-    # passives left of the channel, their tracks in a field above the rows
-    field = rows[-1]["top"] + RAIL_OUT + 1.5
-    devices = list(passives) + list(extra)
-    # one track a net, with vss between output and input to shield R_F's ends from each other
-    order = ["out"] + [net for net in spine if net not in ("out", "vss", "in")] + ["vss", "in"]
+    # passives left of the channel, beside the input stage
+    # resistors go first, so the input track ends at C_F's top plate and the replica load is one hop further
+    devices = sorted(passives, key=lambda device: device["model"] == "cap_cmim") + list(extra)
+
+    # one track a net below the passives, the input's level with the input gate, the output's above them
+    order = [net for net in spine if net not in ("out", "vss", "in")] + ["vss", "in"]
     used = {pin for device in devices for pin in device["pins"][:2]}
-    track = {net: field + k * 1.0 for k, net in enumerate(n for n in order if n in used)}
+    below = [n for n in order if n in used]
+    field = rows[0]["gate_y"] - (len(below) - 1) * 1.0
+    track = {net: field + k * 1.0 for k, net in enumerate(below)}
     base = max(track.values()) + 1.5
     x = channel_left - 1.5
     terminals = []
@@ -404,9 +406,13 @@ def draw_tia(canvas, transistors, passives, extra=()):
             canvas.place(capacitor, pya.DTrans(pya.DVector(snap(origin[0]), snap(origin[1]))))
             middle_x, middle_y = snap(origin[0] + device["w"] / 2), snap(origin[1] + length / 2)
 
-            # bottom plate by a Metal5 tab below the plate
-            tab_y = origin[1] - 0.6 - 0.55
-            canvas.box("m5", middle_x - 0.3, tab_y - 0.3, middle_x + 0.3, origin[1] - 0.5)
+            # bottom plate by a Metal5 tab, above the plate when it goes to the output
+            if device["pins"][1] == "out":
+                tab_y = origin[1] + length + 0.6 + 0.55
+                canvas.box("m5", middle_x - 0.3, origin[1] + length + 0.5, middle_x + 0.3, tab_y + 0.3)
+            else:
+                tab_y = origin[1] - 0.6 - 0.55
+                canvas.box("m5", middle_x - 0.3, tab_y - 0.3, middle_x + 0.3, origin[1] - 0.5)
             canvas.via(middle_x, tab_y, 2, 5)
             canvas.box("m2", middle_x - 0.15, tab_y - 0.2, middle_x + 0.15, tab_y + 0.2)
             terminals.append((device["pins"][1], middle_x, tab_y))
@@ -420,9 +426,11 @@ def draw_tia(canvas, transistors, passives, extra=()):
             canvas.box("m2", via_x - 0.15, middle_y - 0.2, via_x + 0.15, middle_y + 0.2)
             terminals.append((device["pins"][0], via_x, middle_y))
             x -= 0.6
+    if "out" in used:
+        track["out"] = max(ty for pin, _, ty in terminals if pin == "out") + 1.0
     for net, y in track.items():
         ends = [tx for pin, tx, _ in terminals if pin == net]
-        canvas.hwire("m3", min(ends), spine[net], y)
+        canvas.hwire("m3", min(ends), spine[net], y, INPUT_WIRE if net == "in" else None)
         canvas.via(spine[net], y, 2, 3)
         reach[net].append(y)
     for net, tx, ty in terminals:
@@ -491,9 +499,9 @@ class Unit:
         self.switch_y = self.well_top + 3.3
         self.on_x = 0.3
         self.off_x = self.on_x + self.on.right + 0.9
-        # short drain stubs keep the inputs light: replica line just below the pair, main line just above
-        self.replica_y = self.switch_y - 0.9
-        self.main_y = self.switch_y + max(self.on.wf, self.off.wf) + 1.46
+        # main line just above the pair and replica line just below, on drain stubs of equal length
+        self.main_y = self.switch_y + max(self.on.wf, self.off.wf) + 0.75
+        self.replica_y = self.switch_y + self.off.drain_y - (self.main_y - self.switch_y - self.on.drain_y)
         self.width = max(self.link_x + 0.44, self.X + 0.7 + 1.0)
 
     def draw(self, canvas, bit):
@@ -548,7 +556,7 @@ class Unit:
 def draw_dac(canvas, sizes, bits, x_left, risers):
     """Two facing rows of upright units with a dummy column at each end, from y = 0 up.
 
-    The input lines leave on Metal4 at the x that risers gives for main and replica.
+    The input lines run on Metal3 over the real units only and leave on Metal5 at the x that risers gives.
     """
     unit = Unit(canvas, sizes)
     plan = centroid_plan(bits, CORE_ROWS, CORE_COLUMNS)
@@ -556,6 +564,11 @@ def draw_dac(canvas, sizes, bits, x_left, risers):
     x_right = x_left + columns * unit.width
     strap = {net: x_left - 1.5 - k * PITCH for k, net in enumerate(["nbias", *BITS, "vss", "vdd"])}
     top = 2 * unit.main_y
+
+    def span(side, stub):
+        first, last = x_left + unit.width + stub, x_left + CORE_COLUMNS * unit.width + stub
+        return min(first, risers[side]), max(last, risers[side])
+
     p = unit.inverter_p
     for r in range(CORE_ROWS):
         row = canvas.view(pya.DTrans(pya.DTrans.M0, pya.DVector(0, snap(top))) if r else pya.DTrans())
@@ -578,10 +591,10 @@ def draw_dac(canvas, sizes, bits, x_left, risers):
         for net, y in [("nbias", unit.nbias_y), *unit.bit_y.items()]:
             row.hwire("m3", strap[net], x_right - 0.3, y)
             row.via(strap[net], y, 2, 3)
-        row.hwire("m3", x_left + 0.3, x_right - 0.3, unit.replica_y)
-        row.via(risers["replica"], unit.replica_y, 3, 4)
-    canvas.hwire("m3", x_left + 0.3, x_right - 0.3, unit.main_y)
-    canvas.via(risers["main"], unit.main_y, 3, 4)
+        row.hwire("m3", *span("replica", unit.off_x + unit.off.drain_x[-1]), unit.replica_y, INPUT_WIRE)
+        row.via(risers["replica"], unit.replica_y, 3, 5)
+    canvas.hwire("m3", *span("main", unit.on_x + unit.on.drain_x[-1]), unit.main_y, INPUT_WIRE)
+    canvas.via(risers["main"], unit.main_y, 3, 5)
     for net, x in strap.items():
         canvas.vwire("m2", x, 0.5, top - 0.5)
     return {"strap": strap, "top": top, "start": {"main": unit.main_y, "replica": unit.replica_y}}
@@ -615,16 +628,17 @@ def build():
     risers = {"main": main["spine"]["in"], "replica": -replica["spine"]["in"]}
     dac = draw_dac(canvas, sizes, bits, -(CORE_COLUMNS + 2) * width / 2, risers)
 
-    # supply links from the dac straps, then the input risers up into the tia spines
-    links = {net: dac["top"] + 1.5 + k * 0.8 for k, net in enumerate(["vss", "vdd", "in"])}
+    # supply links from the dac straps, then the input risers straight up to the input gate tracks
+    links = {net: dac["top"] + 1.5 + k * 0.8 for k, net in enumerate(["vss", "vdd"])}
     tia_y = max(links.values()) + 2.0 - main["bottom"]
     canvas.place(main_cell, pya.DTrans(pya.DVector(0, snap(tia_y))))
     canvas.place(replica_cell, pya.DTrans(pya.DTrans.M90, pya.DVector(0, snap(tia_y))))
     for side, x in risers.items():
-        canvas.vwire("m4", x, dac["start"][side], links["in"])
-        canvas.via(x, links["in"], 2, 4)
-    ends = {("main", "in"): links["in"], ("replica", "in"): links["in"],
-            ("main", "vss"): links["vss"], ("main", "vdd"): links["vdd"]}
+        tia = main if side == "main" else replica
+        landing = tia_y + min(tia["reach"]["in"])
+        canvas.vwire("m5", x, dac["start"][side], landing, INPUT_WIRE)
+        canvas.via(x, landing, 3, 5)
+    ends = {("main", "vss"): links["vss"], ("main", "vdd"): links["vdd"]}
     # each spine runs only between its own connections, to keep the inner nodes light
     spine_x, spine_low = {}, {}
     for side, tia in (("main", main), ("replica", replica)):
