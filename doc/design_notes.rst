@@ -3,10 +3,109 @@ Design notes
 
 Each note records a design failure met while the front end was built, with its cause and the fix taken. Figures name the run that gave them.
 
-Transimpedance and bandwidth short of the specification
--------------------------------------------------------
+Bandwidth of the three-stage chain
+----------------------------------
 
-No sizing of the planned chain has reached 66 dBOhm and 2 GHz together at any corner, typical included. The signoff run of this revision gives 60.9 to 63.1 dBOhm and 1.24 to 1.68 GHz over the four corners, with slow_hot the worst for both. Four attempts are recorded.
+The three-stage TIA, the gain stage with its saturated tail and the wide-sink follower hold every DC floor, the peaking, the phase margin, the noise, the trim and the output match at the five corners, but the chain's bandwidth stays near 1.2 GHz and its eye below 60 mV at four corners. The figures below are from ``signoff run signoff/samlux.toml -j 6`` on this revision, with the extracted core in every whole-circuit bench.
+
+.. list-table:: Chain figures at the five corners (signoff run, extracted core)
+   :header-rows: 1
+
+   * - Corner
+     - tz (dBOhm)
+     - bw (GHz)
+     - eye (mV)
+     - TIA peaking (dB)
+     - margin (deg)
+   * - typ
+     - 67.75
+     - 1.20
+     - 43.5
+     - 0.018
+     - 73.1
+   * - slow_hot
+     - 67.04
+     - 1.16
+     - 28.0
+     - 0.011
+     - 65.4
+   * - slow_cold
+     - 66.72
+     - 1.29
+     - 31.1
+     - 0.006
+     - 57.6
+   * - fast_cold
+     - 68.45
+     - 1.28
+     - 60.2
+     - 0.019
+     - 79.0
+   * - slow_hot_bcs
+     - 65.07
+     - 1.55
+     - 39.2
+     - 0.198
+     - 55.9
+
+The TIA's own response sets the chain. Loaded by the gain stage, it gives 66.2 dBOhm at 1.44 GHz at typ, 67.0 dBOhm at 1.42 GHz at slow_hot, 67.0 dBOhm at 1.58 GHz at slow_cold, 65.3 dBOhm at 1.49 GHz at fast_cold and 65.4 dBOhm at 1.89 GHz at slow_hot_bcs (signoff sim, ac, schematic with estimated wiring). The gain stage adds 7.7 to 10.1 dB with its pole at 2.8 to 3.6 GHz, and the follower into the line loses 6.9 to 8.3 dB with its pole at 6.9 to 10 GHz (signoff sim, ac, gain_stage_db, buffer_line_db and their poles). With the drawn core's wiring in place of the estimates (40.5 fF on the input where 20 fF was budgeted) the chain loses about 6% more (1.28 to 1.20 GHz at typ).
+
+Limit of the TIA
+~~~~~~~~~~~~~~~~
+
+The second and third cells cannot be balanced inverters. With the lift holding tia_out at 0.72 to 0.80 V for the gain stage's pair and tail, node a sits near 0.7 V and node b near 0.4 to 0.5 V, so one half of each cell carries under 5 uA at every corner and each cell runs as a common-source device into a diode at about unity gain (poles 5.6 to 12.4 GHz). The loop gain, 23 to 26 dB, comes from the input inverter alone. Its gain-bandwidth, read as the gain into node a times the pole at a, is 22.4 GHz at typ, 14.8 GHz at slow_hot and slow_hot_bcs, 11.5 GHz at slow_cold and 33.4 GHz at fast_cold (signoff sim, ac, input_db and input_pole_ghz), because the self-biased inverter's current falls from 721 uA at typ to 199 uA at slow_cold, where its two thresholds leave about 0.1 V of overdrive.
+
+A shunt-feedback TIA of transimpedance R_T and flat bandwidth f against an input capacitance C_T needs an amplifier gain-bandwidth of about 2 pi R_T C_T f^2 (Saeckinger, The Transimpedance Limit, IEEE Transactions on Circuits and Systems I, 2010). With R_T near 2.2 kOhm and C_T near 265 fF (photodiode, the input inverter's 70 fF gate and the wiring), the 2.45 GHz that the TIA needs for a 2 GHz chain asks for about 22 GHz. The measured gain-bandwidth therefore caps the TIA near 2.0 GHz at slow_hot and 1.76 GHz at slow_cold before the amplifier's second pole, the Miller effect of the input inverter's 35 fF of C_gd overlap, and the gain stage's 2.7 to 2.9 GHz pole are counted. C_F placed for the slow corners then leaves typ and fast_cold overdamped at 73 to 79 degrees, so typ gets no faster than the slow corners.
+
+Attempts on the TIA
+~~~~~~~~~~~~~~~~~~~
+
+Each attempt is a design change run through the ac and loop benches on a scratch copy (signoff sim, ac and loop), at the corners named.
+
+1. Balanced cells (input 12/24 um, cells 10/20 um and 15/30 um at 0.13 um, R_F 2.18 kOhm, R_lift 5.2 kOhm, C_F 2 fF). At typ 66.4 dBOhm with 16.8 dB of peaking, Q 6.9 and 7 degrees of margin. tia_out at 0.90 V pushed the cells off balance (cell 3 gain 1.03).
+2. C_F from 6 to 37 fF on the same cells. 6 to 20 degrees at typ, and 4 dB of peaking at 3.7 GHz with 37 fF.
+3. Lift for 0.78 V at slow_hot with complementary cells whose idle halves were full size. TIA 2.22 GHz with 3.6 dB of peaking and 34 degrees at slow_hot, 2.86 GHz and 43 degrees at typ, 28 degrees at slow_cold.
+4. Idle halves at one finger. The pole at a rose from 0.55 to 0.81 GHz at slow_hot. With C_F of 24 fF, 31.6 degrees at slow_cold and 55.6 at typ, and 38 degrees at slow_cold with 37.5 fF.
+5. A search over 270 sizings with an earlier gain stage. At 60 degrees or more, the TIA reached 1.50 GHz at typ, 1.77 GHz at slow_cold and 2.03 GHz at slow_hot_bcs.
+6. Balanced cells at a low lift (tia_out 0.64 to 0.68 V). Cell gains 1.4 to 1.8, but poles at 1.5 to 3.4 GHz at the slow corners and -11 to 18 degrees.
+7. A search over 280 sizings with the 77.5 um pair, which gave the sizes now in circuits/tia_amplifier.spice.
+8. Cells scaled 1.5 and 2 times. 3 degrees more margin and no bandwidth at equal margin.
+9. Forward body bias of the PMOS n-wells, 0.3 V below vdd from an ideal source (one of the two levers that the plan named). 6 to 7 degrees more at the slow corners and no bandwidth at equal C_F.
+10. A diode load at node a (two devices added). Loop gain 10 to 15 dB and TIA bandwidth 0.98 to 1.56 GHz.
+11. Floors held at 50 uA drawn (xmp3 100 um, R_lift 28 um). The slow_hot eye reached 60.5 mV, but with 39 to 50 degrees of margin, and 45.8 degrees at slow_hot_bcs with C_F of 35 fF because the pole at b fell to 2.2 GHz.
+12. A search with every cell device held 25 mV out of triode at 50 uA and 57.5 degrees of margin, over 110 sizings. TIA 1.19 GHz at typ and a slow_hot eye of 34.9 mV.
+13. xmp3 at 66 um. 55.2 degrees at slow_hot_bcs, but xmp3 31 mV into triode at slow_hot with 50 uA drawn.
+
+Attempts on the input stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan named NMOS common-source cells with rppd loads inside the loop as a lever not yet tried, because such a stage needs one threshold of headroom where an inverter needs two. These attempts were run on scratch copies of the chain with the inverter TIA above as the reference (signoff sim, ac, loop and noise, schematic with estimated wiring of 20 fF on the input unless stated), and the last one is the TIA now in circuits/.
+
+14. An NMOS input stage (48 um at 0.13 um into a 4 by 6.7 um rppd) with the inverter cells, R_lift 50 um and C_F 25 fF. The stage gives 11.9 dB at 6.7 GHz (26 GHz of gain-bandwidth) at typ and 11.5 dB at 5.7 GHz (21.6 GHz) at slow_cold, twice the inverter's there, but the loop gain falls to about 10 dB and the chain to 0.87 and 0.77 GHz.
+15. The same without C_F. 1.23 and 1.12 GHz at typ and slow_cold, 91 and 94 degrees.
+16. A 32 um input into about 0.93 kOhm, no C_F. 1.58 and 1.51 GHz, 79 and 80 degrees.
+17. A cascode (32 um, gate on vdd) added to attempt 16. 1.96 and 1.86 GHz with 1.7 dB of peaking and 61 and 65 degrees. The cascode takes the input device's C_gd (about 0.6 fF per um) off node a, which follows the output through the unity-gain cells and so acts as feedback capacitance beside C_F.
+18. Three NMOS common-source stages with rppd loads and no inverter cells. 32.7 dB of loop gain but -10 to 6 degrees, because each stage's gain-bandwidth is about 9 GHz and three poles near 2 to 3 GHz leave no margin at a 1.5 GHz crossing.
+19. The input inverter kept and both cells as NMOS stages with rppd loads. 43 to 45 dB and -1 to -44 degrees for every C_F from 25 to 60 fF.
+20. Sweeps of the cascoded input's width, load, cascode width and C_F with the inverter cells, about 130 runs. Every point with at most 1 dB of peaking at every corner lay on one frontier, 1.70 to 1.81 GHz at slow_hot.
+21. The cascode gate from an rppd divider at 0.8 or 0.86 of the supply, to keep the cascode saturated. 1.68 and 1.74 GHz at slow_hot, with the input device only 30 to 130 mV out of triode.
+22. The best point (48 um input, 16 um cascode with its gate on vdd, 470 ohm load, cells resized, R_F 8.7 um, R_lift 56 um, C_F about 11 fF). Chain 2.02, 1.77, 1.92, 2.23 and 2.01 GHz at typ, slow_hot, slow_cold, fast_cold and slow_hot_bcs, TIA peaking 0.57 to 0.97 dB, margin 59.9 to 64.3 degrees, eye 64.8 to 112.6 mV. The trim span fell to 79.3 mV at slow_hot_bcs, because the DC loop gain is 16 dB where the inverter TIA had 23 dB.
+23. Attempt 22 with the drawn core's wiring in place of the estimates (40 fF on the input, 17 fF on a, 20 fF on b, 23 fF on the output). 1.95, 1.70, 1.86, 2.16 and 1.91 GHz, with 1.01 to 1.32 dB of peaking at four corners. C_F was raised to 3 by 3 um (13.5 fF), which gave 0.54 to 1.02 dB and 1.66 to 2.12 GHz.
+24. R_F raised 15% (10 um) with R_lift scaled alike. The transimpedance at slow_hot_bcs rose only to 65.9 dBOhm, the chain fell to 1.48 GHz at slow_hot and the eye there to 51.0 mV.
+25. The gain stage's pair, tail and loads 1.5 times wider on attempt 23 with C_F at 3.1 um. The stage's pole rose from 3.0 to 3.8 GHz at slow_hot, but the wider pair loads tia_out, the TIA's peaking rose to 1.14 and 1.36 dB at fast_cold and slow_hot_bcs, and the chain did not move (1.67 GHz at slow_hot).
+26. C_F at 3.1 um (14.4 fF) and 32 fF of input wiring, the sizes now in circuits/. 1.92, 1.67, 1.81, 2.13 and 1.90 GHz, peaking at most 0.98 dB, margin 59.6 to 64.1 degrees, eye 58.4 to 58.8 mV at the three slow corners with the 300 pF coupling of the first far end.
+
+Attempts on the gain stage and the follower
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+1. A scratch stand-in with the inputs driven at a 0.72 V common mode through 300 ohm, with the line and the far end. The pair at the constant-gm device's current density gave 7.8 dB at 2.6 GHz at typ and 6.4 to 8.7 dB over the corners. A tail mirror at l = 0.2 um lost 15 to 29% of its current to the difference in V_ds, so the diode and the sinks moved to l = 0.3 um. The sinks at l = 0.5 um took the follower's pole from 14.7 to 8.1 GHz.
+2. Two random searches over pair, follower, sink and load sizes (100 points each, fixed seeds, five corners). No point with every floor at 20 mV or more and S22 at -11 dB or better reached 9 dB at 5 GHz. The stage's gain-bandwidth stayed near 6 GHz at slow_hot, set by the follower's 33 fF of C_gd and its bootstrapped C_gs. PMOS bleeds had no V_sd left on a '1' (102 mV under the supply at slow_hot, 23 mV at slow_cold) and were dropped, and with them the negative-capacitance cell, whose current the output common mode had no room for.
+3. Pair, tail and loads scaled 1.5, 2 and 3 times. The stage's pole rose to 4.35, 4.67 and 5.68 GHz at typ, but the wider pair loads tia_out, and the TIA's peaking at slow_hot_bcs rose to 0.76 and 1.23 dB at 1.5 and 2 times while the margin fell to 55.0 degrees. 1.25 times (97.5 um) is kept.
+
+First cut short of the specification
+------------------------------------
+
+The first cut had a single inverter in its TIA, a gain stage with PMOS bleeds and an l = 0.17 um follower. No sizing of it reached 66 dBOhm and 2 GHz together at any corner, typical included. The signoff run of that revision gave 60.9 to 63.1 dBOhm and 1.24 to 1.68 GHz over the four corners, with slow_hot the worst for both. Four attempts are recorded.
 
 1. First cut (inverter 16/40 um, R_F of 5.5 squares, pair 40 um at minimum length, 420 ohm loads). The ac bench gave 61.6 dBOhm and 1.67 GHz at typ and 60.1 dBOhm and 1.40 GHz at slow_cold (signoff sim, ac). With 50 uA drawn out of iin, the bleed kept only 0.105 V at slow_cold and the follower source fell to 0.148 V at slow_hot, so the DC floors did not hold.
 2. A sizing search over 15 device and resistor sizes, about 1000 operating-point and AC evaluations of a scratch copy of the chain at typ and slow_cold with the DC floors enforced. The product of transimpedance and bandwidth never rose above about 2 THzOhm at typical, where the specification needs 4 (2 kOhm at 2 GHz). The sizes now in circuits/ are its best balanced point, the only one found with every floor held. Scaling R_L, R_F and R_LS together along that point gave the trade-off below.
@@ -42,12 +141,12 @@ The TIA alone gives 60.9 dBOhm at 1.94 GHz at typical (signoff run, ac, tia_bw_g
 Trim unit current a third short
 -------------------------------
 
-The first trim DAC drew 0.33 uA a unit where 0.625 uA was planned, so its step was 1.72 mV and its span 27 mV at typical (signoff sim, dac). The 1 um wide unit cells copied a 16 um wide diode, and the 100 uA to 10 uA mirror copied a 10 um device with a 1 um one, so narrow-width effects took about a third of the current. Every copy in the bias block is now built from fingers of the same width as the device that it copies (ng on the wide device), and the unit current is 40 uA over 32 unit fingers, 1.25 uA, which gives a step of 6.5 mV at typical. The second review had asked for a unit current near 0.6 uA, but that figure rested on the plan's chain gain. The chain built here has a DC transimpedance of about 2.6 kOhm to the outputs, so the step window needs the larger current.
+The first trim DAC drew 0.33 uA a unit where 0.625 uA was planned, so its step was 1.72 mV and its span 27 mV at typical (signoff sim, dac). The 1 um wide unit cells copied a 16 um wide diode, and the 100 uA to 10 uA mirror copied a 10 um device with a 1 um one, so narrow-width effects took about a third of the current. Every copy in the bias block is now built from fingers of the same width as the device that it copies (ng on the wide device). The first cut then took 40 uA over 32 unit fingers, 1.25 uA, for a step of 6.5 mV at typical, and the revised chain, with its higher DC transimpedance, takes 40 uA over 52 fingers (see Trim step wider than its window).
 
 Trim reference slow to charge at power-up
 -----------------------------------------
 
-With 10 uA into the trim reference, both outputs took 571 ns to settle at slow_hot (signoff run, startup), against the 500 ns limit. The 39 gates of 1 um by 20 um on nbias, about 5.5 pF, slewed from 10 uA and reached their value only after 800 ns. The reference current is now 40 uA into 32 unit fingers, which leaves the unit current unchanged, and the slowest node settles in 329 ns at slow_cold.
+With 10 uA into the trim reference, both outputs took 571 ns to settle at slow_hot (signoff run, startup), against the 500 ns limit. The 39 gates of 1 um by 20 um on nbias, about 5.5 pF, slewed from 10 uA and reached their value only after 800 ns. The reference current was raised to 40 uA into the unit fingers, and the slowest node of the first cut then settled in 329 ns at slow_cold.
 
 Trim search stopped by a split result line
 ------------------------------------------
@@ -69,10 +168,41 @@ Outputs that had not settled after a microsecond
 
 With 1 nF coupling capacitors and a 1 kOhm bias resistor on the termination's centre tap, both outputs of the startup bench were still 5.4 mV from their operating-point values at 1 us (signoff sim, startup, typ). The coupling capacitors charge at power-up through the tap resistor and the follower's 50 ohm output, a time constant near 1 us, and their charging current flows through the follower's output resistance. The coupling capacitors are now 300 pF and the tap resistor about 30 ohm, which gives a time constant near 45 ns, and the droop over a PRBS7 run of seven ones stays near 6%. The outputs then settle within 1 mV 172 ns after the end of the ramps (signoff run, startup, typ).
 
-Start-up device proven at one corner only
+Start-up device that no corner needs
+------------------------------------
+
+In the first cut, a copy of the netlist without the constant-gm reference's start-up transistor stayed in its zero-current state at slow_cold, so the startup row caught the planted fault tests/faults/no_startup_device.patch there. The revised reference uses l = 0.2 um devices, and the same copy now leaves its zero-current state on its own leakage at every corner, even under a 5 us supply ramp (signoff sim, startup, each corner, on the faulted copy), and settles in 148 to 260 ns as the intact circuit does. The signoff run of this revision reports the fault as not caught. The start-up device stays in the design as a guard, because leakage is no start-up path to rely on, and lengthening the core's devices until the fault shows would make the design weaker to catch it. The fault is listed in signoff/pending as a miss. A second circuit fault, tests/faults/one_finger_sink_diode.patch, draws the low-V_dsat diode of the bias block as one finger instead of four, so the tail and the sinks copy four times the core current, and the floors row catches it (-159 mV at typ, signoff sim, floors, on the faulted copy).
+
+Start-up judged on a far end that no receiver has
+--------------------------------------------------
+
+The first startup bench settled in 172 to 329 ns only because the termination's centre tap went to ground through about 30 ohm, which charged the coupling capacitors quickly. The far end now biases its centre tap at half the supply through about 1 kOhm, as a receiver input would, and the bench judges settling on the front end's own nodes (ncgm, nbias, tia_out, ref_out) and on the differential output, in both orders of supply and bias current, so the common-mode charging of the coupling capacitors through the tap no longer counts. The slowest node is nbias, and every node settles within 268 ns of the ramps at slow_hot (signoff run, startup).
+
+Operating point of the eye bench
+--------------------------------
+
+The eye bench took its operating point in the dark, and the far-end coupling then settled for about 30 ns within the pattern, which read the first cut's fast_cold eye at 45.6 mV where a settled one gave 50.0 mV. The PRBS7 source now starts with 1 ns at the pattern's mean photocurrent (25.2 uA), so the operating point, and with it the charge of the coupling capacitors, is the one that the pattern keeps. Together with the covered line model below, this raised the first cut's eye at typ from 32.7 to 37.8 mV (signoff sim, eye, typ, before and after both changes).
+
+Line model with air above the strip
+-----------------------------------
+
+The first line model put air above the TopMetal2 strip, because the closed-form microstrip of scikit-rf has no cover layer, and gave 61.1 ohm with an effective permittivity of 2.78. The strip is covered by 1.5 um of passivation oxide and 0.4 um of nitride (SG13G2 Process Specification, section 2.16 and fig. 1.1.1). samlux/line.py now finds C and the air-filled C of the covered strip by a 2-d finite-volume field solution and gives 54.2 ohm and 3.51. The same solver gives 61.1 ohm for the uncovered strip, where the closed form gives 61.1, and 68.0 ohm for a strip of no thickness, where Pozar's closed form gives 68.4 (tests/test_line.py). The conductor loss still comes from scikit-rf.
+
+Loop margin read without the inner wiring
 -----------------------------------------
 
-With the start-up transistor of the constant-gm reference removed from a copy of the netlist, the reference still came up at typ, slow_hot and fast_cold, and every node settled within 233, 273 and 187 ns (signoff sim, startup, each corner). The displacement currents of the supply ramp start the loop on their own there. At slow_cold the same copy left both outputs and ncgm outside 1 mV at the end of the run, so the startup row fails. The planted fault tests/faults/no_startup_device.patch keeps that case. A slower supply ramp, which no bench runs, could still hide a missing start-up path at the other corners.
+The drawn core carries 16.8 fF of wiring on node a and 19.5 fF on node b of each TIA, where the schematic had estimated 4 fF each. The loop bench cannot open the extracted core, so it runs on the core's schematic, and a first version added the drawn wiring only at the TIA's input and output. A scratch copy of that run with the inner wiring added read 55.9 degrees at slow_hot_bcs where the bench read 60.0 degrees (signoff sim, loop, slow_hot_bcs, and ngspice on the copied deck). The loop bench now takes an opened TIA generated from the amplifier's own netlist with the drawn wiring on every node (benches/lib/tia_open.spice, written by samlux/schematic.py), and reads 55.9 degrees there.
+
+Trim step wider than its window
+-------------------------------
+
+The trim step is 2 I_u Z_DC, with I_u mirrored from the bench's fixed 100 uA (now 40 uA over 52 unit fingers, 0.77 uA). Z_DC is R_F times the gain stage's gm R_L times the follower's loss, and the gain stage's gm R_L follows the constant-gm core's gm R_S, which runs from 1.00 at slow_hot_bcs to 1.31 at fast_cold for every ratio, width and length of the core tried (K of 2, 4 and 8, 5 to 25 um, 0.2 to 1 um), because in weak and moderate inversion gm R_S is about ln K / n and carries the slope factor n of the corner. With R_F's own spread, the step runs from 5.22 mV at slow_hot_bcs to 7.98 mV at fast_cold (signoff run, dac), 1.53 to 1 against the 1.36 that the 5.3 to 7.2 mV window allows. Three attempts are recorded.
+
+1. 32 unit fingers (1.25 uA) with the first chain's gain stage (77.5 um pair, 1 mA tail, 450 ohm loads) gave 9.85 to 11.93 mV, and 45 fingers gave 5.28 to 8.53 mV with 4.11 mV after trim at fast_cold (signoff sim, dac and trim).
+2. rhigh, whose temperature coefficient is negative, for a fifth of R_S in series with the rppd improved the ratio of the fast_cold step to the slow_hot_bcs span by about 4%. rsil in series with R_L did better (7.78 mV at fast_cold against an 83.8 mV span at slow_hot_bcs), but the dac bench failed at slow_hot on a singular matrix, and the series rppd and rhigh failed some trim samples the same way.
+3. rppd and rhigh in parallel (0.3 of R_S's conductance in rhigh), R_L of 7.1 um and 52 unit fingers, the sizes now in circuits/. The step is 5.22 to 7.98 mV, the span at least 82.0 mV and the offset after trim at most 3.79 mV over 20 samples (signoff run, dac and trim).
+
+The span and the residual are the locked rows, and both hold at every corner. The window stays listed in signoff/pending with these figures.
 
 rppd noise in .noise
 --------------------

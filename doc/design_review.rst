@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the front end was reviewed by reading and hand calculation against the specification, and a second set of cases was found later by reading the plan and the specification again. The table keeps each fault that held, the fix taken in the design, and the test or run that covers it. A row whose test does not run yet says so.
+The plan of the front end was reviewed by reading and hand calculation against the specification, and a second set of cases was found later by reading the plan and the specification again. The first cut as built was then read and rerun (L rows), and the plan revised after it was reviewed once more (P rows). The table keeps each fault that held, the fix taken in the design, and the test or run that covers it. A row whose test does not run yet, or whose run shows a miss, says so.
 
 Cases of the first review
 -------------------------
@@ -31,27 +31,27 @@ Cases of the first review
    * - R3
      - The DC chain did not close at slow and cold. A 3 mA follower left its sink in triode, and the pair's tail kept 0.04 V.
      - fatal
-     - PMOS bleeds in the gain stage, lift through R_F, follower with a series rppd, and every stage sized from the device sweep (doc/devices.csv).
-     - eye bench prints tail_vds_min_mv and sink_vds_min_mv over the pattern at every corner; s22 at every corner
-     - yes
+     - A resistor lift for the TIA output, the gain stage's tail and the follower sinks mirrored from a low-V_dsat diode, a follower with a series rppd. The PMOS bleeds of the first cut were dropped, because a '1' leaves them no V_sd.
+     - floors bench (floor_margin_mv, V_ds minus V_dsat of every source and sink, dark and at 50 uA) and s22 at every corner
+     - yes, met (18.1 mV worst, slow_hot_bcs at 50 uA)
    * - R4
      - Photocurrent into iin worked against the lift current, so a '1' at slow and cold pulled the tail and the low line below their floors.
      - serious
      - The photodiode cathode is on iin, so the photocurrent is drawn out of iin and adds to the lift.
-     - eye bench at slow_cold with the printed floors
-     - yes
+     - floors bench at every corner, with 50 uA drawn out of iin
+     - yes, met
    * - R5
      - The trim step depended on rppd three times and on gm at a fixed current, so its spread over the corners was wider than the span and residual allow together.
      - fatal
      - Constant-gm bias on rppd for the gain stage and the followers, and a step window of 5.3 to 7.2 mV at the outputs.
      - dac bench (span_mv, step_min_mv, step_max_mv) at every corner; trim bench with 20 samples at every corner
-     - yes
+     - span and residual met; the window is missed (5.22 to 7.98 mV) and listed in signoff/pending
    * - R6
      - With bcs rppd at fast and cold the transimpedance fell about 2.5 dB through three resistors.
      - serious
      - With the constant-gm bias the loss follows R_F alone.
-     - ac bench at fast_cold; the crossing ss, 85 C, bcs outside CI
-     - ac yes, crossing no
+     - ac bench at fast_cold and at slow_hot_bcs, now a locked corner
+     - yes, 65.1 dBOhm at slow_hot_bcs, missed and listed
    * - R7
      - The function bench sampled at the source's bit centres, so the chain delay of about half a bit gave false errors, and the eye scan over one bit missed the best phase.
      - fatal as written
@@ -93,12 +93,138 @@ Cases of the second review
    * - S2
      - No run puts the extracted core back into the whole circuit, so a 20 fF wiring load on the TIA input could take the bandwidth below 2 GHz while every schematic row passes.
      - serious
-     - A samlux_core configuration of kind analog, running ac and eye with the extracted core at every corner, comes with the drawn core.
-     - listed in signoff/pending
-     - no
+     - samlux_core is drawn, and its extracted netlist stands in every whole-circuit bench of signoff/samlux.toml. signoff/samlux_core.toml of kind analog holds DRC, LVS and the core's own transimpedance and bandwidth rows.
+     - signoff run on both configurations
+     - yes
    * - S3
      - With the termination DC-coupled, the follower's DC gain halves, so the step and the offset read across the termination are half of what the specified AC-coupled load shows at the outputs.
      - serious
      - The coupling capacitors sit ahead of the 100 ohm termination. The offset, the step and the span are read as the DC voltage between outp and outn, and the unit current is set for the step window there.
      - dac and trim benches
+     - yes
+
+Cases of the review of the first cut
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 20 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+     - Runs
+   * - L1
+     - At ss, 1.14 V, 85 C with bcs passives the span was 52 mV and the transimpedance 56.9 dBOhm, because the step followed the chain's DC gain and the gain stage's tail was in triode.
+     - fatal
+     - slow_hot_bcs is a locked corner. The tail is saturated and mirrored from a low-V_dsat diode, and the unit current stays on the bench's fixed current.
+     - dac and trim benches at slow_hot_bcs; make crossings (doc/crossings.rst)
+     - yes, span 82.0 mV there; transimpedance 65.1 dBOhm, listed
+   * - L2
+     - The noise figure took the output noise over the 100 MHz transimpedance without saying so, and the input-referred density read higher.
+     - serious
+     - The noise bench prints irn_ua, the output noise to 2 GHz over the midband transimpedance with its definition cited, and irn_density_ua, ngspice's input-referred density integrated to 2 GHz, beside it.
+     - noise bench at every corner
+     - yes
+   * - L3
+     - The gain stage's tail had 110 mV of V_ds at slow_hot and carried 68% of its mirrored current.
+     - serious
+     - Every source and sink is judged as V_ds minus its own V_dsat, dark and with 50 uA drawn.
+     - floors bench and its row at every corner; the planted fault one_finger_sink_diode, which the floors row catches
+     - yes
+   * - L4
+     - The eye started from a dark operating point, and the far-end coupling settled within the pattern.
+     - serious
+     - The pattern's 1 ns lead-in sits at its mean photocurrent, where the operating point is taken.
+     - eye bench; tests/test_eye.py (the committed pattern's lead-in)
+     - yes
+   * - L5
+     - The decoder returned no bit errors for a flat source with a flat output and for a source stuck at 50 uA.
+     - serious
+     - samlux.eye fails a run whose source holds one level over the decoded bits or whose output spans less than 5 mV.
+     - tests/test_eye.py (flat source and output, stuck source, spans below and above the floor, the command line)
+     - yes
+   * - L6
+     - Start-up settled quickly only because the far end's centre tap went to ground through 30 ohm.
+     - serious
+     - The centre tap is biased at half the supply through about 1 kOhm, and settling is judged on ncgm, nbias, tia_out, ref_out and the differential output.
+     - startup bench at every corner
+     - yes; the planted start-up fault is no longer caught, see below
+   * - L7
+     - Pole placement was claimed, but the loop sat at 77 to 84 degrees, and b1 used the unloaded gain.
+     - serious
+     - The ac bench prints the TIA's Q from its closed-loop response, each stage's gain and pole, and C_F is placed at the least damped corners.
+     - ac bench (tia_q, peaking_db) at every corner
+     - yes
+   * - L8
+     - The replica's margin, the lower one, was judged by no row.
+     - minor
+     - phase_margin_deg is the lower of the two loops.
+     - loop bench
+     - yes
+   * - L9
+     - The loop bench retyped the top level, so a change in circuits/samlux.spice never reached it.
+     - minor
+     - The loop bench includes a schematic top and an opened TIA that samlux/schematic.py generates from the circuit files, so it differs from them only at the break and in the drawn wiring it adds.
+     - tests/test_schematic.py (the generated files are fresh and differ only in the renamed core and the break)
+     - yes
+   * - L10
+     - The line model put air above the TopMetal2 strip and gave 61 ohm.
+     - serious (wrong model)
+     - The oxide and nitride over the strip are counted by a 2-d field solution, 54.2 ohm and an effective permittivity of 3.51.
+     - tests/test_line.py (closed forms for the uncovered strip, a buried strip, the covered line)
+     - yes
+   * - L11
+     - Every deck and the trim script retyped the same fixture.
+     - minor
+     - benches/lib/fixture.spice holds the supply, bias current, trim pins, DUT and photodiode, and every deck and samlux/trim.py include it.
+     - read at review; tests/test_trim.py (the trim deck includes the fixture)
+     - yes
+
+The start-up fault of the first cut (S1) is no longer caught. With the revised constant-gm core, a copy without the start-up device leaves its zero-current state on its own leakage at every corner, so the startup row passes on it. The fault stays in signoff/samlux.toml as a listed miss, and doc/design_notes.rst gives the runs.
+
+Cases of the review of the revised plan
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 20 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+     - Runs
+   * - P1
+     - A unit current from the constant-gm reference would spread the step 2.3 to 1 over the corners.
+     - fatal
+     - The unit current is mirrored from the bench's fixed 100 uA.
+     - dac bench at the five corners
+     - yes, 5.22 to 7.98 mV, wider than the window (listed)
+   * - P2
+     - A constant-gm lift current would put tia_out under the pair's and tail's 0.72 V at slow_cold.
+     - serious
+     - Resistor lift, tia_out = V_in (1 + R_F / R_lift), 0.73 to 0.80 V dark over the corners.
+     - floors bench at every corner, dark and at 50 uA
+     - yes
+   * - P3
+     - C_F placed at slow_cold left slow_hot_bcs at 52 degrees.
+     - serious
+     - C_F is placed at the least damped of the five corners, and every corner is checked.
+     - loop and ac benches at slow_hot_bcs
+     - yes, 55.9 degrees and 0.20 dB there
+   * - P4
+     - The budget's gains summed 1 dB high, and a flat 2.6 GHz TIA with later poles at 5 and 6 GHz gives 2.17 GHz.
+     - serious
+     - The ac bench prints each block's measured gain and pole, and doc/design_notes.rst works the chain from them.
+     - ac bench at every corner
+     - yes
+   * - P5
+     - Measuring a later PRBS period instead of starting settled would cost about 21 CPU minutes a run.
+     - minor
+     - Operating point at the pattern's mean photocurrent.
+     - CI wall time
      - yes

@@ -70,13 +70,11 @@ def read_subcircuits(*paths):
 
 
 def tia_devices():
-    """The TIA's transistors and passives, on the TIA's own net names."""
+    """The amplifier's devices and the feedback passives, on the TIA's own net names."""
     circuits = ROOT / "circuits"
-    names = ["tia.spice", "tia_feedback.spice"]
-    names += ["tia_amplifier.spice"] if (circuits / "tia_amplifier.spice").exists() else ["tia_inverter.spice"]
-    subcircuits = read_subcircuits(*(circuits / name for name in names))
+    subcircuits = read_subcircuits(*(circuits / name for name in ["tia.spice", "tia_amplifier.spice", "tia_feedback.spice"]))
     top = subcircuits["tia"]
-    transistors, passives = [], []
+    amplifier, passives = [], []
     for instance in top["elements"]:
         inner = subcircuits[instance["model"]]
         nets = dict(zip(inner["ports"], instance["nodes"]))
@@ -85,17 +83,35 @@ def tia_devices():
             device = {"name": element["name"], "model": element["model"], "pins": pins,
                       **{key: number(value) * 1e6 for key, value in element["params"].items() if key in ("w", "l")},
                       "ng": int(number(element["params"].get("ng", "1")))}
-            if element["model"] in ("sg13_lv_nmos", "sg13_lv_pmos"):
-                transistors.append(device)
-            elif element["model"] == "rppd" and pins[2] == "vss" or element["model"] == "cap_cmim":
-                passives.append(device)
-            else:
+            inside = instance["model"] == "tia_amplifier"
+            drawn = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd") if inside else ("rppd", "cap_cmim")
+            if element["model"] not in drawn or element["model"] == "rppd" and pins[2] != "vss":
                 raise SystemExit(f"{instance['model']}: no layout for {element['model']} {element['name']} on {pins}")
-    return transistors, passives
+            (amplifier if inside else passives).append(device)
+    return amplifier, passives
 
 
-def tia_stages(transistors):
-    """Inverters in signal order, each with the diode-connected loads on its output."""
+def input_stage(amplifier):
+    """The cascoded nmos input stage with its rppd load, and the transistors of the cells after it."""
+    transistors = [d for d in amplifier if d["model"] in ("sg13_lv_nmos", "sg13_lv_pmos")]
+    inputs = [t for t in transistors if t["model"] == "sg13_lv_nmos" and t["pins"][1] == "in" and t["pins"][2:] == ["vss", "vss"]]
+    if len(inputs) != 1:
+        raise SystemExit("the amplifier has no single nmos input device on in")
+    first = inputs[0]
+    cascodes = [t for t in transistors if t["model"] == "sg13_lv_nmos" and t["pins"][1:] == ["vdd", first["pins"][0], "vss"]]
+    if len(cascodes) != 1:
+        raise SystemExit(f"{first['name']} has no single nmos cascode gated by vdd")
+    cascode = cascodes[0]
+    loads = [d for d in amplifier if d["model"] == "rppd" and sorted(d["pins"][:2]) == sorted(["vdd", cascode["pins"][0]])]
+    others = [d for d in amplifier if d not in transistors and d not in loads]
+    if len(loads) != 1 or others:
+        raise SystemExit(f"the input stage needs one rppd from vdd to {cascode['pins'][0]} and nothing else beside the transistors")
+    stage = {"gate": "in", "drain": cascode["pins"][0], "input": first, "cascode": cascode, "load": loads[0]}
+    return stage, [t for t in transistors if t is not first and t is not cascode]
+
+
+def tia_stages(transistors, start):
+    """Inverters in signal order from start, each with the diode-connected loads on its output."""
     inverters = []
     for nmos in (t for t in transistors if t["model"] == "sg13_lv_nmos"):
         drain, gate = nmos["pins"][0], nmos["pins"][1]
@@ -106,8 +122,8 @@ def tia_stages(transistors):
             raise SystemExit(f"{nmos['name']} and {partner[0]['name']} are not an inverter between the rails")
         inverters.append({"gate": gate, "drain": drain, "n": nmos, "p": partner[0], "diode": gate == drain})
     if len(inverters) * 2 != len(transistors):
-        raise SystemExit("the amplifier holds transistors that are not inverters")
-    stages, net = [], "in"
+        raise SystemExit("the cells after the input stage hold transistors that are not inverters")
+    stages, net = [], start
     while True:
         driven = [i for i in inverters if i["gate"] == net and not i["diode"]]
         if not driven:
@@ -117,7 +133,7 @@ def tia_stages(transistors):
         stages.append({"gate": net, "drain": stage["drain"], "columns": [stage, *loads]})
         net = stage["drain"]
     if net != "out" or sum(len(s["columns"]) for s in stages) != len(inverters):
-        raise SystemExit("the amplifier is not a chain of inverters from in to out")
+        raise SystemExit(f"the amplifier is not a chain of inverters from {start} to out")
     return stages
 
 
@@ -289,16 +305,74 @@ def inverter_column(canvas, column, x0, y0, top, gate_y, drain_y):
             "pmos": (x0 + p.left - 0.31, x0 + p.right + 0.31)}
 
 
-def draw_rows(canvas, stages, right):
-    """One row per stage, stacked upwards; its inverter sits at the right, its loads to the left."""
-    rows, y0 = [], 0.0
+def cascode_row(canvas, stage, right):
+    """Input device at the left next to the channel, cascode at the right, and the load turned a quarter above it.
+
+    Node a is the cascode's drain link, which runs up into the load's near end.
+    """
+    n = Transistor(canvas, "nmos", stage["input"]["w"], stage["input"]["l"], stage["input"]["ng"])
+    c = Transistor(canvas, "nmos", stage["cascode"]["w"], stage["cascode"]["l"], stage["cascode"]["ng"])
+    load = stage["load"]
+
+    # the cascode sits 0.55 um up, so its source bar (node ca) keeps M1.e clear of the vss rail
+    lift = 0.55
+    c_x = right - (c.right + 0.45 + END)
+    drain_x = c_x + c.right + 0.45
+    link_x = c_x - 0.6
+    n_x = link_x - 0.6 - n.right
+    place(canvas, n, n_x, 0.0)
+    place(canvas, c, c_x, lift)
+    n_wf = max(n.wf, lift + c.wf)
+    gate_y, drain_y = n_wf + GAP / 2 - 0.4, n_wf + GAP / 2 + 0.4
+
+    # input gate pad
+    gate_x = n_x + 0.45
+    canvas.box("m1", gate_x - WIRE_M1 / 2, n.wf + 0.20, gate_x + WIRE_M1 / 2, gate_y + 0.2)
+    canvas.via(gate_x, gate_y, 1, 2)
+    canvas.box("m2", gate_x - 0.2, gate_y - 0.2, gate_x + 0.2, gate_y + 0.2)
+    canvas.via(gate_x, gate_y, 2, 3)
+
+    # node ca
+    canvas.hwire("m2", n_x + n.drain_x[-1], link_x, n.drain_y)
+    canvas.vwire("m2", link_x, lift - 0.55, n.drain_y)
+    canvas.via(link_x, lift - 0.55, 1, 2)
+    canvas.box("m1", link_x - 0.2, lift - 0.70, c_x + c.left + 0.1, lift - 0.40)
+
+    # load
+    resistor = canvas.pcell("rppd", {"w": um(load["w"]), "l": um(load["l"]), "b": "0"})
+    r_x, r_y = drain_x - 0.28, lift + c.wf + 0.48 + 0.7
+    canvas.place(resistor, pya.DTrans(pya.DTrans.R90, pya.DVector(snap(r_x), snap(r_y))))
+    top = r_y + load["w"] + 0.3
+    far_x = r_x - load["l"] - 0.28
+    canvas.box("m1", far_x - 0.15, r_y + load["w"] - 0.5, far_x + 0.15, top + RAIL_IN + 0.2)
+
+    # node a
+    canvas.hwire("m2", c_x + c.drain_x[0], drain_x, lift + c.drain_y)
+    canvas.vwire("m2", drain_x, lift + c.drain_y, drain_y)
+    canvas.via(drain_x, drain_y, 1, 3)
+
+    # cascode gate to vdd beside the axis
+    vdd_x = right + 0.45
+    strap_y = lift + c.wf + 0.20
+    canvas.box("m1", c_x + c.right - 0.1, strap_y, vdd_x + WIRE_M1 / 2, strap_y + 0.26)
+    canvas.box("m1", vdd_x - WIRE_M1 / 2, strap_y, vdd_x + WIRE_M1 / 2, top + RAIL_IN + 0.2)
+
+    column = {"gate": gate_x, "drain": drain_x, "left": n_x + n.left, "right": drain_x + END}
+    return {"stage": stage, "columns": [column], "bottom": 0.0, "top": top, "gate_y": gate_y, "drain_y": drain_y,
+            "left": column["left"], "right": right, "p_wf": 0.0}
+
+
+def draw_rows(canvas, first, stages, right):
+    """One row per stage, stacked upwards from the input stage; each cell's inverter sits at the right, its loads to the left."""
+    rows = [cascode_row(canvas, first, right)]
+    y0 = rows[0]["top"] + RAIL_OUT + 0.05 + 1.0 + RAIL_OUT
     for stage in stages:
         sized = [(c, Transistor(canvas, "nmos", c["n"]["w"], c["n"]["l"], c["n"]["ng"]),
                   Transistor(canvas, "pmos", c["p"]["w"], c["p"]["l"], c["p"]["ng"])) for c in stage["columns"]]
         n_wf = max(n.wf for _, n, _ in sized)
         p_wf = max(p.wf for _, _, p in sized)
         top = y0 + n_wf + GAP + p_wf
-        gate_y, drain_y = y0 + n_wf + GAP / 2 - 0.4, y0 + n_wf + GAP / 2 + 0.4
+        gate_y, drain_y = y0 + n_wf + GAP / 2 - 0.9, y0 + n_wf + GAP / 2 + 0.9
         placed, x_right = [], right
         for column, n, p in sized:
             width = max(n.right, p.right) + 0.45 + END
@@ -311,7 +385,7 @@ def draw_rows(canvas, stages, right):
 
 
 def draw_rails(canvas, rows, left, right):
-    """Vss rail with a substrate tie under every row, vdd rail with an n-well tie over it."""
+    """Vss rail with a substrate tie under every row, vdd rail over it with an n-well tie where the row holds pmos."""
     for row in rows:
         bottom, top = row["bottom"], row["top"]
         canvas.box("m1", left, bottom - RAIL_OUT, right, bottom - RAIL_IN)
@@ -320,16 +394,19 @@ def draw_rails(canvas, rows, left, right):
         tie_left, tie_right = row["left"] - 0.5, right - 1.0
         tie = canvas.pcell("ptap1", {"w": um(tie_right - tie_left), "l": "0.8u"})
         canvas.place(tie, pya.DTrans(pya.DVector(snap(tie_left), snap(bottom - 1.85))))
+        wells = [c["pmos"][0] for c in row["columns"] if "pmos" in c]
+        if not wells:
+            continue
         tie = canvas.pcell("ntap1", {"w": um(tie_right - tie_left), "l": "1u"})
         canvas.place(tie, pya.DTrans(pya.DVector(snap(tie_left), snap(top + 0.95))))
-        well_left = min([tie_left - 0.24] + [c["pmos"][0] for c in row["columns"]])
+        well_left = min([tie_left - 0.24] + wells)
         canvas.box("nwell", well_left, top - row["p_wf"] - 0.31, right, top + RAIL_OUT + 0.05)
 
 
-def draw_tia(canvas, transistors, passives, extra=()):
+def draw_tia(canvas, amplifier, passives, extra=()):
     """One TIA left of the core axis at x = 0; the other is its mirror image."""
-    stages = tia_stages(transistors)
-    rows = draw_rows(canvas, stages, -1.0)
+    first, transistors = input_stage(amplifier)
+    rows = draw_rows(canvas, first, tia_stages(transistors, first["drain"]), -1.0)
 
     # channel of spines; the input sits next to the rows and far from the output, to keep coupling across R_F low
     nets = ["in", "vss", "vdd", "out"]
@@ -618,10 +695,10 @@ def build():
     top = layout.create_cell("samlux_core")
     canvas = Canvas(layout, top)
 
-    transistors, passives = tia_devices()
+    amplifier, passives = tia_devices()
     main_cell, replica_cell = layout.create_cell("tia_main"), layout.create_cell("tia_replica")
-    main = draw_tia(Canvas(layout, main_cell), transistors, passives)
-    replica = draw_tia(Canvas(layout, replica_cell), transistors, passives, extra=[replica_load()])
+    main = draw_tia(Canvas(layout, main_cell), amplifier, passives)
+    replica = draw_tia(Canvas(layout, replica_cell), amplifier, passives, extra=[replica_load()])
 
     sizes, bits = trim_units()
     width = Unit(canvas, sizes).width

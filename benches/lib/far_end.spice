@@ -2,10 +2,10 @@
 * differential termination, receiver input across it
 .subckt far_end inp inn termp termn vss
 
-* coupling, 300 pF, so a PRBS7 run of 7 bits droops about 6% against 50 ohm and the
+* coupling, 1 nF, so a PRBS7 run of 7 bits droops under 2% against 50 ohm and the
 * driver's own 50 ohm
-xcp inp termp cap_cmim w=447u l=447u
-xcn inn termn cap_cmim w=447u l=447u
+xcp inp termp cap_cmim w=816u l=816u
+xcn inn termn cap_cmim w=816u l=816u
 
 * termination, 2 x 50 ohm with a decoupled centre tap
 xrp termp tap vss rppd w=8u l=1.27u

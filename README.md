@@ -1,6 +1,6 @@
 # Samlux
 
-Samlux is a trimmed, pseudo-differential shunt-feedback transimpedance front end for a short-reach optical receiver on IHP SG13G2. Photocurrent from a 150 fF photodiode enters an inverter-based TIA, and an identical replica TIA, loaded with a matching 150 fF capacitor, gives the reference. One resistively loaded differential stage amplifies the difference, and two NMOS source followers drive two on-die 50 ohm lines into an AC-coupled 100 ohm termination. A 5-bit current-steering DAC between the two TIA inputs trims the output offset. The circuit runs from one 1.2 V supply (1.14 to 1.26 V, -40 to 85 C) and takes a 100 uA bias current from the bench.
+Samlux is a trimmed, pseudo-differential shunt-feedback transimpedance front end for a short-reach optical receiver on IHP SG13G2. Photocurrent from a 150 fF photodiode enters a shunt-feedback TIA, and an identical replica TIA, loaded with a matching 150 fF capacitor, gives the reference. One resistively loaded differential stage amplifies the difference, and two NMOS source followers drive two on-die 50 ohm lines into an AC-coupled 100 ohm termination. A 5-bit current-steering DAC between the two TIA inputs trims the output offset. The circuit runs from one 1.2 V supply (1.14 to 1.26 V, -40 to 85 C) and takes a 100 uA bias current from the bench.
 
 ```
  iin --+--> tia (main) ----------- tia_out --+
@@ -8,63 +8,52 @@ Samlux is a trimmed, pseudo-differential shunt-feedback transimpedance front end
     trim_dac (trim4..trim0, nbias)           |                                              +--> AC coupling, 2 x 50 ohm, receiver
        |       v                             +--> gain_stage --> buffer --> outn --> line --+
        +--> tia (replica, 150 fF) -- ref_out-+
- ibias --> bias: nbias for the DAC, constant-gm ncgm / pcgm for the gain stage and followers
+ ibias --> bias: nbias for the DAC, constant-gm core and low-V_dsat diode (ncgm) for the gain stage and followers
 ```
 
-The TIA's pole placement, R_F and C_F against the photodiode with the inverter's own C_gd counted, is written out in circuits/tia.spice, and the ac bench prints the inverter's gain, C_gd, C_gs, R_F and the b1 coefficient that they give at each corner.
+Each TIA is a three-stage amplifier inside one feedback loop: a cascoded NMOS common-source input stage into an rppd load, then two inverter cells loaded by diode-connected inverters. The rppd feedback resistor R_F and the cap_cmim feedback capacitor C_F are placed together with the amplifier's gain and poles against the photodiode's capacitance, and a second rppd from the input to ground lifts the output to a ratio of the two resistors above the input, where the gain stage's pair and saturated tail need it. The input stage departs from an inverter, because at ss, 1.14 V and -40 C an inverter's two thresholds leave it about 0.1 V of overdrive and a quarter of its typical current, while an NMOS stage needs one threshold. doc/design_notes.rst gives the figures of both. circuits/tia.spice states the pole placement.
+
+samlux_core, the two TIAs and the trim DAC, is drawn by layout/samlux_core.py (klayout.db with the kit's PCells, sizes read from circuits/), checked by the kit's DRC deck and by Magic and netgen, and its extracted netlist stands in every whole-circuit bench.
+
+![samlux_core as drawn](doc/layout.png)
 
 ## Results
 
-Figures are from `signoff run signoff/samlux.toml -j 8` on this revision, all on the schematic with estimated wire loads (no block is drawn yet). The worst corner of each row is given. A pending row is listed, with its reason, in signoff/pending.
-
-| Row | Limit | Worst | At | Status |
-|---|---|---|---|---|
-| function_typ, bit errors | 0 | 0 | typ | met |
-| function, bit errors | 0 | 0 | every corner | met |
-| eye height | at least 60 mV | 18.0 mV | slow_hot | pending |
-| transimpedance | at least 66 dBOhm | 60.9 dBOhm | slow_hot | pending |
-| bandwidth | at least 2 GHz | 1.24 GHz | slow_hot | pending |
-| TIA peaking | at most 1 dB | 0.003 dB | fast_cold | met |
-| loop phase margin | at least 55 deg | 76.7 deg | slow_cold | met |
-| input-referred noise to 2 GHz | at most 0.6 uA | 0.42 uA | slow_hot | met |
-| offset after trim, 20 samples | at most 4 mV | 3.3 mV | typ | met |
-| offset before trim, 20 samples | printed | 22.3 mV | fast_cold | stretch, no limit |
-| trim span | at least 80 mV | 81.4 mV | slow_hot | met |
-| S22, 1 MHz to 2 GHz | at most -10 dB | -14.7 dB | slow_cold | met |
-| supply power | at most 35 mW | 10.8 mW | typ | met |
-| start-up settling | at most 500 ns | 329 ns | slow_cold | met |
-| model against transistors | at most 10% | | | pending, no model yet |
-| bandwidth stretch | at least 3 GHz | 1.24 GHz | slow_hot | stretch, missed |
-| noise stretch | at most 0.35 uA | 0.42 uA | slow_hot | stretch, missed |
-
-The transimpedance-bandwidth product of the chain is about half of what the specification needs. doc/design_notes.rst records the four sizing attempts and the trade-off between the two rows.
-
-The pytest suite carries one listed miss, a strict xfail: on a synthetic DAC with a weak MSB the trim search does not end on the code closest to zero, though its residual stays within the bound that the other cases check. It is listed in signoff/pending.
-
-![eye at typical](doc/eye_typ.png)
+RESULTS_TABLE
 
 ## Use
 
 ```
 make          # the eye at the typical corner, and doc/eye_typ.png
-make test     # pytest, then signoff run on every configuration in signoff/
+make test     # pytest, the layout rules, then signoff run on every configuration in signoff/
 ```
 
-Further targets are `make devices` (the sg13_lv sweep behind doc/devices.csv and doc/devices.png), `make line` (benches/lib/line.spice from samlux/line.py) and `make prbs` (benches/lib/prbs7.spice). While a block is being changed, `signoff sim signoff/samlux.toml BENCH --corner typ` runs one bench at one corner.
+| Target | What it makes |
+|---|---|
+| `make gds` | build/gds/samlux_core.gds from layout/samlux_core.py (never committed) |
+| `make layout-rules` | LU.b and the wide-metal spacing rules measured on the drawn core by layout/rules.py |
+| `make layout-png` | doc/layout.png |
+| `make crossings` | every row at the two crossings that no locked corner covers, into doc/crossings.rst (outside CI) |
+| `make devices` | the sg13_lv sweep behind doc/devices.csv and doc/devices.png |
+| `make line`, `make prbs` | the generated benches/lib/line.spice and benches/lib/prbs7.spice |
 
-The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT` (ihp-sg13g2), the sign-off command `signoff`, and the Python packages pinned in requirements.txt. Every package that the specification names is served, so none is replaced. `signoff run` ends in one verdict line, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+`python3 -m samlux.schematic` writes benches/lib/samlux_schematic.spice and benches/lib/tia_open.spice, the schematic top and the opened TIA that the floors and loop benches take, because the extracted core is flat. While a block is being changed, `signoff sim signoff/samlux.toml BENCH --corner typ` runs one bench at one corner.
+
+The project needs ngspice 45, KLayout, Magic and netgen with the IHP SG13G2 PDK under `$PDK_ROOT` (ihp-sg13g2), the sign-off command `signoff`, and the Python packages pinned in requirements.txt. Every package that the specification names is served, so none is replaced. `signoff run` ends in one verdict line, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The trim code is set on pins and nothing digital acts during a run, so the project has no logic.
 
 ## Contents
 
 | Path | Contents |
 |---|---|
-| circuits/ | one hand-written subcircuit a file: tia (with tia_inverter and tia_feedback), trim_dac (with trim_unit), samlux_core, gain_stage, buffer, bias, samlux |
-| benches/ | ngspice decks: function, eye, ac, loop, noise, s22, startup |
-| benches/lib/ | photodiode, line (generated), far end, output load, trim pins, PRBS7 source (generated) |
-| samlux/ | device sweep, line and PRBS generators, eye measurement, trim search and DAC figures (the dac and trim benches), plots |
-| signoff/ | the locked limits, the configuration and the pending list |
+| circuits/ | one hand-written subcircuit a file: tia (with tia_amplifier and tia_feedback), trim_dac (with trim_unit), samlux_core, gain_stage, buffer, bias, samlux |
+| layout/ | samlux_core.py (the drawn core), rules.py (LU.b and wide-metal spacing), picture.py |
+| benches/ | ngspice decks: function, eye, ac, loop, noise, floors, s22, startup, and core_ac for the core alone |
+| benches/lib/ | the shared fixture, photodiode, line (generated), far end, output load, PRBS7 source (generated), the schematic top and opened TIA (generated), trim pins for core_ac |
+| samlux/ | line, PRBS and schematic generators, eye measurement, trim search and DAC figures (the dac and trim benches), the crossings run, device sweep, plots |
+| signoff/ | the locked limits, the whole circuit's configuration, the drawn core's configuration and the pending list |
+| crossings/ | the configuration of the crossings run |
 | tests/ | pytest tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | design review, design notes, device table and plots |
+| doc/ | design review, design notes, crossings, device table and plots |
 
 ## Ports
 
