@@ -5,9 +5,9 @@
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 
-* bench bias for the trim units, 40 uA into a diode of 51 unit fingers as in the bias block
+* bench bias for the trim units, 40 uA into a diode of 52 unit fingers as in the bias block
 ibench vdd nbias dc 40u
-xmbias nbias nbias vss vss sg13_lv_nmos w=51u l=20u ng=51
+xmbias nbias nbias vss vss sg13_lv_nmos w=52u l=20u ng=52
 
 * mid-scale code 10000 through 100 ohm of pad resistance
 xpins t4 t3 t2 t1 t0 vss trim_pins

@@ -9,10 +9,11 @@ xmin ibias ibias vss vss sg13_lv_nmos w=10u l=1u ng=10
 xmdown pmir ibias vss vss sg13_lv_nmos w=1u l=1u
 xmpd pmir pmir vdd vdd sg13_lv_pmos w=4u l=1u
 xmpup nbias pmir vdd vdd sg13_lv_pmos w=16u l=1u ng=4
-* 51 fingers of the trim unit's own 1 um x 20 um, so the unit current is 40 uA / 51
-* 51 holds the span at slow_hot_bcs and the residual at fast_cold, 50 and 52 each lose one
+* 52 fingers of the trim unit's own 1 um x 20 um, so the unit current is 40 uA / 52
+* the step spreads 1.5 to 1 over the corners, so no count holds both the span at slow_hot_bcs
+* and the residual at fast_cold; 52 keeps the residual, 51 left one sample at 4.10 mV
 * 40 uA rather than 10 uA slews the unit gates, so nbias settles within 270 ns of the ramps
-xmnb nbias nbias vss vss sg13_lv_nmos w=51u l=20u ng=51
+xmnb nbias nbias vss vss sg13_lv_nmos w=52u l=20u ng=52
 
 * constant-gm core, k = 4 with r_s about 1 kohm sets 83 uA at typ and 49 uA at slow_cold
 * 2.5 um fingers at l = 0.2 um, the gain stage pair's own

@@ -168,6 +168,22 @@ Outputs that had not settled after a microsecond
 
 With 1 nF coupling capacitors and a 1 kOhm bias resistor on the termination's centre tap, both outputs of the startup bench were still 5.4 mV from their operating-point values at 1 us (signoff sim, startup, typ). The coupling capacitors charge at power-up through the tap resistor and the follower's 50 ohm output, a time constant near 1 us, and their charging current flows through the follower's output resistance. The coupling capacitors are now 300 pF and the tap resistor about 30 ohm, which gives a time constant near 45 ns, and the droop over a PRBS7 run of seven ones stays near 6%. The outputs then settle within 1 mV 172 ns after the end of the ramps (signoff run, startup, typ).
 
+Transimpedance at slow_hot_bcs
+------------------------------
+
+The transimpedance row holds at four corners and misses at slow_hot_bcs, where the bcs rppd puts R_F about 10% under typical and the gain stage's gm R_L is at its lowest (the constant-gm core's gm R_S is 1.00 there against 1.31 at fast_cold, see Trim step wider than its window). Three attempts are recorded.
+
+1. R_F and R_lift 13% longer on the inverter TIA (9.3 and 28.3 um), with the unit fingers raised to 59 to hold the trim step. 66.12 dBOhm at slow_hot_bcs, but the chain fell from 1.55 to 1.39 GHz there and from 1.28 to 1.12 GHz at fast_cold, and the fast_cold eye, the only one then met, fell from 60.2 to 51.8 mV (signoff sim, ac and eye, extracted core).
+2. The same with C_F 14% smaller to win the bandwidth back. 66.13 dBOhm, but 1.07 GHz and a 19.5 mV eye at slow_hot (signoff sim, ac and eye).
+3. R_F 15% longer on the cascoded TIA (attempt 24 above). 65.9 dBOhm at slow_hot_bcs, and the eye at the slow corners fell from 57 to 50 mV.
+
+Each dB at slow_hot_bcs costs about 10% of bandwidth at every corner, and the eye row, met at every corner now, would be lost first. The row stays listed with its figure.
+
+Coupling of the far end
+-----------------------
+
+The first far end coupled the lines through 300 pF, chosen so that the capacitors charged within about 0.25 us through the 30 ohm centre tap. With the tap now at half the supply through about 1 kOhm and start-up judged on the front end's own nodes, that reason is gone, and 300 pF left a PRBS7 run of seven bits to droop about 6% against the 100 ohm loop (tau about 30 ns). The coupling is now 1 nF (tau about 100 ns, under 2% of droop), as a receiver with its termination behind the coupling would have. With the cascoded TIA and C_F at 3.1 um, the eye at the three slow corners read 58.4 to 58.8 mV with 300 pF and 60.2 to 60.6 mV with 1 nF (signoff sim, eye, schematic with estimated wiring).
+
 Start-up device that no corner needs
 ------------------------------------
 
