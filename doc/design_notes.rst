@@ -6,7 +6,7 @@ Each note records a design failure met while the front end was built, with its c
 Bandwidth of the three-stage chain
 ----------------------------------
 
-The three-stage TIA, the gain stage with its saturated tail and the wide-sink follower hold every DC floor, the peaking, the phase margin, the noise, the trim and the output match at the five corners, but the chain's bandwidth stays near 1.2 GHz and its eye below 60 mV at four corners. The figures below are from ``signoff run signoff/samlux.toml -j 6`` on this revision, with the extracted core in every whole-circuit bench.
+The front end as now built holds the eye, the peaking, the phase margin, the noise, the residual offset, the output match, the power, the start-up and every DC floor at the five corners, but its bandwidth reaches 2 GHz only at fast_cold, and its transimpedance and trim span miss at slow_hot_bcs (see the two notes after this one). The figures below are from ``signoff run signoff/samlux.toml -j 8`` on this revision, with the extracted core in every whole-circuit bench.
 
 .. list-table:: Chain figures at the five corners (signoff run, extracted core)
    :header-rows: 1
@@ -18,44 +18,46 @@ The three-stage TIA, the gain stage with its saturated tail and the wide-sink fo
      - TIA peaking (dB)
      - margin (deg)
    * - typ
-     - 67.75
-     - 1.20
-     - 43.5
-     - 0.018
-     - 73.1
+     - 67.60
+     - 1.91
+     - 93.6
+     - 0.34
+     - 59.9
    * - slow_hot
-     - 67.04
-     - 1.16
-     - 28.0
-     - 0.011
-     - 65.4
+     - 66.84
+     - 1.69
+     - 62.6
+     - 0.49
+     - 62.3
    * - slow_cold
-     - 66.72
-     - 1.29
-     - 31.1
-     - 0.006
-     - 57.6
+     - 66.65
+     - 1.83
+     - 62.4
+     - 0.42
+     - 61.7
    * - fast_cold
-     - 68.45
-     - 1.28
-     - 60.2
-     - 0.019
-     - 79.0
+     - 68.28
+     - 2.04
+     - 114.1
+     - 0.30
+     - 57.8
    * - slow_hot_bcs
-     - 65.07
-     - 1.55
-     - 39.2
-     - 0.198
-     - 55.9
+     - 64.72
+     - 1.93
+     - 62.4
+     - 0.81
+     - 60.0
 
-The TIA's own response sets the chain. Loaded by the gain stage, it gives 66.2 dBOhm at 1.44 GHz at typ, 67.0 dBOhm at 1.42 GHz at slow_hot, 67.0 dBOhm at 1.58 GHz at slow_cold, 65.3 dBOhm at 1.49 GHz at fast_cold and 65.4 dBOhm at 1.89 GHz at slow_hot_bcs (signoff sim, ac, schematic with estimated wiring). The gain stage adds 7.7 to 10.1 dB with its pole at 2.8 to 3.6 GHz, and the follower into the line loses 6.9 to 8.3 dB with its pole at 6.9 to 10 GHz (signoff sim, ac, gain_stage_db, buffer_line_db and their poles). With the drawn core's wiring in place of the estimates (40.5 fF on the input where 20 fF was budgeted) the chain loses about 6% more (1.28 to 1.20 GHz at typ).
+The TIA's own response, loaded by the gain stage, reaches 2.02 GHz at slow_hot and 2.25 to 2.46 GHz at the other corners (signoff run, ac, tia_bw_ghz). The gain stage adds 8.0 to 10.0 dB with its pole at 2.84 to 3.59 GHz, and the follower into the line loses 6.9 to 8.3 dB with its pole at 6.9 to 9.9 GHz (signoff run, ac, gain_stage_db, buffer_line_db and their poles). The chain therefore keeps 0.81 to 0.86 of the TIA's bandwidth, and 2 GHz at slow_hot needs a TIA of about 2.4 GHz there.
 
 Limit of the TIA
 ~~~~~~~~~~~~~~~~
 
-The second and third cells cannot be balanced inverters. With the lift holding tia_out at 0.72 to 0.80 V for the gain stage's pair and tail, node a sits near 0.7 V and node b near 0.4 to 0.5 V, so one half of each cell carries under 5 uA at every corner and each cell runs as a common-source device into a diode at about unity gain (poles 5.6 to 12.4 GHz). The loop gain, 23 to 26 dB, comes from the input inverter alone. Its gain-bandwidth, read as the gain into node a times the pole at a, is 22.4 GHz at typ, 14.8 GHz at slow_hot and slow_hot_bcs, 11.5 GHz at slow_cold and 33.4 GHz at fast_cold (signoff sim, ac, input_db and input_pole_ghz), because the self-biased inverter's current falls from 721 uA at typ to 199 uA at slow_cold, where its two thresholds leave about 0.1 V of overdrive.
+A shunt-feedback TIA of transimpedance R_T and flat bandwidth f against an input capacitance C_T needs an amplifier gain-bandwidth of about 2 pi R_T C_T f^2 (Saeckinger, The Transimpedance Limit, IEEE Transactions on Circuits and Systems I, 2010). With R_T near 2.2 kOhm and C_T near 250 fF (photodiode, the input device's gate and the wiring), 2.4 GHz asks for about 20 GHz, spread over the whole amplifier with its later poles well above the crossing.
 
-A shunt-feedback TIA of transimpedance R_T and flat bandwidth f against an input capacitance C_T needs an amplifier gain-bandwidth of about 2 pi R_T C_T f^2 (Saeckinger, The Transimpedance Limit, IEEE Transactions on Circuits and Systems I, 2010). With R_T near 2.2 kOhm and C_T near 265 fF (photodiode, the input inverter's 70 fF gate and the wiring), the 2.45 GHz that the TIA needs for a 2 GHz chain asks for about 22 GHz. The measured gain-bandwidth therefore caps the TIA near 2.0 GHz at slow_hot and 1.76 GHz at slow_cold before the amplifier's second pole, the Miller effect of the input inverter's 35 fF of C_gd overlap, and the gain stage's 2.7 to 2.9 GHz pole are counted. C_F placed for the slow corners then leaves typ and fast_cold overdamped at 73 to 79 degrees, so typ gets no faster than the slow corners.
+The first revision used an inverter for the input stage (attempts 1 to 13 below). With tia_out held at 0.72 to 0.80 V, one half of each inverter cell carries under 5 uA at every corner, so each cell runs as a common-source device into a diode at about unity gain, and the loop gain comes from the input inverter alone. Its gain-bandwidth, read as the gain into node a times the pole at a, was 22.4 GHz at typ, 14.8 GHz at slow_hot and slow_hot_bcs, 11.5 GHz at slow_cold and 33.4 GHz at fast_cold (signoff sim, ac, input_db and input_pole_ghz), because the inverter's current falls from 721 uA at typ to 199 uA at slow_cold, where its two thresholds leave about 0.1 V of overdrive. That capped the TIA near 2.0 GHz at slow_hot and 1.76 GHz at slow_cold before the later poles and the Miller effect of the inverter's 35 fF of C_gd were counted, and the chain reached 1.16 to 1.55 GHz with the drawn core (signoff run of that revision).
+
+The cascoded NMOS input stage needs one threshold of headroom, so its current holds at slow and cold (0.92 mA at slow_cold), and its gain-bandwidth is about 21.6 GHz there (attempt 14). Its gain, about gm1 R_L1, is bounded by the drop that R_L1 may take: node a is the gate of the second cell's NMOS, 0.59 V at slow_hot and 0.67 V at slow_cold, which leaves 0.47 to 0.55 V across the load, and with the measured gm/I of about 8 per volt the stage gives 4.3 to 4.7 (12.6 to 13.6 dB, signoff run, ac, input_db). A larger load raised the gain but lowered the pole at a, so C_F had to grow and the chain stayed at 1.78 to 1.81 GHz at slow_hot (attempt 20). The later cells cannot be made faster within the current budget: the second cell's pole is 3.4 GHz at slow_hot with a gain of 1.4, and 30 to 40% more speed in every stage costs about as much more current, which would take fast_cold past 4 mA for each TIA. Three common-source stages with rppd loads, each about 9 GHz of gain-bandwidth, leave no margin at all (attempt 18). The gain stage's pole, 3.0 GHz at slow_hot, is the other half of the gap: with an ideal gain stage the TIA and the follower would reach only about 2.0 GHz there.
 
 Attempts on the TIA
 ~~~~~~~~~~~~~~~~~~~
@@ -161,12 +163,12 @@ With the gain stage's drains swapped in a copy, the function bench did not repor
 Loop gain read with the wrong sign
 ----------------------------------
 
-The first loop bench used Tian's closed formula with the probe current taken in ngspice's sign convention. At typical it gave a loop gain of -4.8 dB at 10 MHz with a phase of -180 degrees, which no shunt-feedback TIA with an inverter gain of 10 can have. The cause was the sign of the probe current and of the injected current against the orientation that the formula assumes. The bench now uses Middlebrook's double-injection form, T = (T_v T_i - 1) / (T_v + T_i + 2), with T_v and T_i taken as plain ratios of the probe voltages and currents, which leaves no sign to choose. At the first sizing its 13.0 dB at 10 MHz (signoff sim, loop, typ) agreed with a closed-form solution of the same four probe values under a unilateral model of the break (inverter gain -5.98, source 1.15 kOhm, load 3.57 kOhm, T = 4.53 or 13.1 dB). The present sizing gives 16.2 dB at 10 MHz and a phase margin of 79 degrees (signoff run, loop, typ).
+The first loop bench used Tian's closed formula with the probe current taken in ngspice's sign convention. At typical it gave a loop gain of -4.8 dB at 10 MHz with a phase of -180 degrees, which no shunt-feedback TIA with an inverter gain of 10 can have. The cause was the sign of the probe current and of the injected current against the orientation that the formula assumes. The bench now uses Middlebrook's double-injection form, T = (T_v T_i - 1) / (T_v + T_i + 2), with T_v and T_i taken as plain ratios of the probe voltages and currents, which leaves no sign to choose. At the first sizing its 13.0 dB at 10 MHz (signoff sim, loop, typ) agreed with a closed-form solution of the same four probe values under a unilateral model of the break (inverter gain -5.98, source 1.15 kOhm, load 3.57 kOhm, T = 4.53 or 13.1 dB). The first cut's final sizing gave 16.2 dB at 10 MHz and a phase margin of 79 degrees (signoff run, loop, typ); circuits/tia.spice gives the present figures.
 
 Outputs that had not settled after a microsecond
 ------------------------------------------------
 
-With 1 nF coupling capacitors and a 1 kOhm bias resistor on the termination's centre tap, both outputs of the startup bench were still 5.4 mV from their operating-point values at 1 us (signoff sim, startup, typ). The coupling capacitors charge at power-up through the tap resistor and the follower's 50 ohm output, a time constant near 1 us, and their charging current flows through the follower's output resistance. The coupling capacitors are now 300 pF and the tap resistor about 30 ohm, which gives a time constant near 45 ns, and the droop over a PRBS7 run of seven ones stays near 6%. The outputs then settle within 1 mV 172 ns after the end of the ramps (signoff run, startup, typ).
+With 1 nF coupling capacitors and a 1 kOhm bias resistor on the termination's centre tap, both outputs of the startup bench were still 5.4 mV from their operating-point values at 1 us (signoff sim, startup, typ). The coupling capacitors charge at power-up through the tap resistor and the follower's 50 ohm output, a time constant near 1 us, and their charging current flows through the follower's output resistance. The first cut then took 300 pF and a tap resistor of about 30 ohm, a time constant near 45 ns with a droop near 6% over a PRBS7 run of seven ones, and its outputs settled within 1 mV 172 ns after the end of the ramps (signoff run, startup, typ). Both were replaced later (see Start-up judged on a far end that no receiver has and Coupling of the far end).
 
 Transimpedance at slow_hot_bcs
 ------------------------------
@@ -207,18 +209,18 @@ The first line model put air above the TopMetal2 strip, because the closed-form 
 Loop margin read without the inner wiring
 -----------------------------------------
 
-The drawn core carries 16.8 fF of wiring on node a and 19.5 fF on node b of each TIA, where the schematic had estimated 4 fF each. The loop bench cannot open the extracted core, so it runs on the core's schematic, and a first version added the drawn wiring only at the TIA's input and output. A scratch copy of that run with the inner wiring added read 55.9 degrees at slow_hot_bcs where the bench read 60.0 degrees (signoff sim, loop, slow_hot_bcs, and ngspice on the copied deck). The loop bench now takes an opened TIA generated from the amplifier's own netlist with the drawn wiring on every node (benches/lib/tia_open.spice, written by samlux/schematic.py), and reads 55.9 degrees there.
+The drawn core carries 16.8 fF of wiring on node a and 19.5 fF on node b of each TIA, where the schematic had estimated 4 fF each. The loop bench cannot open the extracted core, so it runs on the core's schematic, and a first version added the drawn wiring only at the TIA's input and output. A scratch copy of that run with the inner wiring added read 55.9 degrees at slow_hot_bcs where the bench read 60.0 degrees (signoff sim, loop, slow_hot_bcs, and ngspice on the copied deck). The loop bench now takes an opened TIA generated from the amplifier's own netlist with the drawn wiring on every node (benches/lib/tia_open.spice, written by samlux/schematic.py), and read 55.9 degrees there with the inverter TIA of that revision. The wiring figures in samlux/schematic.py follow the drawn core and are typed from its extraction, so they must be read again after the layout changes.
 
 Trim step wider than its window
 -------------------------------
 
-The trim step is 2 I_u Z_DC, with I_u mirrored from the bench's fixed 100 uA (now 40 uA over 52 unit fingers, 0.77 uA). Z_DC is R_F times the gain stage's gm R_L times the follower's loss, and the gain stage's gm R_L follows the constant-gm core's gm R_S, which runs from 1.00 at slow_hot_bcs to 1.31 at fast_cold for every ratio, width and length of the core tried (K of 2, 4 and 8, 5 to 25 um, 0.2 to 1 um), because in weak and moderate inversion gm R_S is about ln K / n and carries the slope factor n of the corner. With R_F's own spread, the step runs from 5.22 mV at slow_hot_bcs to 7.98 mV at fast_cold (signoff run, dac), 1.53 to 1 against the 1.36 that the 5.3 to 7.2 mV window allows. Three attempts are recorded.
+The trim step is 2 I_u Z_DC, with I_u mirrored from the bench's fixed 100 uA (now 40 uA over 52 unit fingers, 0.77 uA). Z_DC is R_F times the gain stage's gm R_L times the follower's loss, and the gain stage's gm R_L follows the constant-gm core's gm R_S, which runs from 1.00 at slow_hot_bcs to 1.31 at fast_cold for every ratio, width and length of the core tried (K of 2, 4 and 8, 5 to 25 um, 0.2 to 1 um), because in weak and moderate inversion gm R_S is about ln K / n and carries the slope factor n of the corner. With R_F's own spread, the step runs from 5.05 mV at slow_hot_bcs to 7.82 mV at fast_cold (signoff run, dac), 1.55 to 1 against the 1.36 that the 5.3 to 7.2 mV window allows. Three attempts are recorded.
 
 1. 32 unit fingers (1.25 uA) with the first chain's gain stage (77.5 um pair, 1 mA tail, 450 ohm loads) gave 9.85 to 11.93 mV, and 45 fingers gave 5.28 to 8.53 mV with 4.11 mV after trim at fast_cold (signoff sim, dac and trim).
 2. rhigh, whose temperature coefficient is negative, for a fifth of R_S in series with the rppd improved the ratio of the fast_cold step to the slow_hot_bcs span by about 4%. rsil in series with R_L did better (7.78 mV at fast_cold against an 83.8 mV span at slow_hot_bcs), but the dac bench failed at slow_hot on a singular matrix, and the series rppd and rhigh failed some trim samples the same way.
-3. rppd and rhigh in parallel (0.3 of R_S's conductance in rhigh), R_L of 7.1 um and 52 unit fingers, the sizes now in circuits/. The step is 5.22 to 7.98 mV, the span at least 82.0 mV and the offset after trim at most 3.79 mV over 20 samples (signoff run, dac and trim).
+3. rppd and rhigh in parallel (0.3 of R_S's conductance in rhigh) and R_L of 7.1 um, the sizes now in circuits/. With the inverter TIA and 52 unit fingers the step was 5.22 to 7.98 mV, the span at least 82.0 mV and the offset after trim at most 3.79 mV over 20 samples (signoff run, dac and trim).
 
-The span and the residual are the locked rows, and both hold at every corner. The window stays listed in signoff/pending with these figures.
+The cascoded TIA has 16 dB of DC loop gain where the inverter TIA had 23 dB, which lowers the step at slow_hot_bcs more than at fast_cold. With it, 50 unit fingers gave a span of 82.3 mV at slow_hot_bcs and 4.03 mV after trim in one fast_cold sample, 51 gave 80.8 mV and 3.97 mV on one run and 4.10 mV in one fast_cold sample on the next, after the core was redrawn, and 52 give 79.3 mV and 3.97 mV (signoff sim and signoff run, dac and trim). The residual of a successive-approximation trim is half the local step, and the fast_cold step (7.82 mV at 52 fingers) already sits at twice the 4 mV limit, while the span at slow_hot_bcs needs a step of at least 5.16 mV. The 1.52 to 1 spread leaves no unit current for both. 52 fingers keep the residual, which is what a receiver sees, and the span, short by 0.7 mV at slow_hot_bcs while the largest offset before trim over the 100 samples is 15.0 mV, stays listed in signoff/pending with the window.
 
 rppd noise in .noise
 --------------------
