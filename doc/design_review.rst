@@ -19,7 +19,7 @@ Cases of the first review
    * - R1
      - The inverter's C_gd lies across C_F. A large inverter (about 1.5 mA) gives C_gd of at least 19 fF, so b1 reaches 123 ps and the TIA stops near 1.8 GHz. A model that takes the drawn C_F misses the transistors by far more than 10%.
      - fatal
-     - Small inverter (0.45 mA typical), C_F the smallest MIM, and the rest of the gain moved to the gain stage. The ac bench prints the inverter's gain, C_gd and C_gs from the operating point, and R_F from a lone copy of the feedback network, with the b1 that they give.
+     - In the first cut, a small inverter with the smallest MIM as C_F. The revised TIA has a three-stage amplifier whose cascoded input stage keeps its C_gd off the node that follows the output, so no device capacitance lies across R_F. The ac bench prints R_F from a lone copy of the feedback network and each stage's gain and pole.
      - ac bench (tia_bw_ghz, bw_ghz) at every corner; model_agreement row
      - ac yes, model no
    * - R2
@@ -33,7 +33,7 @@ Cases of the first review
      - fatal
      - A resistor lift for the TIA output, the gain stage's tail and the follower sinks mirrored from a low-V_dsat diode, a follower with a series rppd. The PMOS bleeds of the first cut were dropped, because a '1' leaves them no V_sd.
      - floors bench (floor_margin_mv, V_ds minus V_dsat of every source and sink, dark and at 50 uA) and s22 at every corner
-     - yes, met (18.1 mV worst, slow_hot_bcs at 50 uA)
+     - yes, met (9.1 mV worst, slow_hot_bcs at 50 uA)
    * - R4
      - Photocurrent into iin worked against the lift current, so a '1' at slow and cold pulled the tail and the low line below their floors.
      - serious
@@ -45,13 +45,13 @@ Cases of the first review
      - fatal
      - Constant-gm bias on rppd for the gain stage and the followers, and a step window of 5.3 to 7.2 mV at the outputs.
      - dac bench (span_mv, step_min_mv, step_max_mv) at every corner; trim bench with 20 samples at every corner
-     - span and residual met; the window is missed (5.22 to 7.98 mV) and listed in signoff/pending
+     - residual met (3.97 mV worst); the span misses at slow_hot_bcs (79.3 mV) and the window (5.05 to 7.82 mV), both listed in signoff/pending
    * - R6
      - With bcs rppd at fast and cold the transimpedance fell about 2.5 dB through three resistors.
      - serious
      - With the constant-gm bias the loss follows R_F alone.
      - ac bench at fast_cold and at slow_hot_bcs, now a locked corner
-     - yes, 65.1 dBOhm at slow_hot_bcs, missed and listed
+     - yes, 64.7 dBOhm at slow_hot_bcs, missed and listed
    * - R7
      - The function bench sampled at the source's bit centres, so the chain delay of about half a bit gave false errors, and the eye scan over one bit missed the best phase.
      - fatal as written
@@ -121,7 +121,7 @@ Cases of the review of the first cut
      - fatal
      - slow_hot_bcs is a locked corner. The tail is saturated and mirrored from a low-V_dsat diode, and the unit current stays on the bench's fixed current.
      - dac and trim benches at slow_hot_bcs; make crossings (doc/crossings.rst)
-     - yes, span 82.0 mV there; transimpedance 65.1 dBOhm, listed
+     - yes; span 79.3 mV and transimpedance 64.7 dBOhm there, both listed
    * - L2
      - The noise figure took the output noise over the 100 MHz transimpedance without saying so, and the input-referred density read higher.
      - serious
@@ -203,11 +203,11 @@ Cases of the review of the revised plan
      - fatal
      - The unit current is mirrored from the bench's fixed 100 uA.
      - dac bench at the five corners
-     - yes, 5.22 to 7.98 mV, wider than the window (listed)
+     - yes, 5.05 to 7.82 mV, wider than the window (listed)
    * - P2
      - A constant-gm lift current would put tia_out under the pair's and tail's 0.72 V at slow_cold.
      - serious
-     - Resistor lift, tia_out = V_in (1 + R_F / R_lift), 0.73 to 0.80 V dark over the corners.
+     - Resistor lift, tia_out = V_in (1 + R_F / R_lift), 0.77 to 0.84 V dark over the corners.
      - floors bench at every corner, dark and at 50 uA
      - yes
    * - P3
@@ -215,7 +215,7 @@ Cases of the review of the revised plan
      - serious
      - C_F is placed at the least damped of the five corners, and every corner is checked.
      - loop and ac benches at slow_hot_bcs
-     - yes, 55.9 degrees and 0.20 dB there
+     - yes, 60.0 degrees and 0.81 dB there
    * - P4
      - The budget's gains summed 1 dB high, and a flat 2.6 GHz TIA with later poles at 5 and 6 GHz gives 2.17 GHz.
      - serious
