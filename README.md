@@ -19,7 +19,36 @@ samlux_core, the two TIAs and the trim DAC, is drawn by layout/samlux_core.py (k
 
 ## Results
 
-RESULTS_TABLE
+Figures are from `signoff run` on this revision, on each configuration in signoff/. In the whole-circuit benches the core is its extracted netlist and the blocks outside it (gain stage, buffers, bias) are schematics, which is the netlist that signoff judges. The loop and floors benches probe inside the core, which its flat extracted netlist does not allow, so they run on the core's schematic, the loop with the drawn wiring added. The worst corner of each row is given. A pending row is listed, with its reason, in signoff/pending.
+
+| Row | Limit | Worst | At | Source | Status |
+|---|---|---|---|---|---|
+| function_typ, bit errors | 0 | 0 | typ | extracted core | met |
+| function, bit errors | 0 | 0 | every corner | extracted core | met |
+| eye height | at least 60 mV | 62.4 mV | slow_cold | extracted core | met |
+| transimpedance | at least 66 dBOhm | 64.7 dBOhm | slow_hot_bcs | extracted core | pending, met at the other four corners |
+| bandwidth | at least 2 GHz | 1.69 GHz | slow_hot | extracted core | pending, met at fast_cold only |
+| TIA peaking | at most 1 dB | 0.81 dB | slow_hot_bcs | extracted core | met |
+| loop phase margin | at least 55 deg | 57.8 deg | fast_cold | core schematic, drawn wiring | met |
+| input-referred noise to 2 GHz | at most 0.6 uA | 0.334 uA | slow_hot_bcs | extracted core | met |
+| offset after trim, 20 samples | at most 4 mV | 3.97 mV | fast_cold | extracted core | met |
+| offset before trim, 20 samples | printed | 15.0 mV | fast_cold | extracted core | stretch, no limit |
+| trim span | at least 80 mV | 79.3 mV | slow_hot_bcs | extracted core | pending, met at the other four corners |
+| S22, 1 MHz to 2 GHz | at most -10 dB | -13.6 dB | slow_cold | extracted core | met |
+| supply power | at most 35 mW | 15.6 mW | typ | extracted core | met |
+| start-up settling | at most 500 ns | 268 ns | slow_hot | extracted core | met |
+| floors, V_ds minus V_dsat (the project's own row) | at least 0 mV | 9.1 mV | slow_hot_bcs, 50 uA drawn | core schematic | met |
+| model against transistors | at most 10% | | | | pending, no model yet |
+| bandwidth stretch | at least 3 GHz | 1.69 GHz | slow_hot | extracted core | stretch, missed |
+| noise stretch | at most 0.35 uA | 0.334 uA | slow_hot_bcs | extracted core | stretch, met |
+
+The core alone (signoff/samlux_core.toml, extracted) passes DRC in the kit's deck and LVS, and its TIA gives 64.8 to 66.7 dBOhm and 2.03 to 2.49 GHz at tia_out against 134 fF of gain stage input. The core's bandwidth row, the project's own 2.45 GHz share of the chain budget, is pending and met at fast_cold only. layout/rules.py finds no LU.b or wide-metal spacing violation on the drawn core.
+
+Three planted faults are run by signoff: swapped gain stage drains (caught by function_typ), a one-finger low-V_dsat diode in the bias block (caught by floors) and swapped steering drains in the DAC layout (caught by LVS). A fourth, the constant-gm reference without its start-up device, is not caught, because the revised reference leaves its zero-current state on its own leakage at every corner, and it stays as a listed miss.
+
+doc/design_notes.rst records every attempt at the missed rows with its figures and the analysis of the bandwidth limit. doc/crossings.rst gives every row at the two crossings outside the locked corners (make crossings, outside CI). The pytest suite carries one listed miss, a strict xfail of the trim search on a synthetic DAC with a weak MSB, listed in signoff/pending.
+
+![eye at typical](doc/eye_typ.png)
 
 ## Use
 
