@@ -1,5 +1,5 @@
 * bench current mirror and constant-gm reference
-.subckt bias ibias nbias ncgm pcgm vdd vss
+.subckt bias ibias nbias ncgm vdd vss
 
 * bench current, 100 uA into a long nmos diode
 * ten 1 um fingers, so the 1 um copy below is an exact tenth with no narrow-width error

@@ -9,7 +9,7 @@ xmf vdd in src vss sg13_lv_nmos w=80u l=0.2u ng=16
 xms src ncgm vss vss sg13_lv_nmos w=1200u l=0.3u ng=120
 
 * series rppd, wide so that the follower sets most of the output resistance
-* s22 stays at -13.7 dB or better up to 2 GHz at every corner, fast_cold included
+* s22 stays at -13.5 dB or better up to 2 GHz at every corner, fast_cold included
 xrs src out vss rppd w=48u l=0.5u b=0
 
 * estimated wire load, source strap

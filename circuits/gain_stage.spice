@@ -1,5 +1,5 @@
 * resistively loaded nmos differential gain stage
-.subckt gain_stage inp inn outp outn ncgm pcgm vdd vss
+.subckt gain_stage inp inn outp outn ncgm vdd vss
 
 * pair at the constant-gm core's length and current per finger, so gm r_l follows r_l / r_s
 * 0.63 mA and 134 fF of c_gs + c_gd a side at typ
@@ -15,9 +15,6 @@ xmt tail ncgm vss vss sg13_lv_nmos w=620u l=0.3u ng=62
 * at slow_hot and 23 mV at slow_cold, below a bleed's own v_dsat
 xrlp vdd outp vss rppd w=5u l=7.1u b=0
 xrln vdd outn vss rppd w=5u l=7.1u b=0
-
-* pcgm is left open here since the bleeds went, and the port stays because the loop bench
-* wires the blocks by these ports
 
 * estimated wire loads
 cwtail tail vss 10f
