@@ -42,7 +42,7 @@ Figures are from `signoff run` on this revision, on each configuration in signof
 | bandwidth stretch | at least 3 GHz | 1.69 GHz | slow_hot | extracted core | stretch, missed |
 | noise stretch | at most 0.35 uA | 0.334 uA | slow_hot_bcs | extracted core | stretch, met |
 
-The core alone (signoff/samlux_core.toml, extracted) passes DRC in the kit's deck and LVS, and its TIA gives 64.8 to 66.7 dBOhm and 2.03 to 2.49 GHz at tia_out against 134 fF of gain stage input. The core's bandwidth row, the project's own 2.45 GHz share of the chain budget, is pending and met at fast_cold only. layout/rules.py finds no LU.b or wide-metal spacing violation on the drawn core.
+The core alone (signoff/samlux_core.toml, extracted) passes DRC in the kit's deck and LVS, and its TIA gives 64.8 to 66.7 dBOhm and 2.09 to 2.57 GHz at tia_out against 134 fF of gain stage input. The core's bandwidth row, the project's own 2.45 GHz share of the chain budget, is pending and met at fast_cold only. layout/rules.py finds no LU.b or wide-metal spacing violation on the drawn core.
 
 Three planted faults are run by signoff: swapped gain stage drains (caught by function_typ), a one-finger low-V_dsat diode in the bias block (caught by floors) and swapped steering drains in the DAC layout (caught by LVS). A fourth, the constant-gm reference without its start-up device, is not caught, because the revised reference leaves its zero-current state on its own leakage at every corner, and it stays as a listed miss.
 
