@@ -8,7 +8,7 @@
 * cells and would otherwise add to c_f
 xmn1 ca in vss vss sg13_lv_nmos w=48u l=0.13u ng=24
 * the gate on vdd leaves xmc1 at the edge of triode at typ and fast_cold; a divider-biased
-* gate kept it saturated but took xmn1 to within 30 mV of triode and lost 0.1 GHz at slow_hot
+* gate kept it saturated but took xmn1 to within 30 mV of triode and lost 0.03 to 0.09 GHz at slow_hot
 xmc1 a vdd ca vss sg13_lv_nmos w=16u l=0.13u ng=8
 * about 470 ohm at typ, the drop that the gate of xmn2 leaves below the supply
 xrl1 vdd a vss rppd w=4u l=7u b=0

@@ -6,7 +6,7 @@ Each note records a design failure met while the front end was built, with its c
 Bandwidth of the three-stage chain
 ----------------------------------
 
-The front end as now built holds the eye, the peaking, the phase margin, the noise, the residual offset, the output match, the power, the start-up and every DC floor at the five corners, but its bandwidth reaches 2 GHz only at fast_cold, and its transimpedance and trim span miss at slow_hot_bcs (see the two notes after this one). The figures below are from ``signoff run signoff/samlux.toml -j 8`` on this revision, with the extracted core in every whole-circuit bench.
+The front end as now built holds the eye, the peaking, the phase margin, the noise, the residual offset, the output match, the power, the start-up and every DC floor at the five corners, but its bandwidth reaches 2 GHz only at fast_cold, and its transimpedance and trim span miss at slow_hot_bcs (see Transimpedance at slow_hot_bcs and Trim step wider than its window). The figures below are from ``signoff run signoff/samlux.toml -j 8`` on this revision, with the extracted core in every whole-circuit bench.
 
 .. list-table:: Chain figures at the five corners (signoff run, extracted core)
    :header-rows: 1
