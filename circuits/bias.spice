@@ -10,7 +10,7 @@ xmdown pmir ibias vss vss sg13_lv_nmos w=1u l=1u
 xmpd pmir pmir vdd vdd sg13_lv_pmos w=4u l=1u
 xmpup nbias pmir vdd vdd sg13_lv_pmos w=16u l=1u ng=4
 * 52 fingers of the trim unit's own 1 um x 20 um, so the unit current is 40 uA / 52
-* the step spreads 1.5 to 1 over the corners, so no count holds both the span at slow_hot_bcs
+* the step spreads 1.55 to 1 over the corners, so no count holds both the span at slow_hot_bcs
 * and the residual at fast_cold; 52 keeps the residual, 51 left one sample at 4.10 mV
 * 40 uA rather than 10 uA slews the unit gates, so nbias settles within 270 ns of the ramps
 xmnb nbias nbias vss vss sg13_lv_nmos w=52u l=20u ng=52
@@ -23,8 +23,8 @@ xm2b pcgm ncore src vss sg13_lv_nmos w=12.5u l=0.2u ng=5
 xm2c pcgm ncore src vss sg13_lv_nmos w=12.5u l=0.2u ng=5
 xm2d pcgm ncore src vss sg13_lv_nmos w=12.5u l=0.2u ng=5
 * 0.3 of the conductance of r_s in rhigh, whose negative temperature coefficient raises gm
-* at 85 C and lowers it at -40 C, so the trim step spreads less between fast_cold and
-* slow_hot_bcs
+* at 85 C and lowers it at -40 C; in series with the rppd it narrowed the trim step's spread
+* between fast_cold and slow_hot_bcs by about 4%
 * the two sit in parallel, because in series they left a singular matrix in some mismatch
 * samples of the trim bench at slow_hot and slow_cold
 xrs src vss vss rppd w=2u l=9.8u b=0

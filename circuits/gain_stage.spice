@@ -11,8 +11,8 @@ xmn outp inn tail vss sg13_lv_nmos w=97.5u l=0.2u ng=39
 xmt tail ncgm vss vss sg13_lv_nmos w=620u l=0.3u ng=62
 
 * loads about 380 ohm at typ
-* no pmos bleeds, because with 50 uA drawn the rising side sits only 102 mV under the supply
-* at slow_hot and 23 mV at slow_cold, below a bleed's own v_dsat
+* no pmos bleeds, because with 50 uA drawn the rising side sits only 117 mV under the supply
+* at slow_hot and 35 mV at slow_cold, below a bleed's own v_dsat
 xrlp vdd outp vss rppd w=5u l=7.1u b=0
 xrln vdd outn vss rppd w=5u l=7.1u b=0
 

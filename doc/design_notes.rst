@@ -170,6 +170,11 @@ Outputs that had not settled after a microsecond
 
 With 1 nF coupling capacitors and a 1 kOhm bias resistor on the termination's centre tap, both outputs of the startup bench were still 5.4 mV from their operating-point values at 1 us (signoff sim, startup, typ). The coupling capacitors charge at power-up through the tap resistor and the follower's 50 ohm output, a time constant near 1 us, and their charging current flows through the follower's output resistance. The first cut then took 300 pF and a tap resistor of about 30 ohm, a time constant near 45 ns with a droop near 6% over a PRBS7 run of seven ones, and its outputs settled within 1 mV 172 ns after the end of the ramps (signoff run, startup, typ). Both were replaced later (see Start-up judged on a far end that no receiver has and Coupling of the far end).
 
+Third cell out of saturation on a '1'
+-------------------------------------
+
+With 50 uA drawn out of iin, tia_out rises about 0.1 V, and the third cell's PMOS, xmp3, comes 84 mV into triode at slow_hot, 97 mV at slow_cold and 83 mV at slow_hot_bcs, where it keeps 60 to 253 mV of V_ds above V_dsat in the dark at every corner (operating point of the core's schematic, V_ds minus vdss, read once outside CI). The cascode xmc1, whose gate is on vdd, sits 82 mV under its V_dsat at typ and 164 mV at fast_cold in the dark. The floors row judges current sources and sinks only, so neither shows there. Both compress the large signal rather than break the bias, and the eye row, which judges the '1' level at every corner in transient, holds. A wider xmp3 was tried on the inverter TIA (attempts 11 and 13) and cost phase margin, and a divider-biased cascode gate cost bandwidth (attempt 21).
+
 Transimpedance at slow_hot_bcs
 ------------------------------
 
