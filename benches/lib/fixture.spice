@@ -5,13 +5,7 @@
 .include $ROOT/benches/lib/line.spice
 .include $ROOT/benches/lib/far_end.spice
 .include $ROOT/benches/lib/output_load.spice
-
-* supply and bench current
-* flat pwl so that the start-up bench can ramp both with alter
-vsup vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
-vgnd vss 0 0
-ibias vdd ibias dc 100u pwl(0 100u 1 100u)
-rshunt vdd ibias 1meg
+.include $ROOT/benches/lib/supply.spice
 
 * trim pins through 100 ohm of pad resistance, mid-scale code 10000
 vt4 d4 vss {vdd}

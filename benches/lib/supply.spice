@@ -1,0 +1,6 @@
+* supply and bench current
+* flat pwl so that the start-up bench can ramp both with alter
+vsup vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+vgnd vss 0 0
+ibias vdd ibias dc 100u pwl(0 100u 1 100u)
+rshunt vdd ibias 1meg

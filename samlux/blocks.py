@@ -1,0 +1,417 @@
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+TIMEOUT_SECONDS = 20 * 60
+
+FIXTURE = "benches/lib/fixture.spice"
+SUPPLY = "benches/lib/supply.spice"
+TOP_LEVEL = "circuits/samlux.spice"
+BENCH_LIBRARIES = ("benches/lib/photodiode.spice", "benches/lib/trim_pins.spice")
+OUTPUT_LOAD = ("benches/lib/line.spice", "benches/lib/far_end.spice", "benches/lib/output_load.spice")
+LOAD = "xload outp outn termp termn vss output_load"
+AC_SWEEP = "dec 40 1meg 40g"
+NOISE_SWEEP = "dec 20 1meg 40g"
+TRIM_CODES = 32
+TRIM_BITS = 5
+
+SCALAR_LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+FAILURE_MARKS = ("timestep too small", "simulation(s) aborted", "singular matrix", "no such vector")
+
+
+class BlockError(Exception):
+    pass
+
+
+def project_file(root, name):
+    # the bench libraries name the project's files by $ROOT, which only signoff expands in decks
+    return (Path(root) / name).read_text().replace("$ROOT", str(Path(root).resolve()))
+
+
+def prologue(title, header, netlist):
+    return [f"* {title}", f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}", ""]
+
+
+def control(lines):
+    return ["", ".control", "set wr_singlescale", "set wr_vecnames", *lines, "quit", ".endc", ".end", ""]
+
+
+def write_table(file_name, vectors):
+    columns = " ".join(f"re({expression}) im({expression})" for expression in vectors.values())
+    return f"wrdata {file_name} {columns}"
+
+
+def top_level(root):
+    # the front end's own body at the top of the deck, so that tia_out and ref_out are nets
+    # that a bench source can reach; its ports become nets of the same names
+    text = (Path(root) / TOP_LEVEL).read_text().splitlines()
+    starts = [number for number, line in enumerate(text) if line.lower().startswith(".subckt samlux ")]
+    ends = [number for number, line in enumerate(text) if line.lower().startswith(".ends")]
+    if len(starts) != 1 or not ends or ends[-1] < starts[0]:
+        raise BlockError(f"{TOP_LEVEL} holds no single samlux subcircuit")
+    return "\n".join(text[starts[0] + 1:ends[-1]])
+
+
+def chain_deck(header, netlist, root):
+    # the whole front end, read at the termination for the transistors' own figures and at the
+    # main tia's input and output for its loop in place, loaded by the blocks after it; then
+    # each tia's output impedance in place, from a unit current into its output
+    lines = prologue("samlux model, whole chain and the tias in place", header, netlist)
+    lines += [project_file(root, name) for name in (*BENCH_LIBRARIES, SUPPLY, *OUTPUT_LOAD)]
+    lines += [
+        top_level(root),
+        "",
+        "xpins trim4 trim3 trim2 trim1 trim0 vss trim_pins",
+        "xpd iin vss photodiode",
+        LOAD,
+        "isig iin vss dc 0 ac 1",
+        "itia vss tia_out dc 0 ac 0",
+        "iref vss ref_out dc 0 ac 0",
+    ]
+    lines += control([
+        "op",
+        "let chain_in_v = v(iin)",
+        "let chain_tia_out_v = v(tia_out)",
+        "let chain_ref_out_v = v(ref_out)",
+        "let chain_gp_v = v(gp)",
+        "let chain_gn_v = v(gn)",
+        "let chain_supply_a = -i(vsup)",
+        "print chain_in_v chain_tia_out_v chain_ref_out_v chain_gp_v chain_gn_v chain_supply_a",
+        f"ac {AC_SWEEP}",
+        write_table("chain_ac.txt", {
+            "in": "v(iin)",
+            "tia_out": "v(tia_out)",
+            "ref_out": "v(ref_out)",
+            "gain_out": "v(gp) - v(gn)",
+            "line_in": "v(outp) - v(outn)",
+            "term": "v(termp) - v(termn)",
+        }),
+        f"noise v(tia_out) isig {NOISE_SWEEP}",
+        "setplot previous",
+        "wrdata chain_noise_main.txt onoise_spectrum",
+        f"noise v(ref_out) isig {NOISE_SWEEP}",
+        "setplot previous",
+        "wrdata chain_noise_replica.txt onoise_spectrum",
+        f"noise v(termp, termn) isig {NOISE_SWEEP}",
+        "setplot previous",
+        "wrdata chain_noise_term.txt onoise_spectrum",
+        "alter isig ac = 0",
+        "alter iref ac = 1",
+        f"ac {AC_SWEEP}",
+        write_table("chain_replica_output.txt", {"ref_out": "v(ref_out)", "tia_out": "v(tia_out)"}),
+    ])
+    return "\n".join(lines)
+
+
+def feedback_deck(header, netlist, root):
+    # r_f and c_f as the admittance from out into a grounded in, r_lift from what in draws besides
+    lines = prologue("samlux model, tia feedback network alone", header, netlist)
+    lines += [
+        f".include {Path(root).resolve() / 'circuits/tia_feedback.spice'}",
+        "",
+        "vss vss 0 0",
+        "xfeedback in out vss tia_feedback",
+        "vin in vss dc 0 ac 0",
+        "vout out vss dc 0 ac 1",
+    ]
+    lines += control([
+        f"ac {AC_SWEEP}",
+        write_table("feedback_out.txt", {"through": "-i(vin)"}),
+        "alter vout ac = 0",
+        "alter vin ac = 1",
+        f"ac {AC_SWEEP}",
+        write_table("feedback_in.txt", {"drawn": "-i(vin)"}),
+    ])
+    return "\n".join(lines)
+
+
+def gain_stage_deck(header, netlist, root, inp_v, inn_v):
+    # inputs held at the tias' output levels, outputs loaded by both buffers and the lines
+    lines = prologue("samlux model, gain stage loaded by the buffers", header, netlist)
+    lines += [
+        project_file(root, SUPPLY),
+        "xbias ibias nbias ncgm vdd vss bias",
+        "xgain inp inn gp gn ncgm vdd vss gain_stage",
+        "xbufp gp outp ncgm vdd vss buffer",
+        "xbufn gn outn ncgm vdd vss buffer",
+        *(project_file(root, name) for name in OUTPUT_LOAD),
+        LOAD,
+        f"vinp inp vss dc {inp_v:.6f} ac 0.5",
+        f"vinn inn vss dc {inn_v:.6f} ac 0.5 180",
+    ]
+    lines += control([
+        "op",
+        "let gain_gp_v = v(gp)",
+        "let gain_gn_v = v(gn)",
+        "print gain_gp_v gain_gn_v",
+        f"ac {AC_SWEEP}",
+        write_table("gain_ac.txt", {"out": "v(gp) - v(gn)"}),
+        f"noise v(gp, gn) vinp {NOISE_SWEEP}",
+        "setplot previous",
+        "wrdata gain_noise.txt onoise_spectrum",
+        "alter vinn ac = 0",
+        "alter vinp ac = 1",
+        f"ac {AC_SWEEP}",
+        write_table("gain_inputs.txt", {"inp": "-i(vinp)", "inn": "-i(vinn)"}),
+    ])
+    return "\n".join(lines)
+
+
+def buffer_deck(header, netlist, root, in_v):
+    # both followers, driven differentially as in the chain so that their sinks' shared gate
+    # stays still, with the outputs open since the lines are coupled at their far end and draw
+    # no dc; gain first, then the output impedance with the inputs held
+    lines = prologue("samlux model, output buffers open", header, netlist)
+    lines += [
+        project_file(root, SUPPLY),
+        "xbias ibias nbias ncgm vdd vss bias",
+        "xbufp inp outp ncgm vdd vss buffer",
+        "xbufn inn outn ncgm vdd vss buffer",
+        f"vinp inp vss dc {in_v:.6f} ac 0.5",
+        f"vinn inn vss dc {in_v:.6f} ac 0.5 180",
+        "ioutp vss outp dc 0 ac 0",
+        "ioutn vss outn dc 0 ac 0",
+    ]
+    lines += control([
+        "op",
+        "let buffer_out_v = v(outp)",
+        "print buffer_out_v",
+        f"ac {AC_SWEEP}",
+        write_table("buffer_gain.txt", {"out": "v(outp) - v(outn)"}),
+        "alter vinp ac = 0",
+        "alter vinn ac = 0",
+        "alter ioutp ac = 0.5",
+        "alter ioutn ac = -0.5",
+        f"ac {AC_SWEEP}",
+        write_table("buffer_impedance.txt", {"out": "v(outp) - v(outn)"}),
+        f"noise v(outp, outn) vinp {NOISE_SWEEP}",
+        "setplot previous",
+        "wrdata buffer_noise.txt onoise_spectrum",
+    ])
+    return "\n".join(lines)
+
+
+def far_end_deck(header, netlist, root):
+    # one line alone, shorted and then open at its far end, and the far end driven
+    # differentially, each from a unit ac voltage
+    lines = prologue("samlux model, output line and far end", header, netlist)
+    lines += [
+        project_file(root, OUTPUT_LOAD[0]),
+        project_file(root, OUTPUT_LOAD[1]),
+        "vss vss 0 0",
+        "xshorted ls vss vss line",
+        "vshorted ls vss dc 0 ac 1",
+        "xopen lo lofar vss line",
+        "vopen lo vss dc 0 ac 1",
+        "xfar inp inn termp termn vss far_end",
+        "vfarp inp vss dc 0 ac 0.5",
+        "vfarn inn vss dc 0 ac 0.5 180",
+    ]
+    lines += control([
+        f"ac {AC_SWEEP}",
+        write_table("far_end_ac.txt", {
+            "line_shorted": "-i(vshorted)",
+            "line_open": "-i(vopen)",
+            "far_in": "-i(vfarp)",
+            "far_term": "v(termp) - v(termn)",
+        }),
+    ])
+    return "\n".join(lines)
+
+
+def dac_deck(header, netlist, root, input_v):
+    # the steering cells with both outputs held at the tia input level, read at every code
+    circuits = Path(root).resolve() / "circuits"
+    lines = prologue("samlux model, trim dac alone", header, netlist)
+    lines += [
+        f".include {circuits / 'trim_dac.spice'}",
+        f".include {circuits / 'trim_unit.spice'}",
+        project_file(root, SUPPLY),
+        "xbias ibias nbias ncgm vdd vss bias",
+        "xdac main replica t4 t3 t2 t1 t0 nbias vdd vss trim_dac",
+        f"vmain main vss dc {input_v:.6f}",
+        f"vreplica replica vss dc {input_v:.6f}",
+    ]
+    lines += [f"vt{bit} t{bit} vss 0" for bit in range(TRIM_BITS)]
+    lines += [".csparam trim_high = {vdd}"]
+    steps = []
+    for code in range(TRIM_CODES):
+        for bit in range(TRIM_BITS):
+            steps.append(f"alter vt{bit} dc = {'trim_high' if code >> bit & 1 else '0'}")
+        steps += ["op", f"let dac_code_{code} = i(vreplica) - i(vmain)", f"print dac_code_{code}"]
+    lines += control(steps)
+    return "\n".join(lines)
+
+
+def text_of(stream):
+    if stream is None:
+        return ""
+    if isinstance(stream, bytes):
+        return stream.decode(errors="replace")
+    return stream
+
+
+def run_deck(run_dir, name, text):
+    run_dir = Path(run_dir)
+    (run_dir / f"{name}.sp").write_text(text)
+    log_path = run_dir / f"{name}.log"
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", f"{name}.sp"],
+            cwd=run_dir,
+            stdout=subprocess.PIPE,
+            stderr=subprocess.PIPE,
+            text=True,
+            timeout=TIMEOUT_SECONDS,
+        )
+    except subprocess.TimeoutExpired as expired:
+        log_path.write_text(text_of(expired.stdout) + text_of(expired.stderr))
+        raise BlockError(f"{name}: ngspice timed out after {TIMEOUT_SECONDS} s") from None
+    except OSError as error:
+        raise BlockError(f"{name}: cannot start ngspice: {error.strerror}") from None
+
+    log = text_of(result.stdout) + text_of(result.stderr)
+    log_path.write_text(log)
+    if result.returncode != 0:
+        raise BlockError(f"{name}: ngspice exited with status {result.returncode}, see {log_path}")
+    check_log(name, log)
+    return log
+
+
+def check_log(name, log):
+    for number, line in enumerate(log.splitlines(), start=1):
+        lowered = line.strip().lower()
+        if lowered.startswith("error") or any(mark in lowered for mark in FAILURE_MARKS):
+            raise BlockError(f"{name}: ngspice failed, line {number}: {line.strip()}")
+
+
+def scalars(name, log, expected):
+    found = {}
+    for line in log.splitlines():
+        match = SCALAR_LINE.match(line)
+        if not match or match.group(1).lower() not in expected:
+            continue
+        key = match.group(1).lower()
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise BlockError(f"{name}: {key} is not a number: {match.group(2)}") from None
+        if not math.isfinite(value):
+            raise BlockError(f"{name}: {key} is {match.group(2)}")
+        found[key] = value
+    missing = [key for key in expected if key not in found]
+    if missing:
+        raise BlockError(f"{name}: no value for {', '.join(missing)}")
+    return found
+
+
+def read_table(path, columns):
+    # wrdata with one scale column, then a real and an imaginary column for each vector
+    path = Path(path)
+    if not path.is_file():
+        raise BlockError(f"{path.name} was not written")
+    rows = path.read_text().splitlines()
+    if len(rows) < 3:
+        raise BlockError(f"{path.name} holds fewer than two points")
+    width = 1 + 2 * len(columns)
+    values = []
+    for number, row in enumerate(rows[1:], start=2):
+        fields = row.split()
+        if len(fields) != width:
+            raise BlockError(f"{path.name}, line {number}: {len(fields)} columns where {width} belong")
+        try:
+            numbers = [float(field) for field in fields]
+        except ValueError:
+            raise BlockError(f"{path.name}, line {number}: not a number in {row.strip()}") from None
+        if not all(map(math.isfinite, numbers)):
+            raise BlockError(f"{path.name}, line {number}: not finite")
+        values.append(numbers)
+    data = np.array(values)
+    frequency = data[:, 0]
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise BlockError(f"{path.name}: frequencies do not rise")
+    table = {"frequency": frequency}
+    for index, column in enumerate(columns):
+        table[column] = data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index]
+    return table
+
+
+def read_density(path):
+    # wrdata of one real vector: frequency, then the density
+    path = Path(path)
+    if not path.is_file():
+        raise BlockError(f"{path.name} was not written")
+    rows = path.read_text().splitlines()
+    if len(rows) < 3:
+        raise BlockError(f"{path.name} holds fewer than two points")
+    values = []
+    for number, row in enumerate(rows[1:], start=2):
+        fields = row.split()
+        if len(fields) != 2:
+            raise BlockError(f"{path.name}, line {number}: {len(fields)} columns where 2 belong")
+        try:
+            frequency, density = float(fields[0]), float(fields[1])
+        except ValueError:
+            raise BlockError(f"{path.name}, line {number}: not a number in {row.strip()}") from None
+        if not (math.isfinite(frequency) and math.isfinite(density)) or density < 0:
+            raise BlockError(f"{path.name}, line {number}: density {fields[1]}")
+        values.append((frequency, density))
+    data = np.array(values)
+    if data[0, 0] <= 0 or np.any(np.diff(data[:, 0]) <= 0):
+        raise BlockError(f"{path.name}: frequencies do not rise")
+    return {"frequency": data[:, 0], "density": data[:, 1]}
+
+
+def simulate(run_dir, header, netlist, root):
+    run_dir = Path(run_dir)
+    results = {}
+
+    log = run_deck(run_dir, "chain", chain_deck(header, netlist, root))
+    results["chain_op"] = scalars("chain", log, (
+        "chain_in_v", "chain_tia_out_v", "chain_ref_out_v", "chain_gp_v", "chain_gn_v", "chain_supply_a"))
+    results["chain_ac"] = read_table(
+        run_dir / "chain_ac.txt", ("in", "tia_out", "ref_out", "gain_out", "line_in", "term"))
+    results["noise_main"] = read_density(run_dir / "chain_noise_main.txt")
+    results["noise_replica"] = read_density(run_dir / "chain_noise_replica.txt")
+    results["noise_term"] = read_density(run_dir / "chain_noise_term.txt")
+    results["replica_output"] = read_table(run_dir / "chain_replica_output.txt", ("ref_out", "tia_out"))
+
+    run_deck(run_dir, "feedback", feedback_deck(header, netlist, root))
+    results["feedback_out"] = read_table(run_dir / "feedback_out.txt", ("through",))
+    results["feedback_in"] = read_table(run_dir / "feedback_in.txt", ("drawn",))
+
+    operating = results["chain_op"]
+    log = run_deck(run_dir, "gain", gain_stage_deck(
+        header, netlist, root, operating["chain_tia_out_v"], operating["chain_ref_out_v"]))
+    results["gain_op"] = scalars("gain", log, ("gain_gp_v", "gain_gn_v"))
+    results["gain_ac"] = read_table(run_dir / "gain_ac.txt", ("out",))
+    results["gain_noise"] = read_density(run_dir / "gain_noise.txt")
+    results["gain_inputs"] = read_table(run_dir / "gain_inputs.txt", ("inp", "inn"))
+
+    level = (results["gain_op"]["gain_gp_v"] + results["gain_op"]["gain_gn_v"]) / 2
+    log = run_deck(run_dir, "buffer", buffer_deck(header, netlist, root, level))
+    results["buffer_op"] = scalars("buffer", log, ("buffer_out_v",))
+    results["buffer_gain"] = read_table(run_dir / "buffer_gain.txt", ("out",))
+    results["buffer_impedance"] = read_table(run_dir / "buffer_impedance.txt", ("out",))
+    results["buffer_noise"] = read_density(run_dir / "buffer_noise.txt")
+
+    run_deck(run_dir, "far_end", far_end_deck(header, netlist, root))
+    results["far_end"] = read_table(run_dir / "far_end_ac.txt", (
+        "line_shorted", "line_open", "far_in", "far_term"))
+
+    log = run_deck(run_dir, "dac", dac_deck(header, netlist, root, operating["chain_in_v"]))
+    codes = [f"dac_code_{code}" for code in range(TRIM_CODES)]
+    found = scalars("dac", log, codes)
+    results["dac_current"] = np.array([found[name] for name in codes])
+    return results
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BlockError(f"{name} is not set")
+    return value
