@@ -209,7 +209,7 @@ def noise_densities(parameters, frequency):
     noise = parameters.noise
 
     def measured(name):
-        return np.exp(np.interp(np.log(frequency), np.log(noise.frequency), np.log(getattr(noise, name))))
+        return np.interp(np.log(frequency), np.log(noise.frequency), getattr(noise, name))
 
     after_tia = np.abs(gain_stage_gain(parameters.gain_stage, s) * buffer_gain(parameters.buffer, s)
                        * output_network(parameters, s)) ** 2
@@ -286,6 +286,18 @@ def figures(parameters, frequency=GRID):
         "span_v": (TRIM_CODES // 2 - 0.5) * step,
         "residual_v": parameters.trim.worst_step_current * dc_path / 2,
     }
+
+
+def worst(by_corner, larger_is_worse=True):
+    # the corner whose figure is worst, ties to the first named
+    if not by_corner:
+        raise ModelError("no corners to choose from")
+    for corner, value in by_corner.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ModelError(f"{corner}: figure is {value}")
+    pick = max if larger_is_worse else min
+    corner = pick(by_corner, key=by_corner.get)
+    return corner, by_corner[corner]
 
 
 # parameters from the block simulations
