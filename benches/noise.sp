@@ -24,6 +24,12 @@ let vnoise_out_uv = onoise_total * 1e6
 * response roll-off, so it reads higher
 let irn_density_ua = inoise_total * 1e6
 print irn_ua irn_density_ua vnoise_out_uv
+
+* densities for the datasheet
+setplot previous
+set wr_vecnames
+set wr_singlescale
+wrdata noise_density.txt inoise_spectrum onoise_spectrum
 quit
 .endc
 .end

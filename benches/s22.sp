@@ -18,6 +18,11 @@ meas ac s22_db max s22_mag_db
 meas ac s22_low_db find s22_mag_db at=1meg
 meas ac s22_2ghz_db find s22_mag_db at=2g
 print s22_db s22_low_db s22_2ghz_db
+
+* curve for the datasheet
+set wr_vecnames
+set wr_singlescale
+wrdata s22.txt s22_mag_db
 quit
 .endc
 .end

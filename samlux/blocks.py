@@ -309,15 +309,14 @@ def scalars(name, log, expected):
     return found
 
 
-def read_table(path, columns):
-    # wrdata with one scale column, then a real and an imaginary column for each vector
+def read_rows(path, width, signed=True):
+    # wrdata with one scale column, the frequency, which must rise
     path = Path(path)
     if not path.is_file():
         raise BlockError(f"{path.name} was not written")
     rows = path.read_text().splitlines()
     if len(rows) < 3:
         raise BlockError(f"{path.name} holds fewer than two points")
-    width = 1 + 2 * len(columns)
     values = []
     for number, row in enumerate(rows[1:], start=2):
         fields = row.split()
@@ -327,43 +326,35 @@ def read_table(path, columns):
             numbers = [float(field) for field in fields]
         except ValueError:
             raise BlockError(f"{path.name}, line {number}: not a number in {row.strip()}") from None
-        if not all(map(math.isfinite, numbers)):
-            raise BlockError(f"{path.name}, line {number}: not finite")
+        if not all(map(math.isfinite, numbers)) or (not signed and min(numbers[1:]) < 0):
+            raise BlockError(f"{path.name}, line {number}: {row.strip()}")
         values.append(numbers)
     data = np.array(values)
-    frequency = data[:, 0]
-    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+    if data[0, 0] <= 0 or np.any(np.diff(data[:, 0]) <= 0):
         raise BlockError(f"{path.name}: frequencies do not rise")
-    table = {"frequency": frequency}
+    return data
+
+
+def read_table(path, columns):
+    # a real and an imaginary column for each vector
+    data = read_rows(path, 1 + 2 * len(columns))
+    table = {"frequency": data[:, 0]}
     for index, column in enumerate(columns):
         table[column] = data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index]
     return table
 
 
+def read_density_columns(path, columns, signed=False):
+    data = read_rows(path, 1 + len(columns), signed)
+    table = {"frequency": data[:, 0]}
+    for index, column in enumerate(columns):
+        table[column] = data[:, 1 + index]
+    return table
+
+
 def read_density(path):
-    # wrdata of one real vector: frequency, then the density
-    path = Path(path)
-    if not path.is_file():
-        raise BlockError(f"{path.name} was not written")
-    rows = path.read_text().splitlines()
-    if len(rows) < 3:
-        raise BlockError(f"{path.name} holds fewer than two points")
-    values = []
-    for number, row in enumerate(rows[1:], start=2):
-        fields = row.split()
-        if len(fields) != 2:
-            raise BlockError(f"{path.name}, line {number}: {len(fields)} columns where 2 belong")
-        try:
-            frequency, density = float(fields[0]), float(fields[1])
-        except ValueError:
-            raise BlockError(f"{path.name}, line {number}: not a number in {row.strip()}") from None
-        if not (math.isfinite(frequency) and math.isfinite(density)) or density < 0:
-            raise BlockError(f"{path.name}, line {number}: density {fields[1]}")
-        values.append((frequency, density))
-    data = np.array(values)
-    if data[0, 0] <= 0 or np.any(np.diff(data[:, 0]) <= 0):
-        raise BlockError(f"{path.name}: frequencies do not rise")
-    return {"frequency": data[:, 0], "density": data[:, 1]}
+    table = read_density_columns(path, ("density",))
+    return {"frequency": table["frequency"], "density": table["density"]}
 
 
 def simulate(run_dir, header, netlist, root):

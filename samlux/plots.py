@@ -7,7 +7,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from samlux import eye, prbs
+from samlux import blocks, eye, model, prbs
+
+SIZE = (5, 3.2)
+DPI = 100
 
 
 def eye_diagram(source_file, png, title):
@@ -23,7 +26,7 @@ def eye_diagram(source_file, png, title):
     folded = np.mod(time[window] - first, 2 * bit_period)
     breaks = np.flatnonzero(np.diff(folded) < 0) + 1
 
-    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
     for piece_time, piece_out in zip(np.split(folded, breaks), np.split(out[window], breaks)):
         axes.plot(piece_time * 1e12, piece_out * 1e3, color="tab:blue", linewidth=0.5, alpha=0.5)
     axes.axvline(bit_period * 1e12, color="grey", linewidth=0.8, linestyle="--")
@@ -34,6 +37,68 @@ def eye_diagram(source_file, png, title):
     figure.tight_layout()
     figure.savefig(png)
     plt.close(figure)
+
+
+def finish(figure, axes, png):
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(png)
+    plt.close(figure)
+
+
+def transimpedance_curves(runs, png):
+    # transistors from the model bench's own chain run, the model dashed over them
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    for index, (corner, run) in enumerate(runs.items()):
+        chain = blocks.read_table(run["folder"] / "chain_ac.txt",
+                                  ("in", "tia_out", "ref_out", "gain_out", "line_in", "term"))
+        colour = f"C{index}"
+        axes.semilogx(chain["frequency"], 20 * np.log10(np.abs(chain["term"])), color=colour, label=corner)
+        response = model.chain_transimpedance(run["parameters"], 2j * np.pi * model.GRID)
+        axes.semilogx(model.GRID, 20 * np.log10(np.abs(response)), color=colour, linestyle="--", linewidth=0.8)
+    axes.set_xlim(1e7, 2e10)
+    axes.set_ylim(40, 75)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("transimpedance (dBOhm)")
+    axes.set_title("at the termination, extracted core (solid) and model (dashed)", fontsize=9)
+    finish(figure, axes, png)
+
+
+def noise_curves(files, png):
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    for corner, path in files.items():
+        table = blocks.read_density_columns(path, ("inoise_spectrum", "onoise_spectrum"))
+        axes.semilogx(table["frequency"], table["inoise_spectrum"] * 1e12, label=corner)
+    axes.set_xlim(1e6, 2e9)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input noise density (pA/rtHz)")
+    axes.set_title("input-referred, both TIAs counted", fontsize=9)
+    finish(figure, axes, png)
+
+
+def trim_curves(offsets, png):
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    for corner, by_code in offsets.items():
+        codes = sorted(by_code)
+        axes.plot(codes, [by_code[code] for code in codes], marker=".", linewidth=0.8, label=corner)
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("output offset (mV)")
+    axes.set_title("dc offset between outp and outn, no mismatch", fontsize=9)
+    finish(figure, axes, png)
+
+
+def s22_curves(files, png):
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    for corner, path in files.items():
+        table = blocks.read_density_columns(path, ("s22_mag_db",), signed=True)
+        axes.semilogx(table["frequency"], table["s22_mag_db"], label=corner)
+    axes.axhline(-10, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xlim(1e6, 2e9)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("S22 (dB)")
+    axes.set_title("differential, against 50 ohm a side", fontsize=9)
+    finish(figure, axes, png)
 
 
 def main(argv=None):

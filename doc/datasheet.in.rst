@@ -1,0 +1,87 @@
+Samlux transimpedance front end
+===============================
+
+Samlux converts the photocurrent of a 150 fF photodiode into a differential voltage on two on-die 50 ohm lines, for a short-reach optical receiver on IHP SG13G2. A shunt-feedback TIA takes the photocurrent, and an identical replica TIA loaded with a matching 150 fF capacitor sets the reference, so the pair is pseudo-differential. One resistively loaded differential stage amplifies the difference of the two TIA outputs, and two NMOS source followers drive the lines. The lines are AC-coupled at their far end into a 100 ohm differential termination. A 5-bit current-steering DAC between the two TIA inputs trims the output offset.
+
+The circuit runs from a single 1.2 V supply and takes a 100 uA bias current from the bench. The trim code is set on pins and nothing digital acts during operation, so the IP contains no logic, and no RTL, reset test or place-and-route flow belongs to it.
+
+Ports
+-----
+
+====== ========= ==============================================================================
+Port   Direction Function
+====== ========= ==============================================================================
+iin    input     main TIA input; the photocurrent is drawn out of this pin (photodiode cathode)
+outp   output    follower output driving the positive line
+outn   output    follower output driving the negative line
+trim4  input     trim code MSB, CMOS levels
+trim0  input     trim code LSB (trim3 to trim1 between them)
+ibias  input     100 uA bias current, sourced into the pin by the bench
+vdd    supply    1.2 V, 1.14 to 1.26 V
+vss    supply    ground
+====== ========= ==============================================================================
+
+A photocurrent drawn out of iin raises outp against outn. The offset before trim is read at the mid-scale codes 01111 and 10000, and every code step moves the output offset by one step of the table below.
+
+Operating conditions
+--------------------
+
+Every figure holds at the five corners below, which span the supply and temperature range with the kit's slow and fast transistors and its worst- and best-case passives (rppd resistors and cap_cmim capacitors).
+
+@corners@
+
+Runs behind the figures
+-----------------------
+
+Every figure in this datasheet was printed by one of the runs below and copied into the tables by ``python3 -m samlux.datasheet``. The whole-circuit benches simulate the drawn core's extracted netlist, with the gain stage, the buffers and the bias block as schematics. The loop and floors benches probe inside the core and run on its schematic, the loop with the drawn wiring added.
+
+@runs@
+
+Figures of the specification
+----------------------------
+
+Each row gives its value at every corner and the netlist that produced it. A mismatch row (offset before and after trim) gives the worst of its 20 fixed-seed samples at each corner. A row that is missed at any corner is listed with its analysis in the project's open items (signoff/pending) and in the design notes.
+
+@specification@
+
+The drawn core alone, extracted, at tia_out against the gain stage's input capacitance:
+
+@core@
+
+Error model
+-----------
+
+The Python model (samlux/model.py) builds the chain from its blocks. The TIA is a three-pole amplifier with a right-half-plane zero, closed by R_F and C_F against the input node's capacitance C_T. The gain stage is a two-pole gain, and each buffer is a one-pole gain behind its output impedance, driving the line (a distributed RLC) into the far end's coupling capacitor and termination. The replica TIA does not hold ref_out perfectly still, because the gain stage's pair and tail couple the main output's swing into it through the replica's closed-loop output impedance, and the model carries that as well.
+
+Every parameter is read from simulations of the blocks at the same corner by the model bench (``model`` in signoff/samlux.toml), never from a typed figure or another bench. The TIA's open loop and input node come from the core in place, the feedback network from its own netlist alone, the gain stage and the buffers from decks of their own with their next stage as load, the line and the far end from their own AC runs, and the trim step from the DAC held at the TIA input level. The same bench simulates the whole chain and compares the model's transimpedance-bandwidth product with the transistors' (the model_agreement row).
+
+@model@
+
+The model's TIA is flatter than the transistors below 1 GHz and falls faster above 3 GHz, so its own peaking figure reads higher than the ac bench's and is not used for the peaking row.
+
+Error budget
+------------
+
+Offsets come from the trim run's 20 fixed-seed mismatch samples at each corner. The model bound after trim is half the largest code step. Noise is integrated from 1 MHz to 2 GHz at the termination and divided by the midband transimpedance, both TIAs counted. The ISI closure is the ideal swing (model transimpedance times 50 uA) less the noise-free eye of the long PRBS records, and the noise closure is the eye height that a slicer loses at a bit error ratio of 1e-12 (7.03 sigma a side).
+
+@budget@
+
+Long eye records
+----------------
+
+The model runs PRBS7 and PRBS15 at 4 Gb/s, 0 to 50 uA with 25 ps edges, for at least 32,768 bits at each corner (``make long-eyes``, outside CI). The record is periodic, so the far end's coupling is in its steady state. Gaussian noise with the model's output noise density is added from a fixed seed. The BER estimate is taken at the slicer from the noise-free samples and the noise sigma at the best sampling phase.
+
+@long_eyes@
+
+Curves
+------
+
+.. image:: datasheet_transimpedance.png
+
+.. image:: datasheet_eye.png
+
+.. image:: datasheet_noise.png
+
+.. image:: datasheet_trim.png
+
+.. image:: datasheet_s22.png

@@ -1,0 +1,341 @@
+import argparse
+import csv
+import json
+import math
+import re
+import statistics
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+from samlux import model, plots, trim
+
+ROOT = Path(__file__).resolve().parents[1]
+TEMPLATE = ROOT / "doc/datasheet.in.rst"
+OUTPUT = ROOT / "doc/datasheet.rst"
+LIMITS = ROOT / "signoff/samlux.limits.toml"
+CORE_CONFIG = ROOT / "signoff/samlux_core.toml"
+RUN = ROOT / "build/signoff/samlux"
+CORE_RUN = ROOT / "build/signoff/samlux_core"
+LONG_EYES = ROOT / "build/long_eyes/long_eyes.json"
+
+PLACEHOLDER = re.compile(r"^@([a-z_]+)@$")
+VALUE_LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$")
+SAMPLE = re.compile(r"^(\S+) sample (\d+)$")
+
+# a slicer needs this q for a bit error ratio of 1e-12
+Q_1E12 = 7.034
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def read_values(path):
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing; run signoff first")
+    rows = {}
+    with path.open() as source:
+        for entry in csv.DictReader(source):
+            rows.setdefault(entry["row"], []).append(entry)
+    if not rows:
+        raise DatasheetError(f"{path} holds no rows")
+    return rows
+
+
+def printed(path):
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    values = {}
+    for line in path.read_text().splitlines():
+        match = VALUE_LINE.match(line)
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise DatasheetError(f"{path}: {line.strip()}") from None
+    return values
+
+
+def number(text):
+    return "" if text is None else f"{text:.4g}"
+
+
+def table(header, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    rule = " ".join("=" * width for width in widths)
+    lines = [rule, " ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    lines += [" ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
+    lines.append(rule)
+    return "\n".join(lines)
+
+
+def source_of(entries):
+    kinds = sorted({entry["netlist"] for entry in entries if entry["netlist"]})
+    return ", ".join(kinds)
+
+
+def per_corner(entries, corners, larger_is_worse):
+    # a mismatch row gives its worst sample at each corner
+    found = {}
+    for entry in entries:
+        where = entry["where"]
+        match = SAMPLE.match(where)
+        corner = match.group(1) if match else where
+        if corner not in corners or entry["value"] == "":
+            continue
+        value = float(entry["value"])
+        if corner not in found or (value > found[corner]) == larger_is_worse:
+            found[corner] = value
+    return found
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f">= {row['min']:g}")
+    if "max" in row:
+        parts.append(f"<= {row['max']:g}")
+    return " and ".join(parts) or "none"
+
+
+def specification_table(limits, values, corners):
+    header = ["Row", "Limit", "Unit", *corners, "Source"]
+    rows = []
+    for row in limits["spec"]:
+        entries = values.get(row["name"], [])
+        larger_is_worse = "max" in row or "min" not in row
+        found = per_corner(entries, corners, larger_is_worse)
+        label = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        if row["name"] == "model_agreement":
+            source = "model against " + (source_of(entries) or "transistors")
+        else:
+            source = source_of(entries) or "not run"
+        rows.append([label, limit_text(row), row.get("unit", ""),
+                     *(number(found.get(corner)) if corner in found else "n/a" for corner in corners), source])
+    return table(header, rows)
+
+
+def model_runs(corners):
+    runs = {}
+    for corner in corners:
+        folder = RUN / "spec/model" / corner
+        parameters = folder / "parameters.json"
+        if not parameters.is_file():
+            raise DatasheetError(f"{parameters} is missing; the model bench did not run at {corner}")
+        runs[corner] = {
+            "folder": folder,
+            "parameters": model.load_parameters(parameters),
+            "printed": printed(folder / "command.log"),
+        }
+    return runs
+
+
+MODEL_ROWS = [
+    ("TIA R_F (kOhm)", "tia_r_f_kohm"),
+    ("TIA C_F (fF)", "tia_c_f_ff"),
+    ("TIA input node C_T (fF)", "tia_c_t_ff"),
+    ("TIA open-loop gain", "tia_open_loop_gain"),
+    ("gain stage gain", "gain_stage_gain"),
+    ("buffer open-circuit gain", "buffer_gain"),
+    ("buffer output resistance (Ohm)", "buffer_r_out_ohm"),
+    ("termination a side (Ohm)", "termination_ohm"),
+    ("transimpedance, model (dBOhm)", "model_tz_dbohm"),
+    ("transimpedance, transistors (dBOhm)", "transistor_tz_dbohm"),
+    ("bandwidth, model (GHz)", "model_bw_ghz"),
+    ("bandwidth, transistors (GHz)", "transistor_bw_ghz"),
+    ("TZ x BW, model against transistors (%)", "tzbw_error_pct"),
+    ("input noise, model (uA)", "model_irn_ua"),
+    ("input noise, transistors (uA)", "transistor_irn_ua"),
+    ("trim step, model (mV)", "model_step_mv"),
+    ("trim span, model (mV)", "model_span_mv"),
+]
+
+
+def model_table(runs, corners):
+    rows = [[label, *(number(runs[corner]["printed"].get(key)) for corner in corners)] for label, key in MODEL_ROWS]
+    for label, key in MODEL_ROWS:
+        if any(key not in runs[corner]["printed"] for corner in corners):
+            raise DatasheetError(f"the model bench printed no {key}")
+    return table(["Figure", *corners], rows)
+
+
+def trim_samples(corner):
+    signed = []
+    for log in sorted((RUN / "spec/trim").glob(f"{corner}_sample_*/command.log")):
+        values = printed(log)
+        if "offset_signed_before_mv" not in values or "offset_after_mv" not in values:
+            raise DatasheetError(f"{log} holds no offsets")
+        signed.append((values["offset_signed_before_mv"], values["offset_after_mv"]))
+    if len(signed) < 2:
+        raise DatasheetError(f"fewer than two trim samples at {corner}")
+    return signed
+
+
+def long_eye_results():
+    if not LONG_EYES.is_file():
+        raise DatasheetError(f"{LONG_EYES} is missing; run make long-eyes first")
+    return json.loads(LONG_EYES.read_text())
+
+
+def long_eye_entry(results, corner, pattern):
+    for entry in results["runs"]:
+        if entry["corner"] == corner and entry["pattern"] == pattern:
+            return entry
+    return None
+
+
+def budget_table(runs, corners, eyes):
+    rows = []
+
+    def add(label, values):
+        rows.append([label, *values])
+
+    samples = {corner: trim_samples(corner) for corner in corners}
+    add("offset before trim, mean (mV)", [number(statistics.mean(v[0] for v in samples[c])) for c in corners])
+    add("offset before trim, sigma (mV)", [number(statistics.stdev(v[0] for v in samples[c])) for c in corners])
+    add("offset after trim, model bound (mV)", [number(runs[c]["printed"]["model_residual_mv"]) for c in corners])
+    add("offset after trim, worst sample (mV)", [number(max(v[1] for v in samples[c])) for c in corners])
+
+    figures = {corner: model.figures(runs[corner]["parameters"]) for corner in corners}
+    for name in figures[corners[0]]["irn_by_source_a"]:
+        add(f"noise, {name.replace('_', ' ')} (uA)",
+            [number(figures[c]["irn_by_source_a"][name] * 1e6) for c in corners])
+    add("noise, all sources (uA)", [number(figures[c]["irn_a"] * 1e6) for c in corners])
+
+    swing = {c: figures[c]["tz_ohm"] * 50e-6 * 1e3 for c in corners}
+    add("ideal swing, TZ x 50 uA (mV)", [number(swing[c]) for c in corners])
+    for pattern in ("prbs7", "prbs15"):
+        entries = {c: long_eye_entry(eyes, c, pattern) for c in corners}
+        add(f"ISI closure, {pattern} (mV)",
+            [number(swing[c] - entries[c]["eye_isi_mv"]) if entries[c] and "eye_isi_mv" in entries[c] else "failed"
+             for c in corners])
+    sigma = {c: long_eye_entry(eyes, c, "prbs7") for c in corners}
+    add("noise closure at 1e-12, 2 Q sigma (mV)",
+        [number(2 * Q_1E12 * sigma[c]["sigma_mv"]) if sigma[c] and "sigma_mv" in sigma[c] else "failed"
+         for c in corners])
+    add("gain error against 66 dBOhm (dB)", [number(figures[c]["tz_dbohm"] - 66) for c in corners])
+    add("model against transistors, TZ (dB)",
+        [number(runs[c]["printed"]["model_tz_dbohm"] - runs[c]["printed"]["transistor_tz_dbohm"]) for c in corners])
+    return table(["Item", *corners], rows)
+
+
+def long_eye_table(eyes):
+    header = ["Corner", "Pattern", "Bits", "Seed", "Eye, no noise (mV)", "Eye, noise (mV)", "Sigma (mV)",
+              "BER estimate", "Errors counted", "Status"]
+    rows = []
+    for entry in eyes["runs"]:
+        if entry.get("status") != "pass":
+            rows.append([entry["corner"], entry["pattern"], "", "", "", "", "", "", "",
+                         "failed: " + entry.get("reason", "no reason given")])
+            continue
+        rows.append([entry["corner"], entry["pattern"], entry["bits"], entry["seed"], number(entry["eye_isi_mv"]),
+                     number(entry["eye_noise_mv"]), number(entry["sigma_mv"]), f"{entry['ber_estimate']:.2g}",
+                     entry["errors"], "pass"])
+    return table(header, rows)
+
+
+def corner_table(limits):
+    rows = [[corner["name"], corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}",
+             corner.get("res", "typical")] for corner in limits["corner"]]
+    return table(["Corner", "Transistors", "Supply (V)", "Temperature (C)", "Passives"], rows)
+
+
+def core_table(corners):
+    config = tomllib.loads(CORE_CONFIG.read_text())
+    values = read_values(CORE_RUN / "spec/values.csv")
+    rows = []
+    for row in config.get("spec", []):
+        entries = values.get(row["name"], [])
+        found = per_corner(entries, corners, "max" in row)
+        rows.append([row["name"], limit_text(row), row.get("unit", ""),
+                     *(number(found.get(corner)) if corner in found else "n/a" for corner in corners),
+                     source_of(entries) or "not run"])
+    return table(["Row", "Limit", "Unit", *corners, "Source"], rows)
+
+
+def run_text(report_path, label):
+    if not report_path.is_file():
+        raise DatasheetError(f"{report_path} is missing")
+    report = json.loads(report_path.read_text())
+    verdict = report.get("verdict", "unknown")
+    return f"{label}: verdict {verdict}"
+
+
+def revision():
+    try:
+        result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
+                                text=True, check=True)
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise DatasheetError(f"cannot read the revision: {error}") from None
+    return result.stdout.strip()
+
+
+def runs_text(eyes):
+    lines = [
+        f"- ``signoff run signoff/samlux.toml -j 8`` at revision {revision()}, "
+        + run_text(RUN / "report.json", "whole circuit with the extracted core").split(": ", 1)[1],
+        f"- ``signoff run signoff/samlux_core.toml -j 8`` at the same revision, "
+        + run_text(CORE_RUN / "report.json", "drawn core").split(": ", 1)[1],
+        f"- ``make long-eyes``, {len(eyes['runs'])} records, from the model bench run again at each corner",
+    ]
+    return "\n".join(lines)
+
+
+def build(corners):
+    limits = tomllib.loads(LIMITS.read_text())
+    values = read_values(RUN / "spec/values.csv")
+    runs = model_runs(corners)
+    eyes = long_eye_results()
+    sections = {
+        "runs": runs_text(eyes),
+        "corners": corner_table(limits),
+        "specification": specification_table(limits, values, corners),
+        "core": core_table(corners),
+        "model": model_table(runs, corners),
+        "budget": budget_table(runs, corners, eyes),
+        "long_eyes": long_eye_table(eyes),
+    }
+
+    plots.transimpedance_curves({c: runs[c] for c in corners}, ROOT / "doc/datasheet_transimpedance.png")
+    plots.noise_curves({c: RUN / "spec/noise" / c / "noise_density.txt" for c in corners},
+                       ROOT / "doc/datasheet_noise.png")
+    plots.trim_curves({c: trim.parse_session((RUN / "spec/dac" / c / "trim.log").read_text()) for c in corners},
+                      ROOT / "doc/datasheet_trim.png")
+    plots.s22_curves({c: RUN / "spec/s22" / c / "s22.txt" for c in corners}, ROOT / "doc/datasheet_s22.png")
+    plots.eye_diagram(RUN / "spec/eye/slow_cold/eye.txt", ROOT / "doc/datasheet_eye.png",
+                      "slow_cold, the worst corner of the eye row")
+
+    lines = [".. generated by python3 -m samlux.datasheet from doc/datasheet.in.rst and the runs that it names;",
+             "   edit the template or the generator, not this file", ""]
+    for line in TEMPLATE.read_text().splitlines():
+        match = PLACEHOLDER.match(line.strip())
+        if match:
+            if match.group(1) not in sections:
+                raise DatasheetError(f"template asks for an unknown section {match.group(1)}")
+            lines.append(sections.pop(match.group(1)))
+        else:
+            lines.append(line)
+    if sections:
+        raise DatasheetError(f"template holds no place for {', '.join(sections)}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m samlux.datasheet")
+    parser.parse_args(argv)
+    limits = tomllib.loads(LIMITS.read_text())
+    corners = [corner["name"] for corner in limits["corner"]]
+    try:
+        text = build(corners)
+    except (DatasheetError, model.ModelError, trim.TrimError, OSError, KeyError) as error:
+        print(f"samlux.datasheet: {error}", file=sys.stderr)
+        return 1
+    OUTPUT.write_text(text)
+    print(f"wrote {OUTPUT.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
