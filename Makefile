@@ -1,8 +1,9 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 EYE_RUN := build/signoff/samlux.sim.eye/spec/eye/typ
+LONG_EYE_CORNERS := typ slow_hot slow_cold fast_cold slow_hot_bcs
 
-.PHONY: all eye devices line prbs crossings test pytest signoff gds layout-rules layout-png
+.PHONY: all eye devices line prbs crossings long-eyes test pytest signoff gds layout-rules layout-png
 
 KLAYOUT ?= klayout
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -24,6 +25,18 @@ line:
 
 prbs:
 	$(PYTHON) -m samlux.prbs benches/lib/prbs7.spice
+
+# outside ci: the model's prbs7 and prbs15 eyes with noise at every corner
+# every corner is simulated and every eye recorded before a failed model run fails the target
+long-eyes:
+	@status=0; \
+	for corner in $(LONG_EYE_CORNERS); do \
+		echo "signoff sim signoff/samlux.toml model --corner $$corner --out build/long_eyes/$$corner"; \
+		signoff sim signoff/samlux.toml model --corner $$corner --out build/long_eyes/$$corner || status=1; \
+	done; \
+	echo "$(PYTHON) -m samlux.longeye build/long_eyes $(LONG_EYE_CORNERS)"; \
+	$(PYTHON) -m samlux.longeye build/long_eyes $(LONG_EYE_CORNERS) || status=1; \
+	exit $$status
 
 # outside ci: every bench's rows at the crossings that no locked corner covers
 crossings:

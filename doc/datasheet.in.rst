@@ -57,7 +57,7 @@ Every parameter is read from simulations of the blocks at the same corner by the
 
 @model@
 
-The model's TIA is flatter than the transistors below 1 GHz and falls faster above 3 GHz, so its own peaking figure reads higher than the ac bench's and is not used for the peaking row.
+The model bench also prints the model TIA's own bandwidth and peaking. They describe the model and stand for no row, since the ac bench measures the peaking row on the transistors.
 
 Error budget
 ------------
