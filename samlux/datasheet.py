@@ -223,7 +223,7 @@ def budget_table(runs, corners, eyes):
 
 def long_eye_table(eyes):
     header = ["Corner", "Pattern", "Bits", "Seed", "Eye, no noise (mV)", "Eye, noise (mV)", "Sigma (mV)",
-              "BER estimate", "Errors counted", "Status"]
+              "log10 BER estimate", "Errors counted", "Status"]
     rows = []
     for entry in eyes["runs"]:
         if entry.get("status") != "pass":
@@ -231,7 +231,7 @@ def long_eye_table(eyes):
                          "failed: " + entry.get("reason", "no reason given")])
             continue
         rows.append([entry["corner"], entry["pattern"], entry["bits"], entry["seed"], number(entry["eye_isi_mv"]),
-                     number(entry["eye_noise_mv"]), number(entry["sigma_mv"]), f"{entry['ber_estimate']:.2g}",
+                     number(entry["eye_noise_mv"]), number(entry["sigma_mv"]), f"{entry['ber_log10']:.0f}",
                      entry["errors"], "pass"])
     return table(header, rows)
 

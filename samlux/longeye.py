@@ -31,7 +31,7 @@ SEEDS = {
 }
 
 FIGURES = (
-    "ideal_swing_mv", "eye_height_mv", "eye_height_noise_mv", "isi_closure_mv", "threshold_mv",
+    "ideal_swing_mv", "eye_isi_mv", "eye_noise_mv", "isi_closure_mv", "threshold_mv",
     "sigma_mv", "sigma_density_mv", "phase_ps", "phase_noise_ps", "q_worst", "ber_estimate", "ber_log10", "errors",
 )
 
@@ -82,7 +82,7 @@ def filtered(record, response):
 
 
 def noise_bins(density, count):
-    # dc and the nyquist bin carry no noise, the one for the coupling and the other being real only
+    # no noise at dc, which the coupling blocks, nor in the nyquist bin, which irfft takes as real
     carried = np.array(density, dtype=float)
     carried[0] = 0
     if count % 2 == 0:
@@ -159,6 +159,14 @@ def best_phase(record, ones, samples_per_bit, centre):
     return heights[best], int(offsets[best])
 
 
+def polarity(current, response):
+    # sign of the strongest circular correlation between photocurrent and output, checked ahead of
+    # the delay search because that one takes the signed maximum and wanders on an inverted record
+    power = np.abs(np.fft.rfft(current - current.mean())) ** 2
+    correlation = np.fft.irfft(power * response, n=len(current))
+    return float(np.sign(correlation[np.argmax(np.abs(correlation))]))
+
+
 def q_function(x):
     return 0.5 * erfc(np.asarray(x) / math.sqrt(2))
 
@@ -180,11 +188,13 @@ def measure(bits, response, density, swing, seed, samples_per_bit=SAMPLES_PER_BI
     clean = filtered(current, response)
     noise = noise_record(density, len(current), step, np.random.default_rng(seed))
     noisy = clean + noise
-    if not (np.all(np.isfinite(clean)) and np.all(np.isfinite(noise))):
+    if not (np.all(np.isfinite(clean)) and np.all(np.isfinite(noise)) and math.isfinite(swing)):
         raise LongEyeError("NaN or infinite value in the output record")
     sigma = float(np.sqrt(np.mean(noise ** 2)))
     if not sigma > 0:
         raise LongEyeError("the noise record is empty")
+    if polarity(current, response) < 0:
+        raise LongEyeError("'1' bits sit under '0' bits, the output is inverted")
 
     # the chain's delay from a slice, which is already steady state because the record is periodic
     slice_count = min(len(bits), DELAY_SLICE_BITS) * samples_per_bit
@@ -195,8 +205,6 @@ def measure(bits, response, density, swing, seed, samples_per_bit=SAMPLES_PER_BI
     height, offset = best_phase(clean, bits, samples_per_bit, centre)
     noise_height, noise_offset = best_phase(noisy, bits, samples_per_bit, centre)
     levels = sampled(clean, samples_per_bit, offset)
-    if levels[bits].mean() <= levels[~bits].mean():
-        raise LongEyeError("'1' bits sit under '0' bits, the output is inverted")
 
     # slicer at the record's mean, which the far end's coupling holds at 0 V
     threshold = float(np.mean(clean))
@@ -206,8 +214,8 @@ def measure(bits, response, density, swing, seed, samples_per_bit=SAMPLES_PER_BI
     return {
         "bits": len(bits),
         "ideal_swing_mv": swing * 1e3,
-        "eye_height_mv": height * 1e3,
-        "eye_height_noise_mv": noise_height * 1e3,
+        "eye_isi_mv": height * 1e3,
+        "eye_noise_mv": noise_height * 1e3,
         "isi_closure_mv": (swing - height) * 1e3,
         "threshold_mv": threshold * 1e3,
         "sigma_mv": sigma * 1e3,
@@ -223,9 +231,9 @@ def measure(bits, response, density, swing, seed, samples_per_bit=SAMPLES_PER_BI
 
 def failures(result):
     reasons = []
-    if result["eye_height_mv"] <= 0:
+    if result["eye_isi_mv"] <= 0:
         reasons.append("the noise-free eye is closed")
-    if result["eye_height_noise_mv"] <= 0:
+    if result["eye_noise_mv"] <= 0:
         reasons.append("the eye with noise is closed")
     if result["errors"] > 0:
         reasons.append(f"{result['errors']} bits decoded wrongly with noise")
@@ -239,17 +247,16 @@ def parameters_path(run_dir, corner):
 
 
 def corner_eyes(run_dir, corner):
+    # a pattern that cannot run keeps its reason and no figures at all
     entries = []
     try:
-        parameters = load(parameters_path(run_dir, corner))
-        swing = ideal_swing(parameters)
+        parameters, problem = load(parameters_path(run_dir, corner)), None
     except LongEyeError as error:
         parameters, problem = None, str(error)
 
     for name, order in PATTERNS.items():
         entry = {"corner": corner, "pattern": name, "status": "fail", "reason": None,
-                 "seed": SEEDS.get((corner, name)), "periods": None, "bits": None}
-        entry.update(dict.fromkeys(FIGURES))
+                 "seed": SEEDS.get((corner, name))}
         entries.append(entry)
         if parameters is None:
             entry["reason"] = problem
@@ -262,13 +269,13 @@ def corner_eyes(run_dir, corner):
             bits = pattern(order)
             frequency = frequency_grid(len(bits) * SAMPLES_PER_BIT, prbs.BIT_PERIOD / SAMPLES_PER_BIT)
             result = measure(bits, chain_response(parameters, frequency), chain_density(parameters, frequency),
-                             swing, entry["seed"])
+                             ideal_swing(parameters), entry["seed"])
         except (LongEyeError, model.ModelError, eye.WaveformError, ValueError) as error:
             entry["reason"] = str(error)
             continue
 
-        entry.update(result)
         entry["periods"] = len(bits) // (2 ** order - 1)
+        entry.update(result)
         reasons = failures(result)
         entry["status"] = "fail" if reasons else "pass"
         entry["reason"] = ", ".join(reasons) or None
@@ -279,7 +286,7 @@ def line(entry):
     names = ["corner", "pattern", "status", "bits", "seed"] + list(FIGURES)
     pairs = []
     for name in names:
-        value = entry[name]
+        value = entry.get(name)
         if value is None:
             continue
         if name == "ber_estimate":
@@ -311,7 +318,7 @@ def main(argv=None):
         "samples_per_bit": SAMPLES_PER_BIT,
         "min_bits": MIN_BITS,
         "threshold": "mean of the noise-free record",
-        "results": entries,
+        "runs": entries,
     }
     output = Path(arguments.output_dir)
     output.mkdir(parents=True, exist_ok=True)

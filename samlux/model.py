@@ -122,7 +122,8 @@ def input_admittance(tia, s):
 
 
 def tia_transimpedance(tia, s):
-    # kcl at the input, with v_out = a v_in
+    # kcl at the input for a current pushed into it, with v_out = a v_in; the benches draw
+    # the photocurrent out of the input, so their output has the other sign
     gain = open_loop(tia, s)
     return gain / (input_admittance(tia, s) + feedback_admittance(tia, s) * (1 - gain))
 
