@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 EYE_RUN := build/signoff/samlux.sim.eye/spec/eye/typ
 LONG_EYE_CORNERS := typ slow_hot slow_cold fast_cold slow_hot_bcs
 
-.PHONY: all eye devices line prbs crossings long-eyes test pytest signoff gds layout-rules layout-png
+.PHONY: all eye devices line prbs crossings long-eyes datasheet test pytest signoff gds layout-rules layout-png
 
 KLAYOUT ?= klayout
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -37,6 +37,10 @@ long-eyes:
 	echo "$(PYTHON) -m samlux.longeye build/long_eyes $(LONG_EYE_CORNERS)"; \
 	$(PYTHON) -m samlux.longeye build/long_eyes $(LONG_EYE_CORNERS) || status=1; \
 	exit $$status
+
+# from the last signoff run and long-eyes, which this target does not start
+datasheet:
+	$(PYTHON) -m samlux.datasheet
 
 # outside ci: every bench's rows at the crossings that no locked corner covers
 crossings:

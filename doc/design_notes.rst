@@ -227,6 +227,23 @@ The trim step is 2 I_u Z_DC, with I_u mirrored from the bench's fixed 100 uA (no
 
 The cascoded TIA has 16 dB of DC loop gain where the inverter TIA had 23 dB, which lowers the step at slow_hot_bcs more than at fast_cold. With it, 50 unit fingers gave a span of 82.3 mV at slow_hot_bcs and 4.03 mV after trim in one fast_cold sample, 51 gave 80.8 mV and 3.97 mV on one run and 4.10 mV in one fast_cold sample on the next, after the core was redrawn, and 52 give 79.3 mV and 3.97 mV (signoff sim and signoff run, dac and trim). The residual of a successive-approximation trim is half the local step, and the fast_cold step (7.82 mV at 52 fingers) already sits at twice the 4 mV limit, while the span at slow_hot_bcs needs a step of at least 5.16 mV. The 1.52 to 1 spread leaves no unit current for both. 52 fingers keep the residual, which is what a receiver sees, and the span, short by 0.7 mV at slow_hot_bcs while the largest offset before trim over the 100 samples is 15.0 mV, stays listed in signoff/pending with the window.
 
+Error model against the transistors
+-----------------------------------
+
+The model (samlux/model.py) takes every parameter from block runs of the model bench at the corner, and the bench compares its transimpedance-bandwidth product with the whole chain's in the same command. Its first versions missed for four reasons, each found by composing the measured block responses of one model bench run at typ and comparing them with the chain run of the same bench.
+
+1. The buffer was first characterised as one follower driven alone. Its gain then fell from 0.78 at DC to about 0.55 between 0.5 and 2 GHz, because the sink's gate node ncgm, shared with the other follower and the tail, followed the output through the sink's C_gd. In the chain the two followers move in antiphase and ncgm stays still. The composed chain read 2167 ohm where the transistors gave 2399 ohm at 100 MHz. Both followers are now driven in antiphase, which gives 0.78 at DC and 0.76 at 1 GHz, and the buffer, line and far end composed from their block runs match the chain's own ratio of termination to gain stage output within 0.1% up to 3 GHz.
+2. The buffer's output impedance was first taken as half the differential figure, although the bench drives half a unit current into each output, so the difference is already a side's impedance. The model read 69.8 dBOhm against 67.6 dBOhm.
+3. Three real poles could not fit the TIA's open loop in place. The fit ended with three equal poles at 4.37 GHz and a residual of 0.080 (rms of the log error), because the measured loop loses 10% of its gain by 1 GHz with 43 degrees of lag, more lag than poles give for that loss. A right-half-plane zero, which the cells' C_gd feeding forward produces, brought the residual to 0.004 (poles at 2.27, 7.73 and 7.73 GHz, zero at 13.8 GHz), and the model TIA's bandwidth to 2.26 GHz against 2.31 GHz in place.
+4. The gain stage sees tia_out minus ref_out, and ref_out is not still. The pair's tail couples the main output's swing into the replica's output, whose closed-loop impedance rises to about 157 ohm near 2 GHz. ref_out then carries 17% of tia_out at 2 GHz, and the difference is 0.93 of tia_out there. Without this the model read 2.02 GHz against 1.91 GHz at typ (4.9% on the product). The model now takes the coupling capacitance and its pole from the gain stage's inputs, one held while the other is driven, and the replica's output impedance as the amplifier's own output resistance, with the gain stage's input capacitance across it, divided by one plus the model's loop gain. That gives 0.95 at 2 GHz and 2.3% on the product at typ.
+
+With these the model meets the model_agreement row at 2.3 to 5.4% over the five corners, its midband transimpedance lies within 0.11 dB of the transistors', and its input noise within 3.1% (signoff run, model). The model reads the bandwidth 3.3 to 6.6% high at every corner. At typ the error is spread over the blocks: each block's model put in place of its measured response in the composed chain raises the bandwidth by 1.6% (TIA), 1.4% (replica pull) and 1.0% (buffer and line), and the gain stage's lowers it by 0.4% (composition of the block runs of the model bench at typ).
+
+Long eyes above the transistors at the slow corners
+---------------------------------------------------
+
+The model's PRBS7 eye without noise is 99.8 mV at typ and 119.1 mV at fast_cold, within 7% of the eye bench (93.6 and 114.1 mV), but 73.8, 90.4 and 70.8 mV at slow_hot, slow_cold and slow_hot_bcs, where the eye bench reads 62.6, 62.4 and 62.4 mV (make long-eyes and signoff run, eye). The eye bench's slow_cold deck, run with ngspice outside CI with the pattern scaled to 10 uA, gave 16.4 mV, which is 82.0 mV at 50 uA, so at slow_cold a quarter of the eye is lost to compression of a full-scale '1' and the rest of the difference is the model's higher bandwidth there. The model is linear and is not changed. The datasheet gives both eyes, and the eye row stays judged on the transistors.
+
 rppd noise in .noise
 --------------------
 

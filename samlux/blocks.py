@@ -56,6 +56,11 @@ def top_level(root):
     return "\n".join(text[starts[0] + 1:ends[-1]])
 
 
+def noise_lines(output, source, file_name):
+    # the spectrum is in the plot before the integrated one that noise leaves current
+    return [f"noise {output} {source} {NOISE_SWEEP}", "setplot previous", f"wrdata {file_name} onoise_spectrum"]
+
+
 def chain_deck(header, netlist, root):
     # the whole front end, read at the termination for the transistors' own figures and at the
     # main tia's input and output for its loop in place, loaded by the blocks after it; then
@@ -90,15 +95,9 @@ def chain_deck(header, netlist, root):
             "line_in": "v(outp) - v(outn)",
             "term": "v(termp) - v(termn)",
         }),
-        f"noise v(tia_out) isig {NOISE_SWEEP}",
-        "setplot previous",
-        "wrdata chain_noise_main.txt onoise_spectrum",
-        f"noise v(ref_out) isig {NOISE_SWEEP}",
-        "setplot previous",
-        "wrdata chain_noise_replica.txt onoise_spectrum",
-        f"noise v(termp, termn) isig {NOISE_SWEEP}",
-        "setplot previous",
-        "wrdata chain_noise_term.txt onoise_spectrum",
+        *noise_lines("v(tia_out)", "isig", "chain_noise_main.txt"),
+        *noise_lines("v(ref_out)", "isig", "chain_noise_replica.txt"),
+        *noise_lines("v(termp, termn)", "isig", "chain_noise_term.txt"),
         "alter isig ac = 0",
         "alter iref ac = 1",
         f"ac {AC_SWEEP}",
@@ -150,9 +149,7 @@ def gain_stage_deck(header, netlist, root, inp_v, inn_v):
         "print gain_gp_v gain_gn_v",
         f"ac {AC_SWEEP}",
         write_table("gain_ac.txt", {"out": "v(gp) - v(gn)"}),
-        f"noise v(gp, gn) vinp {NOISE_SWEEP}",
-        "setplot previous",
-        "wrdata gain_noise.txt onoise_spectrum",
+        *noise_lines("v(gp, gn)", "vinp", "gain_noise.txt"),
         "alter vinn ac = 0",
         "alter vinp ac = 1",
         f"ac {AC_SWEEP}",
@@ -188,9 +185,7 @@ def buffer_deck(header, netlist, root, in_v):
         "alter ioutn ac = -0.5",
         f"ac {AC_SWEEP}",
         write_table("buffer_impedance.txt", {"out": "v(outp) - v(outn)"}),
-        f"noise v(outp, outn) vinp {NOISE_SWEEP}",
-        "setplot previous",
-        "wrdata buffer_noise.txt onoise_spectrum",
+        *noise_lines("v(outp, outn)", "vinp", "buffer_noise.txt"),
     ])
     return "\n".join(lines)
 
@@ -255,29 +250,37 @@ def text_of(stream):
     return stream
 
 
-def run_deck(run_dir, name, text):
-    run_dir = Path(run_dir)
-    (run_dir / f"{name}.sp").write_text(text)
-    log_path = run_dir / f"{name}.log"
+def ngspice(run_dir, deck, log_path, timeout=TIMEOUT_SECONDS):
+    # stderr is kept apart because ngspice's unbuffered notes would otherwise split result lines
     try:
         result = subprocess.run(
-            ["ngspice", "-b", f"{name}.sp"],
+            ["ngspice", "-b", deck],
             cwd=run_dir,
             stdout=subprocess.PIPE,
             stderr=subprocess.PIPE,
             text=True,
-            timeout=TIMEOUT_SECONDS,
+            timeout=timeout,
         )
     except subprocess.TimeoutExpired as expired:
-        log_path.write_text(text_of(expired.stdout) + text_of(expired.stderr))
-        raise BlockError(f"{name}: ngspice timed out after {TIMEOUT_SECONDS} s") from None
+        Path(log_path).write_text(text_of(expired.stdout) + text_of(expired.stderr))
+        raise BlockError(f"ngspice timed out after {timeout} s") from None
     except OSError as error:
-        raise BlockError(f"{name}: cannot start ngspice: {error.strerror}") from None
+        raise BlockError(f"cannot start ngspice: {error.strerror}") from None
 
     log = text_of(result.stdout) + text_of(result.stderr)
-    log_path.write_text(log)
+    Path(log_path).write_text(log)
     if result.returncode != 0:
-        raise BlockError(f"{name}: ngspice exited with status {result.returncode}, see {log_path}")
+        raise BlockError(f"ngspice exited with status {result.returncode}, see {log_path}")
+    return log
+
+
+def run_deck(run_dir, name, text):
+    run_dir = Path(run_dir)
+    (run_dir / f"{name}.sp").write_text(text)
+    try:
+        log = ngspice(run_dir, f"{name}.sp", run_dir / f"{name}.log")
+    except BlockError as error:
+        raise BlockError(f"{name}: {error}") from None
     check_log(name, log)
     return log
 

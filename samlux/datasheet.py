@@ -24,6 +24,9 @@ PLACEHOLDER = re.compile(r"^@([a-z_]+)@$")
 VALUE_LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 SAMPLE = re.compile(r"^(\S+) sample (\d+)$")
 
+# decks that take the core's schematic ahead of the extracted netlist
+SCHEMATIC_CORE = ("samlux_schematic.spice", "tia_open.spice")
+
 # a slicer needs this q for a bit error ratio of 1e-12
 Q_1E12 = 7.034
 
@@ -71,9 +74,21 @@ def table(header, rows):
     return "\n".join(lines)
 
 
-def source_of(entries):
-    kinds = sorted({entry["netlist"] for entry in entries if entry["netlist"]})
-    return ", ".join(kinds)
+def source_of(limits_row):
+    # read from the typical run of the row's bench: the core's netlist there, and whether the
+    # deck puts the core's schematic ahead of it
+    bench = limits_row["figure"].split(".")[0]
+    folders = [RUN / "spec" / bench / "typ", RUN / "spec" / bench / "typ_sample_1"]
+    folder = next((folder for folder in folders if (folder / "cells.spice").is_file()), None)
+    if folder is None:
+        return "not run"
+    cells = folder / "cells.spice"
+    deck = folder / "run.sp"
+    if deck.is_file() and any(name in deck.read_text() for name in SCHEMATIC_CORE):
+        return "core schematic with drawn wiring"
+    if "samlux_core, extracted by Magic" in cells.read_text():
+        return "extracted core"
+    return "schematic"
 
 
 def per_corner(entries, corners, larger_is_worse):
@@ -108,10 +123,9 @@ def specification_table(limits, values, corners):
         larger_is_worse = "max" in row or "min" not in row
         found = per_corner(entries, corners, larger_is_worse)
         label = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        source = source_of(row)
         if row["name"] == "model_agreement":
-            source = "model against " + (source_of(entries) or "transistors")
-        else:
-            source = source_of(entries) or "not run"
+            source = "model against " + source
         rows.append([label, limit_text(row), row.get("unit", ""),
                      *(number(found.get(corner)) if corner in found else "n/a" for corner in corners), source])
     return table(header, rows)
@@ -186,7 +200,7 @@ def long_eye_entry(results, corner, pattern):
     return None
 
 
-def budget_table(runs, corners, eyes):
+def budget_table(runs, corners, eyes, values):
     rows = []
 
     def add(label, values):
@@ -211,6 +225,11 @@ def budget_table(runs, corners, eyes):
         add(f"ISI closure, {pattern} (mV)",
             [number(swing[c] - entries[c]["eye_isi_mv"]) if entries[c] and "eye_isi_mv" in entries[c] else "failed"
              for c in corners])
+    transistor_eye = per_corner(values.get("eye_height", []), corners, False)
+    add("eye, transistors, eye bench (mV)", [number(transistor_eye.get(c)) for c in corners])
+    add("eye, model, prbs7 without noise (mV)",
+        [number(long_eye_entry(eyes, c, "prbs7").get("eye_isi_mv")) if long_eye_entry(eyes, c, "prbs7") else "failed"
+         for c in corners])
     sigma = {c: long_eye_entry(eyes, c, "prbs7") for c in corners}
     add("noise closure at 1e-12, 2 Q sigma (mV)",
         [number(2 * Q_1E12 * sigma[c]["sigma_mv"]) if sigma[c] and "sigma_mv" in sigma[c] else "failed"
@@ -251,7 +270,7 @@ def core_table(corners):
         found = per_corner(entries, corners, "max" in row)
         rows.append([row["name"], limit_text(row), row.get("unit", ""),
                      *(number(found.get(corner)) if corner in found else "n/a" for corner in corners),
-                     source_of(entries) or "not run"])
+                     "extracted core"])
     return table(["Row", "Limit", "Unit", *corners, "Source"], rows)
 
 
@@ -294,7 +313,7 @@ def build(corners):
         "specification": specification_table(limits, values, corners),
         "core": core_table(corners),
         "model": model_table(runs, corners),
-        "budget": budget_table(runs, corners, eyes),
+        "budget": budget_table(runs, corners, eyes, values),
         "long_eyes": long_eye_table(eyes),
     }
 

@@ -1,13 +1,14 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
+from samlux import blocks
+
 CODE_BITS = 5
 CODES = 1 << CODE_BITS
-TIMEOUT_SECONDS = 20 * 60
+TIMEOUT_SECONDS = blocks.TIMEOUT_SECONDS
 
 FIXTURE = "benches/lib/fixture.spice"
 LOAD = "xload outp outn termp termn vss output_load"
@@ -120,36 +121,11 @@ def environment(name):
     return value
 
 
-def text_of(stream):
-    if stream is None:
-        return ""
-    if isinstance(stream, bytes):
-        return stream.decode(errors="replace")
-    return stream
-
-
 def run(run_dir):
-    # stderr is kept apart because ngspice's unbuffered notes would otherwise split result lines
     try:
-        result = subprocess.run(
-            ["ngspice", "-b", "trim.sp"],
-            cwd=run_dir,
-            stdout=subprocess.PIPE,
-            stderr=subprocess.PIPE,
-            text=True,
-            timeout=TIMEOUT_SECONDS,
-        )
-    except subprocess.TimeoutExpired as expired:
-        (run_dir / "trim.log").write_text(text_of(expired.stdout) + text_of(expired.stderr))
-        raise TrimError(f"ngspice timed out after {TIMEOUT_SECONDS} s") from None
-    except OSError as error:
-        raise TrimError(f"cannot start ngspice: {error.strerror}") from None
-
-    log = text_of(result.stdout) + text_of(result.stderr)
-    (run_dir / "trim.log").write_text(log)
-    if result.returncode != 0:
-        raise TrimError(f"ngspice exited with status {result.returncode}, see {run_dir / 'trim.log'}")
-    return log
+        return blocks.ngspice(run_dir, "trim.sp", Path(run_dir) / "trim.log", TIMEOUT_SECONDS)
+    except blocks.BlockError as error:
+        raise TrimError(str(error)) from None
 
 
 def main(argv=None):

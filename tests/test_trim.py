@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from samlux import trim
+from samlux import blocks, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -48,7 +48,7 @@ def no_ngspice(monkeypatch):
     def refuse(*arguments, **options):
         raise AssertionError("ngspice must not start in unit tests")
 
-    monkeypatch.setattr(trim.subprocess, "run", refuse)
+    monkeypatch.setattr(blocks.subprocess, "run", refuse)
 
 
 # monotonic dac
@@ -366,7 +366,7 @@ def fake_ngspice(monkeypatch, outcome):
             raise outcome
         return subprocess.CompletedProcess(command, outcome[0], stdout=outcome[1])
 
-    monkeypatch.setattr(trim.subprocess, "run", run)
+    monkeypatch.setattr(blocks.subprocess, "run", run)
     return calls
 
 
@@ -488,5 +488,5 @@ def test_run_keeps_stderr_apart(monkeypatch, tmp_path):
         assert options["stderr"] == subprocess.PIPE
         return subprocess.CompletedProcess(command, 0, stdout="offset_code_0 = 1e-3\n", stderr="Note: gmin stepping\n")
 
-    monkeypatch.setattr(trim.subprocess, "run", run)
+    monkeypatch.setattr(blocks.subprocess, "run", run)
     assert trim.run(tmp_path) == "offset_code_0 = 1e-3\nNote: gmin stepping\n"
