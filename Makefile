@@ -62,7 +62,10 @@ layout-png: $(CORE_GDS)
 pytest:
 	$(PYTHON) -m pytest -q
 
+# the revision goes beside the reports for the datasheet
 signoff: gds
+	@mkdir -p build/signoff
+	git describe --always --dirty > build/signoff/revision.txt
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config -j 8"; \
 		signoff run $$config -j 8 || exit 1; \

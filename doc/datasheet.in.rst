@@ -15,18 +15,21 @@ iin    input     main TIA input; the photocurrent is drawn out of this pin (phot
 outp   output    follower output driving the positive line
 outn   output    follower output driving the negative line
 trim4  input     trim code MSB, CMOS levels
-trim0  input     trim code LSB (trim3 to trim1 between them)
+trim3  input     trim code
+trim2  input     trim code
+trim1  input     trim code
+trim0  input     trim code LSB
 ibias  input     100 uA bias current, sourced into the pin by the bench
 vdd    supply    1.2 V, 1.14 to 1.26 V
 vss    supply    ground
 ====== ========= ==============================================================================
 
-A photocurrent drawn out of iin raises outp against outn. The offset before trim is read at the mid-scale codes 01111 and 10000, and every code step moves the output offset by one step of the table below.
+A photocurrent drawn out of iin raises outp against outn, and so does a higher trim code. The offset before trim is the mean of the offsets at the mid-scale codes 01111 and 10000, and each code step moves the output offset by the trim step given under Error model.
 
 Operating conditions
 --------------------
 
-Every figure holds at the five corners below, which span the supply and temperature range with the kit's slow and fast transistors and its worst- and best-case passives (rppd resistors and cap_cmim capacitors).
+Every figure is given at the five corners below, which span the supply and temperature range with the kit's slow and fast transistors and its worst- and best-case passives (rppd resistors and cap_cmim capacitors).
 
 @corners@
 

@@ -4,7 +4,6 @@ import json
 import math
 import re
 import statistics
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -19,6 +18,7 @@ CORE_CONFIG = ROOT / "signoff/samlux_core.toml"
 RUN = ROOT / "build/signoff/samlux"
 CORE_RUN = ROOT / "build/signoff/samlux_core"
 LONG_EYES = ROOT / "build/long_eyes/long_eyes.json"
+REVISION = "build/signoff/revision.txt"
 
 PLACEHOLDER = re.compile(r"^@([a-z_]+)@$")
 VALUE_LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -283,12 +283,11 @@ def run_text(report_path, label):
 
 
 def revision():
-    try:
-        result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
-                                text=True, check=True)
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise DatasheetError(f"cannot read the revision: {error}") from None
-    return result.stdout.strip()
+    # written by make signoff as the run starts, so it names the tree that the run read
+    path = ROOT / REVISION
+    if not path.is_file():
+        raise DatasheetError(f"{REVISION} is missing; run make signoff first")
+    return path.read_text().strip()
 
 
 def runs_text(eyes):
