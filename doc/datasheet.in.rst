@@ -69,7 +69,7 @@ Offsets come from the trim run's 20 fixed-seed mismatch samples at each corner. 
 
 @budget@
 
-The model is linear, and the long eyes are therefore small-signal eyes. The transistors compress a full-scale '1' at the slow corners, where the third cell and the input cascode run closest to the edge of saturation, so the eye bench reads below the model's PRBS7 eye there. At slow_cold the eye bench's own deck, run outside CI with the pattern scaled to 10 uA, gave a 16.4 mV eye, 82.0 mV when scaled back to 50 uA, against 62.4 mV at 50 uA and the model's 90.4 mV. The eye row is judged on the transistors.
+The model is linear, and the long eyes are therefore small-signal eyes. The transistors compress a full-scale '1' at the slow corners, so the eye bench reads below the model's PRBS7 eye there. At slow_cold the eye bench's own deck, run outside CI with the pattern scaled to 10 uA, gave a 16.4 mV eye, 82.0 mV when scaled back to 50 uA, against 62.4 mV at 50 uA and the model's 90.4 mV. The eye row is judged on the transistors.
 
 Long eye records
 ----------------
