@@ -43,7 +43,7 @@ Every figure in this datasheet was printed by one of the runs below and copied i
 Figures of the specification
 ----------------------------
 
-Each row gives its value at every corner and the netlist that produced it. A mismatch row (offset before and after trim) gives the worst of its 20 fixed-seed samples at each corner. A row that is missed at any corner is listed with its analysis in the project's open items (signoff/pending) and in the design notes.
+Each row gives its value at every corner and the netlist that produced it. The rows of the specification come first, then the project's own row on the DC floors of every current source and sink. A mismatch row (offset before and after trim) gives the worst of its 20 fixed-seed samples at each corner. A row that is missed at any corner is listed with its analysis in the project's open items (signoff/pending) and in the design notes.
 
 @specification@
 

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "doc/datasheet.in.rst"
 OUTPUT = ROOT / "doc/datasheet.rst"
 LIMITS = ROOT / "signoff/samlux.limits.toml"
+CONFIG = ROOT / "signoff/samlux.toml"
 CORE_CONFIG = ROOT / "signoff/samlux_core.toml"
 RUN = ROOT / "build/signoff/samlux"
 CORE_RUN = ROOT / "build/signoff/samlux_core"
@@ -23,9 +24,6 @@ REVISION = "build/signoff/revision.txt"
 PLACEHOLDER = re.compile(r"^@([a-z_]+)@$")
 VALUE_LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 SAMPLE = re.compile(r"^(\S+) sample (\d+)$")
-
-# decks that take the core's schematic ahead of the extracted netlist
-SCHEMATIC_CORE = ("samlux_schematic.spice", "tia_open.spice")
 
 # a slicer needs this q for a bit error ratio of 1e-12
 Q_1E12 = 7.034
@@ -76,16 +74,18 @@ def table(header, rows):
 
 def source_of(limits_row):
     # read from the typical run of the row's bench: the core's netlist there, and whether the
-    # deck puts the core's schematic ahead of it
+    # deck puts the core's schematic, or the opened tia with the drawn wiring, ahead of it
     bench = limits_row["figure"].split(".")[0]
     folders = [RUN / "spec" / bench / "typ", RUN / "spec" / bench / "typ_sample_1"]
     folder = next((folder for folder in folders if (folder / "cells.spice").is_file()), None)
     if folder is None:
         return "not run"
     cells = folder / "cells.spice"
-    deck = folder / "run.sp"
-    if deck.is_file() and any(name in deck.read_text() for name in SCHEMATIC_CORE):
+    deck = (folder / "run.sp").read_text() if (folder / "run.sp").is_file() else ""
+    if "tia_amplifier_wired" in deck:
         return "core schematic with drawn wiring"
+    if "samlux_core_schematic" in deck:
+        return "core schematic"
     if "samlux_core, extracted by Magic" in cells.read_text():
         return "extracted core"
     return "schematic"
@@ -115,14 +115,14 @@ def limit_text(row):
     return " and ".join(parts) or "none"
 
 
-def specification_table(limits, values, corners):
+def specification_table(limits, own, values, corners):
     header = ["Row", "Limit", "Unit", *corners, "Source"]
     rows = []
-    for row in limits["spec"]:
+    for row in limits["spec"] + own:
         entries = values.get(row["name"], [])
         larger_is_worse = "max" in row or "min" not in row
         found = per_corner(entries, corners, larger_is_worse)
-        label = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        label = row["name"] + (" (stretch)" if row.get("stretch") else "") + (" (own row)" if row in own else "")
         source = source_of(row)
         if row["name"] == "model_agreement":
             source = "model against " + source
@@ -309,7 +309,8 @@ def build(corners):
     sections = {
         "runs": runs_text(eyes),
         "corners": corner_table(limits),
-        "specification": specification_table(limits, values, corners),
+        "specification": specification_table(limits, tomllib.loads(CONFIG.read_text()).get("spec", []), values,
+                                             corners),
         "core": core_table(corners),
         "model": model_table(runs, corners),
         "budget": budget_table(runs, corners, eyes, values),
