@@ -36,7 +36,7 @@ Every figure is given at the five corners below, which span the supply and tempe
 Runs behind the figures
 -----------------------
 
-Every figure in this datasheet was printed by one of the runs below and copied into the tables by ``python3 -m samlux.datasheet``. The whole-circuit benches simulate the drawn core's extracted netlist, with the gain stage, the buffers and the bias block as schematics. The loop and floors benches probe inside the core and run on its schematic, the loop with the drawn wiring added.
+Every figure in the tables below was printed by one of these runs and copied into the tables by ``python3 -m samlux.datasheet``. The whole-circuit benches simulate the drawn core's extracted netlist, with the gain stage, the buffers and the bias block as schematics. The loop and floors benches probe inside the core and run on its schematic, the loop with the drawn wiring added.
 
 @runs@
 
@@ -56,7 +56,7 @@ Error model
 
 The Python model (samlux/model.py) builds the chain from its blocks. The TIA is a three-pole amplifier with a right-half-plane zero, closed by R_F and C_F against the input node's capacitance C_T. The gain stage is a two-pole gain, and each buffer is a one-pole gain behind its output impedance, driving the line (a distributed RLC) into the far end's coupling capacitor and termination. The replica TIA does not hold ref_out perfectly still, because the gain stage's pair and tail couple the main output's swing into it through the replica's closed-loop output impedance, and the model carries that as well.
 
-Every parameter is read from simulations of the blocks at the same corner by the model bench (``model`` in signoff/samlux.toml), never from a typed figure or another bench. The TIA's open loop and input node come from the core in place, the feedback network from its own netlist alone, the gain stage and the buffers from decks of their own with their next stage as load, the line and the far end from their own AC runs, and the trim step from the DAC held at the TIA input level. The same bench simulates the whole chain and compares the model's transimpedance-bandwidth product with the transistors' (the model_agreement row).
+Every parameter is read from simulations of the blocks at the same corner by the model bench (``model`` in signoff/samlux.toml), never from a typed figure or another bench. The TIA's open loop and input node come from the core in place, the feedback network from its own netlist alone, the gain stage from a deck of its own loaded by both buffers and the lines, the buffers from a deck of their own with their outputs open and their inputs driven in antiphase, the line and the far end from their own AC runs, and the trim step from the DAC held at the TIA input level. The same bench simulates the whole chain and compares the model's transimpedance-bandwidth product with the transistors' (the model_agreement row).
 
 @model@
 
@@ -65,11 +65,11 @@ The model bench also prints the model TIA's own bandwidth and peaking. They desc
 Error budget
 ------------
 
-Offsets come from the trim run's 20 fixed-seed mismatch samples at each corner. The model bound after trim is half the largest code step. Noise is integrated from 1 MHz to 2 GHz at the termination and divided by the midband transimpedance, both TIAs counted. The ISI closure is the ideal swing (model transimpedance times 50 uA) less the noise-free eye of the long PRBS records, and the noise closure is the eye height that a slicer loses at a bit error ratio of 1e-12 (7.03 sigma a side).
+Offsets come from the trim run's 20 fixed-seed mismatch samples at each corner. The model's figure after trim is half its largest code step. It holds no mismatch, so a sample of the trim run can lie above it. Noise is integrated from 1 MHz to 2 GHz at the termination and divided by the midband transimpedance, both TIAs counted. The ISI closure is the ideal swing (model transimpedance times 50 uA) less the noise-free eye of the long PRBS records, and the noise closure is the eye height that a slicer loses at a bit error ratio of 1e-12 (7.03 sigma a side).
 
 @budget@
 
-The model is linear, and the long eyes are therefore small-signal eyes. The transistors compress a full-scale '1' at the slow corners, so the eye bench reads below the model's PRBS7 eye there. At slow_cold the eye bench's own deck, run outside CI with the pattern scaled to 10 uA, gave a 16.4 mV eye, 82.0 mV when scaled back to 50 uA, against 62.4 mV at 50 uA and the model's 90.4 mV. The eye row is judged on the transistors.
+The model is linear, and the long eyes are therefore small-signal eyes. The transistors compress a full-scale '1' at the slow corners, so the eye bench reads below the model's PRBS7 eye there (the two eye rows of the budget). The design notes, section Long eyes above the transistors, give the run with a smaller pattern that separates the compression from the model's own error. The eye row is judged on the transistors.
 
 Long eye records
 ----------------

@@ -242,7 +242,7 @@ With these the model meets the model_agreement row at 2.3 to 5.4% over the five 
 Long eyes above the transistors at the slow corners
 ---------------------------------------------------
 
-The model's PRBS7 eye without noise is 99.8 mV at typ and 119.1 mV at fast_cold, within 7% of the eye bench (93.6 and 114.1 mV), but 73.8, 90.4 and 70.8 mV at slow_hot, slow_cold and slow_hot_bcs, where the eye bench reads 62.6, 62.4 and 62.4 mV (make long-eyes and signoff run, eye). The eye bench's slow_cold deck, run with ngspice outside CI with the pattern scaled to 10 uA, gave 16.4 mV, which is 82.0 mV at 50 uA, so at slow_cold a quarter of the eye is lost to compression of a full-scale '1' and the rest of the difference is the model's higher bandwidth there. The model is linear and is not changed. The datasheet gives both eyes, and the eye row stays judged on the transistors.
+The model's PRBS7 eye without noise is 99.8 mV at typ and 119.1 mV at fast_cold, within 7% of the eye bench (93.6 and 114.1 mV), but 73.8, 90.4 and 70.8 mV at slow_hot, slow_cold and slow_hot_bcs, where the eye bench reads 62.6, 62.4 and 62.4 mV (make long-eyes and signoff run, eye). The eye bench's slow_cold deck, run with ngspice outside CI with the pattern scaled to 10 uA, gave 16.4 mV, which is 82.0 mV at 50 uA, so at slow_cold a quarter of the eye is lost to compression of a full-scale '1'. The rest of the difference, 82.0 against 90.4 mV, lies between model and transistors at small signal, where the model reads the bandwidth 6.6% high at slow_cold. The model is linear and is not changed. The datasheet gives both eyes, and the eye row stays judged on the transistors.
 
 rppd noise in .noise
 --------------------

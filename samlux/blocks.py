@@ -64,7 +64,7 @@ def noise_lines(output, source, file_name):
 def chain_deck(header, netlist, root):
     # the whole front end, read at the termination for the transistors' own figures and at the
     # main tia's input and output for its loop in place, loaded by the blocks after it; then
-    # each tia's output impedance in place, from a unit current into its output
+    # the replica's output impedance in place, from a unit current into ref_out
     lines = prologue("samlux model, whole chain and the tias in place", header, netlist)
     lines += [project_file(root, name) for name in (*BENCH_LIBRARIES, SUPPLY, *OUTPUT_LOAD)]
     lines += [
@@ -74,7 +74,6 @@ def chain_deck(header, netlist, root):
         "xpd iin vss photodiode",
         LOAD,
         "isig iin vss dc 0 ac 1",
-        "itia vss tia_out dc 0 ac 0",
         "iref vss ref_out dc 0 ac 0",
     ]
     lines += control([
@@ -82,10 +81,7 @@ def chain_deck(header, netlist, root):
         "let chain_in_v = v(iin)",
         "let chain_tia_out_v = v(tia_out)",
         "let chain_ref_out_v = v(ref_out)",
-        "let chain_gp_v = v(gp)",
-        "let chain_gn_v = v(gn)",
-        "let chain_supply_a = -i(vsup)",
-        "print chain_in_v chain_tia_out_v chain_ref_out_v chain_gp_v chain_gn_v chain_supply_a",
+        "print chain_in_v chain_tia_out_v chain_ref_out_v",
         f"ac {AC_SWEEP}",
         write_table("chain_ac.txt", {
             "in": "v(iin)",
@@ -101,13 +97,13 @@ def chain_deck(header, netlist, root):
         "alter isig ac = 0",
         "alter iref ac = 1",
         f"ac {AC_SWEEP}",
-        write_table("chain_replica_output.txt", {"ref_out": "v(ref_out)", "tia_out": "v(tia_out)"}),
+        write_table("chain_replica_output.txt", {"ref_out": "v(ref_out)"}),
     ])
     return "\n".join(lines)
 
 
 def feedback_deck(header, netlist, root):
-    # r_f and c_f as the admittance from out into a grounded in, r_lift from what in draws besides
+    # r_f and c_f as the admittance from out into a grounded in
     lines = prologue("samlux model, tia feedback network alone", header, netlist)
     lines += [
         f".include {Path(root).resolve() / 'circuits/tia_feedback.spice'}",
@@ -120,10 +116,6 @@ def feedback_deck(header, netlist, root):
     lines += control([
         f"ac {AC_SWEEP}",
         write_table("feedback_out.txt", {"through": "-i(vin)"}),
-        "alter vout ac = 0",
-        "alter vin ac = 1",
-        f"ac {AC_SWEEP}",
-        write_table("feedback_in.txt", {"drawn": "-i(vin)"}),
     ])
     return "\n".join(lines)
 
@@ -366,17 +358,16 @@ def simulate(run_dir, header, netlist, root):
 
     log = run_deck(run_dir, "chain", chain_deck(header, netlist, root))
     results["chain_op"] = scalars("chain", log, (
-        "chain_in_v", "chain_tia_out_v", "chain_ref_out_v", "chain_gp_v", "chain_gn_v", "chain_supply_a"))
+        "chain_in_v", "chain_tia_out_v", "chain_ref_out_v"))
     results["chain_ac"] = read_table(
         run_dir / "chain_ac.txt", ("in", "tia_out", "ref_out", "gain_out", "line_in", "term"))
     results["noise_main"] = read_density(run_dir / "chain_noise_main.txt")
     results["noise_replica"] = read_density(run_dir / "chain_noise_replica.txt")
     results["noise_term"] = read_density(run_dir / "chain_noise_term.txt")
-    results["replica_output"] = read_table(run_dir / "chain_replica_output.txt", ("ref_out", "tia_out"))
+    results["replica_output"] = read_table(run_dir / "chain_replica_output.txt", ("ref_out",))
 
     run_deck(run_dir, "feedback", feedback_deck(header, netlist, root))
     results["feedback_out"] = read_table(run_dir / "feedback_out.txt", ("through",))
-    results["feedback_in"] = read_table(run_dir / "feedback_in.txt", ("drawn",))
 
     operating = results["chain_op"]
     log = run_deck(run_dir, "gain", gain_stage_deck(

@@ -209,7 +209,7 @@ def budget_table(runs, corners, eyes, values):
     samples = {corner: trim_samples(corner) for corner in corners}
     add("offset before trim, mean (mV)", [number(statistics.mean(v[0] for v in samples[c])) for c in corners])
     add("offset before trim, sigma (mV)", [number(statistics.stdev(v[0] for v in samples[c])) for c in corners])
-    add("offset after trim, model bound (mV)", [number(runs[c]["printed"]["model_residual_mv"]) for c in corners])
+    add("offset after trim, model, no mismatch (mV)", [number(runs[c]["printed"]["model_residual_mv"]) for c in corners])
     add("offset after trim, worst sample (mV)", [number(max(v[1] for v in samples[c])) for c in corners])
 
     figures = {corner: model.figures(runs[corner]["parameters"]) for corner in corners}

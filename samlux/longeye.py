@@ -105,10 +105,10 @@ def noise_record(density, count, step, rng):
 # the model's chain
 
 def chain_response(parameters, frequency):
-    # model.chain_transimpedance is per current into the input (kcl in tia_transimpedance), while the
-    # benches draw the photocurrent out of it, so the sign is turned to put '1' bits high as on the benches
+    # per current drawn out of the input, so '1' bits sit high as on the benches; none at dc,
+    # which the far end's coupling blocks
     response = np.zeros(len(frequency), dtype=complex)
-    response[1:] = -model.chain_transimpedance(parameters, 2j * math.pi * frequency[1:])
+    response[1:] = model.chain_transimpedance(parameters, 2j * math.pi * frequency[1:])
     return response
 
 

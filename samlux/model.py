@@ -1,6 +1,5 @@
 import json
 import math
-import os
 import sys
 from dataclasses import asdict, dataclass
 from pathlib import Path
@@ -122,10 +121,10 @@ def input_admittance(tia, s):
 
 
 def tia_transimpedance(tia, s):
-    # kcl at the input for a current pushed into it, with v_out = a v_in; the benches draw
-    # the photocurrent out of the input, so their output has the other sign
+    # per unit current drawn out of the input, as the benches draw the photocurrent, so the
+    # output rises on a '1'; kcl at the input, v_in (y_t + y_f (1 - a)) = -i with v_out = a v_in
     gain = open_loop(tia, s)
-    return gain / (input_admittance(tia, s) + feedback_admittance(tia, s) * (1 - gain))
+    return -gain / (input_admittance(tia, s) + feedback_admittance(tia, s) * (1 - gain))
 
 
 def loop_gain(tia, s):

@@ -92,12 +92,8 @@ def code_bits(code):
 
 
 def deck(header, netlist, root):
-    lines = ["* samlux offset trim, 32 operating points in one session"]
-    lines.append(f".include {Path(header).resolve()}")
-    lines.append(f".include {Path(netlist).resolve()}")
-    # the fixture names the project's files by $ROOT, which only signoff expands in decks
-    fixture = (Path(root) / FIXTURE).read_text().replace("$ROOT", str(Path(root).resolve()))
-    lines += ["", fixture, LOAD, ""]
+    lines = blocks.prologue("samlux offset trim, 32 operating points in one session", header, netlist)
+    lines += [blocks.project_file(root, FIXTURE), LOAD, ""]
 
     # a trim one sits exactly at the corner supply, handed to the control block as a vector
     lines.append(".csparam trim_high = {vdd}")

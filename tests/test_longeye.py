@@ -270,7 +270,7 @@ def test_chain_response_puts_ones_high():
     frequency = np.array([0.0, model.MIDBAND_HZ])
     response = longeye.chain_response(parameters, frequency)
     assert response[0] == 0
-    assert response[1] == -model.chain_transimpedance(parameters, np.array([2j * math.pi * model.MIDBAND_HZ]))[0]
+    assert response[1] == model.chain_transimpedance(parameters, np.array([2j * math.pi * model.MIDBAND_HZ]))[0]
     assert response[1].real > 0
     assert abs(response[1]) * A == pytest.approx(longeye.ideal_swing(parameters), rel=1e-3)
 

@@ -48,7 +48,8 @@ def test_modest_loop_gain_sets_the_dc_transimpedance_and_output_impedance():
     tia = ideal_tia(gain=7.2, r_f=2.3e3, g_t=7e-5, r_o=130.0)
     dc = np.array([0j])
     # a r_f / (1 + a + r_f g_t), and r_o / (1 + t) with t = a g_f / (g_f + g_t)
-    assert abs(model.tia_transimpedance(tia, dc)[0]) == pytest.approx(7.2 * 2.3e3 / (8.2 + 2.3e3 * 7e-5), rel=1e-9)
+    # a current drawn out of the input raises the output, as on the benches
+    assert model.tia_transimpedance(tia, dc)[0].real == pytest.approx(7.2 * 2.3e3 / (8.2 + 2.3e3 * 7e-5), rel=1e-9)
     loop = 7.2 / 2.3e3 / (1 / 2.3e3 + 7e-5)
     assert model.loop_gain(tia, dc)[0].real == pytest.approx(loop, rel=1e-9)
     stage = model.GainStage(gain=3, poles_hz=[FAR, FAR], c_input=1e-18, c_coupling=1e-21, tail_pole_hz=FAR)
