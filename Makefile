@@ -1,9 +1,13 @@
-PYTHON ?= python3
+# every python step runs in a virtual environment under build/, because the system python3
+# of some machines refuses pip installs; signoff's bench commands find it first on PATH
+VENV := $(CURDIR)/build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 EYE_RUN := build/signoff/samlux.sim.eye/spec/eye/typ
 LONG_EYE_CORNERS := typ slow_hot slow_cold fast_cold slow_hot_bcs
 
-.PHONY: all eye devices line prbs crossings long-eyes datasheet test pytest signoff gds layout-rules layout-png
+.PHONY: all venv eye devices line prbs crossings long-eyes datasheet test pytest signoff gds layout-rules layout-png
 
 KLAYOUT ?= klayout
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -12,23 +16,30 @@ CORE_GDS := build/gds/samlux_core.gds
 
 all: eye
 
+venv: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
+
 # a missed row makes signoff sim exit 1, so only the plot's own failure stops the target
-eye:
+eye: $(VENV)/ready $(CORE_GDS)
 	-signoff sim signoff/samlux.toml eye --corner typ
 	$(PYTHON) -m samlux.plots $(EYE_RUN)/eye.txt doc/eye_typ.png --title "typical corner"
 
-devices:
+devices: $(VENV)/ready
 	$(PYTHON) -m samlux.devices
 
-line:
+line: $(VENV)/ready
 	$(PYTHON) -m samlux.line benches/lib/line.spice
 
-prbs:
+prbs: $(VENV)/ready
 	$(PYTHON) -m samlux.prbs benches/lib/prbs7.spice
 
 # outside ci: the model's prbs7 and prbs15 eyes with noise at every corner
 # every corner is simulated and every eye recorded before a failed model run fails the target
-long-eyes:
+long-eyes: $(VENV)/ready $(CORE_GDS)
 	@status=0; \
 	for corner in $(LONG_EYE_CORNERS); do \
 		echo "signoff sim signoff/samlux.toml model --corner $$corner --out build/long_eyes/$$corner"; \
@@ -39,11 +50,11 @@ long-eyes:
 	exit $$status
 
 # from the last signoff run and long-eyes, which this target does not start
-datasheet:
+datasheet: $(VENV)/ready
 	$(PYTHON) -m samlux.datasheet
 
 # outside ci: every bench's rows at the crossings that no locked corner covers
-crossings:
+crossings: $(VENV)/ready $(CORE_GDS)
 	$(PYTHON) -m samlux.crossings
 
 test: pytest layout-rules signoff
@@ -53,17 +64,17 @@ gds: $(CORE_GDS)
 $(CORE_GDS): layout/samlux_core.py $(addprefix circuits/,$(addsuffix .spice,$(CORE_CIRCUITS)))
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/samlux_core.py
 
-layout-rules: $(CORE_GDS)
+layout-rules: $(VENV)/ready $(CORE_GDS)
 	$(PYTHON) -m layout.rules $(CORE_GDS)
 
 layout-png: $(CORE_GDS)
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/picture.py
 
-pytest:
+pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q
 
 # the revision goes beside the reports for the datasheet
-signoff: gds
+signoff: $(VENV)/ready gds
 	@mkdir -p build/signoff
 	git describe --always --dirty > build/signoff/revision.txt
 	@for config in $(CONFIGS); do \
