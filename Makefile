@@ -7,12 +7,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 EYE_RUN := build/signoff/samlux.sim.eye/spec/eye/typ
 LONG_EYE_CORNERS := typ slow_hot slow_cold fast_cold slow_hot_bcs
 
-.PHONY: all venv eye devices line prbs crossings long-eyes datasheet test pytest signoff gds layout-rules layout-png
+.PHONY: all venv eye devices line prbs crossings long-eyes datasheet test pytest signoff gds schematic wiring-check layout-rules layout-png
 
 KLAYOUT ?= klayout
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CORE_CIRCUITS := samlux_core tia tia_amplifier tia_feedback trim_dac trim_unit
 CORE_GDS := build/gds/samlux_core.gds
+EXTRACTED := build/extracted/samlux_core.spice
 
 all: eye
 
@@ -57,12 +58,23 @@ datasheet: $(VENV)/ready
 crossings: $(VENV)/ready $(CORE_GDS)
 	$(PYTHON) -m samlux.crossings
 
-test: pytest layout-rules signoff
+test: pytest layout-rules wiring-check signoff
 
 gds: $(CORE_GDS)
 
 $(CORE_GDS): layout/samlux_core.py $(addprefix circuits/,$(addsuffix .spice,$(CORE_CIRCUITS)))
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/samlux_core.py
+
+$(EXTRACTED): $(CORE_GDS)
+	signoff extract signoff/samlux_core.toml
+
+# the schematic top and the opened tias of the loop and floors benches, wiring from the extraction
+schematic: $(VENV)/ready $(EXTRACTED)
+	$(PYTHON) -m samlux.schematic $(EXTRACTED)
+
+# fails when the committed opened tias' wiring is more than 5% off the drawn core's
+wiring-check: $(VENV)/ready $(EXTRACTED)
+	$(PYTHON) -m samlux.schematic --check $(EXTRACTED)
 
 layout-rules: $(VENV)/ready $(CORE_GDS)
 	$(PYTHON) -m layout.rules $(CORE_GDS)

@@ -1,7 +1,8 @@
 * samlux tia loop gain, double injection at the third cell's output of each tia
 
-* the extracted core has no break, so the loop runs on the core's schematic
-* the opened tia and the schematic top come first, so ngspice keeps them over the circuits' own
+* the extracted core has no break, so the loop runs on the core's schematic with each tia's own
+* extracted wiring; the opened core and the schematic top come first, so ngspice keeps them over
+* the circuits' own
 .include $ROOT/benches/lib/tia_open.spice
 .include $ROOT/benches/lib/samlux_schematic.spice
 .include $ROOT/circuits/tia.spice

@@ -82,7 +82,7 @@ def source_of(limits_row):
         return "not run"
     cells = folder / "cells.spice"
     deck = (folder / "run.sp").read_text() if (folder / "run.sp").is_file() else ""
-    if "tia_amplifier_wired" in deck:
+    if "tia_amplifier_main_wired" in deck:
         return "core schematic with drawn wiring"
     if "samlux_core_schematic" in deck:
         return "core schematic"

@@ -55,26 +55,128 @@ AMPLIFIER = """* amplifier
 xmn1 a in vss vss sg13_lv_nmos w=1u l=0.13u
 .ends tia_amplifier
 """
+OPEN_CORE = """* core
+.subckt samlux_core iin tia_out ref_out vdd vss
+xmain iin tia_out vdd vss tia
+xreplica rin ref_out vdd vss tia
+xcpd rin vss cap_cmim w=10u l=10u
+.ends samlux_core
+"""
+
+
+def flat(lines):
+    return "\n".join([".subckt samlux_core iin tia_out ref_out vdd vss", *lines, ".ends samlux_core", ""])
+
+
+# every net of both tias with 1 fF to ground, so the cases below add to known totals
+BASE = [f"Cg{index} {net} vss 1e-15" for index, net in enumerate(
+    net for nets in schematic.SIDES.values() for net in nets.values())]
+
+
+def test_extracted_wiring_sorts_ground_and_couplings():
+    extra = [
+        "Cw1 iin tia_out 0.5f",
+        "Cw2 tia_out iin 0.25f",
+        "Cw3 xmain_xamplifier_a xmain_xamplifier_b 2e-15",
+        "Cw4 iin rin 3e-15",
+        "Cw5 rin net_7 4e-15",
+        "Cw6 ref_out vdd 1.5e-15",
+    ]
+    wiring = schematic.extracted_wiring(flat(BASE + extra))
+    main, replica = wiring["main"], wiring["replica"]
+    assert main["coupling"] == {("in", "out"): pytest.approx(0.75), ("a", "b"): pytest.approx(2.0)}
+    assert main["ground"]["in"] == pytest.approx(4.0)
+    assert replica["ground"]["in"] == pytest.approx(8.0)
+    assert replica["ground"]["out"] == pytest.approx(2.5)
+    assert replica["coupling"] == {}
+    assert schematic.node_total(main, "in") == pytest.approx(4.75)
+    assert schematic.node_total(main, "b") == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("lines, message", [
+    (BASE + ["Cw1 iin vss 1.0e-1x5"], "cannot read capacitor line"),
+    (BASE + ["Cw1 iin vss"], "cannot read capacitor line"),
+    ([line for line in BASE if " xreplica_xamplifier_b " not in line], "no wiring on xreplica_xamplifier_b"),
+    ([], "no wiring capacitance"),
+])
+def test_garbled_extraction_fails(lines, message):
+    with pytest.raises(schematic.SchematicError, match=message):
+        schematic.extracted_wiring(flat(lines))
+
+
+def test_extraction_without_the_core_fails():
+    with pytest.raises(schematic.SchematicError, match="no subcircuit samlux_core"):
+        schematic.extracted_wiring(flat(BASE).replace("samlux_core", "other"))
+
+
+def wiring_with(inputs):
+    wiring = schematic.extracted_wiring(flat(BASE))
+    for side, value in inputs.items():
+        wiring[side]["ground"]["in"] = value
+    return wiring
+
+
+def test_opened_tia_breaks_each_tia_with_its_own_wiring():
+    wiring = wiring_with({"main": 26.0, "replica": 37.0})
+    wiring["main"]["coupling"][("in", "out")] = 0.5
+    text = schematic.opened_tia(AMPLIFIER, OPEN_CORE, wiring)
+    main = schematic.subcircuit(text, "tia_main_open", "test").splitlines()
+    replica = schematic.subcircuit(text, "tia_replica_open", "test").splitlines()
+    assert "xamplifier in drain vdd vss tia_amplifier_main_wired" in main
+    assert "vprobe drain out dc 0 ac 0" in main
+    assert "iprobe vss out dc 0 ac 0" in main
+    assert "xfeedback in out vss tia_feedback" in main
+    assert "cwin in vss 26f" in main
+    assert "cwin in vss 37f" in replica
+    wired = schematic.subcircuit(text, "tia_amplifier_main_wired", "test").splitlines()
+    assert "xmn1 a in vss vss sg13_lv_nmos w=1u l=0.13u" in wired
+    assert "ccin_out in out 0.5f" in wired
+    assert "cwa a vss 1f" in wired
+    core = schematic.subcircuit(text, "samlux_core_schematic", "test").splitlines()
+    assert "xmain iin tia_out vdd vss tia_main_open" in core
+    assert "xreplica rin ref_out vdd vss tia_replica_open" in core
+
+
+def test_generated_wiring_reads_back():
+    wiring = wiring_with({"main": 26.0, "replica": 37.0})
+    wiring["replica"]["coupling"][("a", "b")] = 1.25
+    text = schematic.opened_tia(AMPLIFIER, OPEN_CORE, wiring)
+    read = schematic.committed_wiring(text)
+    for side in schematic.SIDES:
+        assert read[side]["ground"] == pytest.approx(wiring[side]["ground"])
+        assert read[side]["coupling"] == pytest.approx(wiring[side]["coupling"])
 
 
 def test_committed_opened_tia_is_fresh():
     committed = schematic.OPEN_OUTPUT.read_text()
-    assert committed == schematic.opened_tia(schematic.AMPLIFIER.read_text())
+    wiring = schematic.committed_wiring(committed)
+    assert committed == schematic.opened_tia(
+        schematic.AMPLIFIER.read_text(), schematic.CORE.read_text(), wiring)
 
 
-def test_opened_tia_breaks_between_amplifier_and_feedback():
-    text = schematic.opened_tia(AMPLIFIER, {"in": 1, "a": 2, "b": 3, "out": 4})
-    lines = text.splitlines()
-    assert "xamplifier in drain vdd vss tia_amplifier_wired" in lines
-    assert "vprobe drain out dc 0 ac 0" in lines
-    assert "iprobe vss out dc 0 ac 0" in lines
-    assert "xfeedback in out vss tia_feedback" in lines
-    assert "xmn1 a in vss vss sg13_lv_nmos w=1u l=0.13u" in lines
-    wiring = {line.split()[1]: line.split()[3] for line in lines if line.startswith("cw")}
-    assert wiring == {"a": "2f", "b": "3f", "in": "1f", "out": "4f"}
-    assert lines.index("cwa a vss 2f") < lines.index(".ends tia_amplifier_wired")
+@pytest.mark.parametrize("old, new, flagged", [
+    (26.0, 27.2, False),
+    (26.0, 24.8, False),
+    (26.0, 27.4, True),
+    (26.0, 24.6, True),
+    (26.0, 37.4, True),
+])
+def test_drift_over_five_percent_is_flagged(old, new, flagged):
+    messages = schematic.drifted(wiring_with({"main": old}), wiring_with({"main": new}))
+    assert bool(messages) == flagged
+    if flagged:
+        assert messages[0].startswith("main in:")
+
+
+@pytest.mark.parametrize("core, message", [
+    (OPEN_CORE.replace("xreplica rin ref_out vdd vss tia\n", ""), "does not hold xmain and xreplica"),
+    (OPEN_CORE.replace("xreplica ", "xthird "), "neither xmain nor xreplica"),
+])
+def test_opened_core_needs_both_tias(core, message):
+    with pytest.raises(schematic.SchematicError, match=message):
+        schematic.opened_tia(AMPLIFIER, core, wiring_with({}))
 
 
 def test_opened_tia_needs_the_amplifier():
     with pytest.raises(schematic.SchematicError, match="no subcircuit tia_amplifier"):
-        schematic.opened_tia(AMPLIFIER.replace("tia_amplifier", "other"))
+        schematic.opened_tia(AMPLIFIER.replace("tia_amplifier", "other"), OPEN_CORE, wiring_with({}))
