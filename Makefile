@@ -5,9 +5,9 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 EYE_RUN := build/signoff/samlux.sim.eye/spec/eye/typ
-LONG_EYE_CORNERS := typ slow_hot slow_cold fast_cold slow_hot_bcs
+CORNERS := typ slow_hot slow_cold fast_cold slow_hot_bcs
 
-.PHONY: all venv eye devices line prbs crossings long-eyes datasheet test pytest signoff gds schematic wiring-check layout-rules layout-png
+.PHONY: all venv eye devices line prbs crossings long-eyes supply coupling datasheet test pytest signoff gds schematic wiring-check layout-rules layout-png
 
 KLAYOUT ?= klayout
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -42,13 +42,27 @@ prbs: $(VENV)/ready
 # every corner is simulated and every eye recorded before a failed model run fails the target
 long-eyes: $(VENV)/ready $(CORE_GDS)
 	@status=0; \
-	for corner in $(LONG_EYE_CORNERS); do \
+	for corner in $(CORNERS); do \
 		echo "signoff sim signoff/samlux.toml model --corner $$corner --out build/long_eyes/$$corner"; \
 		signoff sim signoff/samlux.toml model --corner $$corner --out build/long_eyes/$$corner || status=1; \
 	done; \
-	echo "$(PYTHON) -m samlux.longeye build/long_eyes $(LONG_EYE_CORNERS)"; \
-	$(PYTHON) -m samlux.longeye build/long_eyes $(LONG_EYE_CORNERS) || status=1; \
+	echo "$(PYTHON) -m samlux.longeye build/long_eyes $(CORNERS)"; \
+	$(PYTHON) -m samlux.longeye build/long_eyes $(CORNERS) || status=1; \
 	exit $$status
+
+# outside ci: supply rejection at every corner for the datasheet, a bench that no row reads
+supply: $(VENV)/ready $(CORE_GDS)
+	@status=0; \
+	for corner in $(CORNERS); do \
+		rm -rf build/supply/$$corner; \
+		echo "signoff sim signoff/samlux.toml supply --corner $$corner --out build/supply/$$corner"; \
+		signoff sim signoff/samlux.toml supply --corner $$corner --out build/supply/$$corner || status=1; \
+	done; \
+	exit $$status
+
+# outside ci: the eye at slow_cold against the far end's coupling, for the datasheet
+coupling: $(VENV)/ready $(CORE_GDS)
+	$(PYTHON) -m samlux.coupling
 
 # from the last signoff run and long-eyes, which this target does not start
 datasheet: $(VENV)/ready

@@ -4,7 +4,7 @@ from pathlib import Path
 
 CONFIG = "crossings/samlux.toml"
 CORNERS = ("fast_hot_low", "slow_cold_bcs")
-BENCHES = ("ac", "loop", "noise", "s22", "floors", "dac", "startup")
+BENCHES = ("function", "eye", "ac", "loop", "noise", "s22", "floors", "dac", "startup")
 RUNS = Path("build/crossings")
 REPORT = Path("doc/crossings.rst")
 TIMEOUT_SECONDS = 20 * 60
@@ -31,11 +31,11 @@ def table_rows(path):
     return header, body
 
 
-def run_bench(bench, corner):
-    out = RUNS / corner / bench
+def run_bench(bench, corner, config=CONFIG, runs=RUNS):
+    out = runs / corner / bench
     if out.exists():
         subprocess.run(["rm", "-rf", str(out)], check=True)
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out)]
+    command = ["signoff", "sim", str(config), bench, "--corner", corner, "--out", str(out)]
     try:
         result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT_SECONDS)
     except subprocess.TimeoutExpired:
@@ -81,7 +81,7 @@ def main():
         "Crossings",
         "=========",
         "",
-        "Each block's short benches are run at the two crossings of the specification's ranges that",
+        "Each block's short benches, and the function and eye benches of the whole chain, are run at the two crossings of the specification's ranges that",
         "no locked corner covers: fast transistors at 1.14 V and 85 C against wcs passives",
         "(fast_hot_low), and slow transistors at 1.14 V and -40 C against bcs passives",
         "(slow_cold_bcs). Every row of the sign-off configuration is judged there with its own limit.",

@@ -1,23 +1,19 @@
-* far end of the output lines: coupling capacitors ahead of a 100 ohm
-* differential termination, receiver input across it
+* far end of the output lines, off the die: dc blocks ahead of a 50 ohm receiver or
+* instrument input a side, the load that samlux is specified into
+* the parts are off-die, so they are ideal elements and not the kit's
+.param far_coupling = 1n
 .subckt far_end inp inn termp termn vss
 
-* coupling, 1 nF, so a PRBS7 run of 7 bits droops under 2% against 50 ohm and the
-* driver's own 50 ohm
-xcp inp termp cap_cmim w=816u l=816u
-xcn inn termn cap_cmim w=816u l=816u
+* dc blocks, 1 nF, so a prbs7 run of 7 bits droops under 2% against the 50 ohm input
+* and the driver's own 50 ohm
+cblockp inp termp {far_coupling}
+cblockn inn termn {far_coupling}
 
-* termination, 2 x 50 ohm with a decoupled centre tap
-xrp termp tap vss rppd w=8u l=1.27u
-xrn termn tap vss rppd w=8u l=1.27u
-xct tap vss cap_cmim w=80u l=80u
+* 50 ohm inputs to ground, 100 ohm differential
+rtermp termp vss 50
+rtermn termn vss 50
 
-* receiver input common mode at half the supply through about 1 kohm
-* the source is the receiver's own bias, outside the front end
-vrxbias rxbias vss {vdd / 2}
-xrt tap rxbias vss rppd w=1u l=3.6u b=0
-
-* receiver input
-xrxp termp vss cap_cmim w=5.77u l=5.77u
-xrxn termn vss cap_cmim w=5.77u l=5.77u
+* input capacitance of the receiver
+crxp termp vss 50f
+crxn termn vss 50f
 .ends far_end
