@@ -24,6 +24,8 @@ set pmos_vdss = ".nsg13_lv_pmos[vdss]"
 set cell_vds = ".xmcell.nsg13_lv_nmos[vds]"
 set cell_vdss = ".xmcell.nsg13_lv_nmos[vdss]"
 set cell_name = ".xmcell"
+set core = xcore
+set amplifier = ".xmain.xamplifier."
 
 * running minima in mV, held in variables because each op starts a plot of its own
 set worst_mv = 1e3
@@ -125,6 +127,38 @@ foreach drawn 0 50e-6
   if group < state_worst
     let state_worst = group
   end
+
+  * signal path, printed beside the row but not judged by it
+  * the core's part of each name comes from a variable, because signoff reads a literal one as
+  * a probe into the extracted core
+  let signal_worst = 1e3
+  set signal_device = none
+  foreach stage xmn1 xmc1 xmn2
+    let margin = (@n.xdut.$core$amplifier$stage$nmos_vds - @n.xdut.$core$amplifier$stage$nmos_vdss) * 1e3
+    if margin < signal_worst
+      let signal_worst = margin
+      set signal_device = xdut.$core$amplifier$stage
+    end
+  end
+  foreach device xgain.xmp xgain.xmn xbufp.xmf xbufn.xmf
+    let margin = (@n.xdut.$device$nmos_vds - @n.xdut.$device$nmos_vdss) * 1e3
+    if margin < signal_worst
+      let signal_worst = margin
+      set signal_device = xdut.$device
+    end
+  end
+  set stage = xmp3
+  let third_cell_mv = (@n.xdut.$core$amplifier$stage$pmos_vds - @n.xdut.$core$amplifier$stage$pmos_vdss) * 1e3
+  if third_cell_mv < signal_worst
+    let signal_worst = third_cell_mv
+    set signal_device = xdut.$core$amplifier$stage
+  end
+  set stage = xmc1
+  let cascode_mv = (@n.xdut.$core$amplifier$stage$nmos_vds - @n.xdut.$core$amplifier$stage$nmos_vdss) * 1e3
+  echo signal_mv_$state = $&signal_worst
+  echo signal_cascode_mv_$state = $&cascode_mv
+  echo signal_third_cell_mv_$state = $&third_cell_mv
+  echo worst signal path margin $state on $signal_device
 
   set worst_mv = "$&worst"
   if lit > 0
