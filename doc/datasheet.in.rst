@@ -1,7 +1,9 @@
 Samlux transimpedance front end
 ===============================
 
-Samlux converts the photocurrent of a 150 fF photodiode into a differential voltage on two on-die 50 ohm lines, for a short-reach optical receiver on IHP SG13G2. A shunt-feedback TIA takes the photocurrent, and an identical replica TIA loaded with a matching 150 fF capacitor sets the reference, so the pair is pseudo-differential. One resistively loaded differential stage amplifies the difference of the two TIA outputs, and two NMOS source followers drive the lines. The lines are AC-coupled at their far end into a 100 ohm differential termination. A 5-bit current-steering DAC between the two TIA inputs trims the output offset.
+Samlux converts the photocurrent of a 150 fF photodiode into a differential voltage on two on-die 50 ohm lines, for a short-reach optical receiver on IHP SG13G2. A shunt-feedback TIA takes the photocurrent, and an identical replica TIA loaded with a matching capacitor sets the reference, so the pair is pseudo-differential. Each TIA's amplifier is a cascoded NMOS common-source stage into an rppd load followed by two common-source cells into diode loads, closed by an rppd R_F and a cap_cmim C_F that are placed together with the amplifier's gain and poles against the photodiode. One resistively loaded differential stage amplifies the difference of the two TIA outputs, and two NMOS source followers drive the lines. A 5-bit current-steering DAC between the two TIA inputs trims the output offset.
+
+Note that the TIA is not inverter-based. An inverter input needs two thresholds of headroom, and at ss, 1.14 V and -40 C its current falls to about a quarter of typical, so the inverter-input TIA missed the bandwidth at every corner. The departure is listed among the open items, with the inverter attempts' figures in the design notes.
 
 The circuit runs from a single 1.2 V supply and takes a 100 uA bias current from the bench. The trim code is set on pins and nothing digital acts during operation, so the IP contains no logic, and no RTL, reset test or place-and-route flow belongs to it.
 
@@ -25,6 +27,13 @@ vss    supply    ground
 ====== ========= ==============================================================================
 
 A photocurrent drawn out of iin raises outp against outn, and so does a higher trim code. The offset before trim is the mean of the offsets at the mid-scale codes 01111 and 10000, and each code step moves the output offset by the trim step given under Error model.
+
+Output load
+-----------
+
+Samlux is specified into an off-die AC-coupled 100 ohm differential load at the far end of its lines: a 1 nF DC block on each line ahead of a 50 ohm input to ground, as a receiver or an instrument with DC blocks presents it, with 50 fF of input capacitance a side. These parts are off the die and are modelled as ideal elements. The lines themselves are on-die TopMetal2 microstrips over Metal3, each a lumped RLGC model built with scikit-rf. A smaller coupling droops more over the long runs of a PRBS7 pattern and closes the eye. The eye at slow_cold, the worst corner of the eye row, against the coupling:
+
+@coupling@
 
 Operating conditions
 --------------------
@@ -78,6 +87,13 @@ The model runs PRBS7 and PRBS15 at 4 Gb/s, 0 to 50 uA with 25 ps edges, for at l
 
 @long_eyes@
 
+Supply rejection
+----------------
+
+The supply bench drives vdd with an AC source and reads the differential output across the termination, dark and at the mid-scale code. No row of the specification holds it, and the figures come from ``make supply``.
+
+@supply@
+
 Curves
 ------
 
@@ -90,3 +106,5 @@ Curves
 .. image:: datasheet_trim.png
 
 .. image:: datasheet_s22.png
+
+.. image:: datasheet_supply.png

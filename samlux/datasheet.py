@@ -19,6 +19,8 @@ CORE_CONFIG = ROOT / "signoff/samlux_core.toml"
 RUN = ROOT / "build/signoff/samlux"
 CORE_RUN = ROOT / "build/signoff/samlux_core"
 LONG_EYES = ROOT / "build/long_eyes/long_eyes.json"
+SUPPLY_RUNS = ROOT / "build/supply"
+COUPLING = ROOT / "build/coupling/coupling.json"
 REVISION = "build/signoff/revision.txt"
 
 PLACEHOLDER = re.compile(r"^@([a-z_]+)@$")
@@ -274,6 +276,54 @@ def core_table(corners):
     return table(["Row", "Limit", "Unit", *corners, "Source"], rows)
 
 
+SUPPLY_ROWS = [
+    ("10 MHz", "supply_10meg_db"),
+    ("150 MHz", "supply_150meg_db"),
+    ("1 GHz", "supply_1g_db"),
+    ("2 GHz", "supply_2g_db"),
+    ("worst, 10 MHz to 2 GHz", "supply_db"),
+]
+
+
+def supply_runs(corners):
+    runs = {}
+    for corner in corners:
+        folder = SUPPLY_RUNS / corner / "spec/supply" / corner
+        if not (folder / "run.log").is_file():
+            raise DatasheetError(f"{folder / 'run.log'} is missing; run make supply first")
+        found = printed(folder / "run.log")
+        missing = [key for _, key in SUPPLY_ROWS if key not in found]
+        if missing:
+            raise DatasheetError(f"{folder / 'run.log'}: no {', '.join(missing)}")
+        runs[corner] = {"printed": found, "curve": folder / "supply.txt"}
+    return runs
+
+
+def supply_table(runs, corners):
+    rows = [[label, *(f"{runs[corner]['printed'][key]:.1f}" for corner in corners)] for label, key in SUPPLY_ROWS]
+    return table(["Differential output per volt on vdd (dB)", *corners], rows)
+
+
+def coupling_result():
+    if not COUPLING.is_file():
+        raise DatasheetError(f"{COUPLING} is missing; run make coupling first")
+    result = json.loads(COUPLING.read_text())
+    try:
+        eyes = [(entry["coupling"], float(entry["eye_height_mv"]), entry["command"]) for entry in result["eyes"]]
+        corner = result["corner"]
+    except (KeyError, TypeError, ValueError) as error:
+        raise DatasheetError(f"{COUPLING}: garbled ({error})") from None
+    return corner, eyes
+
+
+def coupling_table(result):
+    corner, eyes = result
+    farads = {"p": 1e-12, "n": 1e-9}
+    ordered = sorted(eyes, key=lambda eye: float(eye[0][:-1]) * farads[eye[0][-1]])
+    rows = [[coupling.replace("p", " pF").replace("n", " nF"), f"{height:.1f}"] for coupling, height, _ in ordered]
+    return table([f"Far-end coupling a side", f"Eye at {corner} (mV)"], rows)
+
+
 def run_text(report_path, label):
     if not report_path.is_file():
         raise DatasheetError(f"{report_path} is missing")
@@ -290,13 +340,15 @@ def revision():
     return path.read_text().strip()
 
 
-def runs_text(eyes):
+def runs_text(eyes, supply, coupling):
     lines = [
         f"- ``signoff run signoff/samlux.toml -j 8`` at revision {revision()}, "
         + run_text(RUN / "report.json", "whole circuit with the extracted core").split(": ", 1)[1],
         f"- ``signoff run signoff/samlux_core.toml -j 8`` at the same revision, "
         + run_text(CORE_RUN / "report.json", "drawn core").split(": ", 1)[1],
         f"- ``make long-eyes``, {len(eyes['runs'])} records, from the model bench run again at each corner",
+        f"- ``make supply``, the supply bench at the {len(supply)} corners",
+        f"- ``make coupling``, the eye bench at {coupling[0]} with {len(coupling[1])} far-end couplings",
     ]
     return "\n".join(lines)
 
@@ -306,8 +358,10 @@ def build(corners):
     values = read_values(RUN / "spec/values.csv")
     runs = model_runs(corners)
     eyes = long_eye_results()
+    supply = supply_runs(corners)
+    coupling = coupling_result()
     sections = {
-        "runs": runs_text(eyes),
+        "runs": runs_text(eyes, supply, coupling),
         "corners": corner_table(limits),
         "specification": specification_table(limits, tomllib.loads(CONFIG.read_text()).get("spec", []), values,
                                              corners),
@@ -315,6 +369,8 @@ def build(corners):
         "model": model_table(runs, corners),
         "budget": budget_table(runs, corners, eyes, values),
         "long_eyes": long_eye_table(eyes),
+        "supply": supply_table(supply, corners),
+        "coupling": coupling_table(coupling),
     }
 
     plots.transimpedance_curves({c: runs[c] for c in corners}, ROOT / "doc/datasheet_transimpedance.png")
@@ -323,6 +379,7 @@ def build(corners):
     plots.trim_curves({c: trim.parse_session((RUN / "spec/dac" / c / "trim.log").read_text()) for c in corners},
                       ROOT / "doc/datasheet_trim.png")
     plots.s22_curves({c: RUN / "spec/s22" / c / "s22.txt" for c in corners}, ROOT / "doc/datasheet_s22.png")
+    plots.supply_curves({c: supply[c]["curve"] for c in corners}, ROOT / "doc/datasheet_supply.png")
     plots.eye_diagram(RUN / "spec/eye/slow_cold/eye.txt", ROOT / "doc/datasheet_eye.png",
                       "slow_cold, the worst corner of the eye row")
 

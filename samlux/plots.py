@@ -88,17 +88,26 @@ def trim_curves(offsets, png):
     finish(figure, axes, png)
 
 
-def s22_curves(files, png):
+def db_curves(files, png, column, ylabel, title, limit=None):
     figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
     for corner, path in files.items():
-        table = blocks.read_density_columns(path, ("s22_mag_db",), signed=True)
-        axes.semilogx(table["frequency"], table["s22_mag_db"], label=corner)
-    axes.axhline(-10, color="grey", linestyle="--", linewidth=0.8)
-    axes.set_xlim(1e6, 2e9)
+        table = blocks.read_density_columns(path, (column,), signed=True)
+        axes.semilogx(table["frequency"], table[column], label=corner)
+    if limit is not None:
+        axes.axhline(limit, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("S22 (dB)")
-    axes.set_title("differential, against 50 ohm a side", fontsize=9)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=9)
     finish(figure, axes, png)
+
+
+def s22_curves(files, png):
+    db_curves(files, png, "s22_mag_db", "S22 (dB)", "differential, against 50 ohm a side", limit=-10)
+
+
+def supply_curves(files, png):
+    db_curves(files, png, "supply_gain", "differential output per volt (dB)",
+              "supply rejection, dark, mid-scale code")
 
 
 def main(argv=None):
