@@ -1,21 +1,16 @@
-* bench current mirror and constant-gm reference
+* trim reference and constant-gm reference with its start-up
 .subckt bias ibias nbias ncgm vdd vss
 
-* bench current, 100 uA into a long nmos diode
-* ten 1 um fingers, so the 1 um copy below is an exact tenth with no narrow-width error
-xmin ibias ibias vss vss sg13_lv_nmos w=10u l=1u ng=10
+* trim reference, the bench current into fingers of the trim unit's own 1 um x 20 um
+* with no mirror between them, each unit carries 810 to 828 nA over the corners
+* the count sets the trim step against the chain's dc gain; 124 leaves 82.8 mV of span at
+* slow_hot_bcs and a residual bound of 3.86 mV at fast_cold (signoff sim dac, every corner)
+.param trim_fingers = 124
+xmnb ibias ibias vss vss sg13_lv_nmos w={trim_fingers * 1u} l=20u ng={trim_fingers}
+* the bench current pin is nbias itself
+vnbias ibias nbias 0
 
-* one tenth to a pmos diode, then four times that back down to the trim unit reference
-xmdown pmir ibias vss vss sg13_lv_nmos w=1u l=1u
-xmpd pmir pmir vdd vdd sg13_lv_pmos w=4u l=1u
-xmpup nbias pmir vdd vdd sg13_lv_pmos w=16u l=1u ng=4
-* 52 fingers of the trim unit's own 1 um x 20 um, so the unit current is 40 uA / 52
-* the step spreads 1.55 to 1 over the corners, so no count holds both the span at slow_hot_bcs
-* and the residual at fast_cold; 52 keeps the residual, 51 left one sample at 4.10 mV
-* 40 uA rather than 10 uA slews the unit gates, so nbias settles within 270 ns of the ramps
-xmnb nbias nbias vss vss sg13_lv_nmos w=52u l=20u ng=52
-
-* constant-gm core, k = 4 with r_s about 1 kohm sets 83 uA at typ and 49 uA at slow_cold
+* constant-gm core, k = 4 with r_s about 1 kohm sets 79 uA at typ and 46 uA at slow_cold
 * 2.5 um fingers at l = 0.2 um, the gain stage pair's own
 xm1 ncore ncore vss vss sg13_lv_nmos w=12.5u l=0.2u ng=5
 xm2a pcgm ncore src vss sg13_lv_nmos w=12.5u l=0.2u ng=5
@@ -32,10 +27,16 @@ xrh src vss vss rhigh w=1u l=2.3u b=0
 xmp1 ncore pcgm vdd vdd sg13_lv_pmos w=16u l=0.5u
 xmp2 pcgm pcgm vdd vdd sg13_lv_pmos w=16u l=0.5u
 
-* start-up, 2 uA from the bench mirror pulled out of the pmos diode
-* the l = 0.2 um core also leaves its zero-current state on its own leakage at every corner,
-* even under a 5 us supply ramp, so this device is a guard rather than the only start-up path
-xmstart pcgm ibias vss vss sg13_lv_nmos w=0.2u l=1u
+* start-up, pulls the pmos diode down while the core is dead
+* a unit's worth of bench current pulls kick up and a fifth of the core current pulls it
+* down to a few mV once the core runs, so xmstart then passes under 0.1 nA
+xmdown pmir nbias vss vss sg13_lv_nmos w=1u l=20u
+xmpd pmir pmir vdd vdd sg13_lv_pmos w=1u l=2u
+xmpup kick pmir vdd vdd sg13_lv_pmos w=1u l=2u
+xmsense kick ncore vss vss sg13_lv_nmos w=2.5u l=0.2u
+xmstart pcgm kick startup vss sg13_lv_nmos w=0.2u l=1u
+* current monitor for the startup bench
+vstartup startup vss 0
 
 * low-vdsat diode for the tail and the follower sinks, one copy of the core current
 * into four 10 um fingers, about 2 uA/um, where v_dsat is near its weak-inversion floor
