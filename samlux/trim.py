@@ -11,9 +11,12 @@ CODES = 1 << CODE_BITS
 TIMEOUT_SECONDS = blocks.TIMEOUT_SECONDS
 
 FIXTURE = "benches/lib/fixture.spice"
+UNIT = "circuits/trim_unit.spice"
 LOAD = "xload outp outn termp termn vss output_load"
+PROBE_CODE = CODES // 2
 
 RESULT_LINE = re.compile(r"^\s*offset_code_(\d+)\s*=\s*(\S+)\s*$")
+UNIT_LINE = re.compile(r"^\s*unit_current\s*=\s*(\S+)\s*$")
 FAILURE_MARKS = ("timestep too small", "simulation(s) aborted", "singular matrix")
 
 
@@ -76,14 +79,43 @@ def parse_session(text):
     return offsets
 
 
+def parse_unit_current(text):
+    currents = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        match = UNIT_LINE.match(line)
+        if not match:
+            continue
+        try:
+            amperes = float(match.group(1))
+        except ValueError:
+            raise TrimError(f"line {number}: unit current is not a number: {match.group(1)}") from None
+        if not math.isfinite(amperes) or amperes <= 0:
+            raise TrimError(f"line {number}: unit current is {match.group(1)}")
+        currents.append(amperes * 1e9)
+
+    if len(currents) != 1:
+        raise TrimError(f"{len(currents)} unit current lines where one was expected")
+    return currents[0]
+
+
 def dac_figures(offsets):
+    missing = [code for code in range(CODES) if code not in offsets]
+    if missing:
+        raise TrimError(f"no offset for codes {', '.join(map(str, missing))}")
+    if not all(math.isfinite(offsets[code]) for code in range(CODES)):
+        raise TrimError("an offset is not a finite number")
+
     steps = [offsets[code + 1] - offsets[code] for code in range(CODES - 1)]
     middle = offset_before(offsets.__getitem__)
+    mean_step = (offsets[CODES - 1] - offsets[0]) / (CODES - 1)
+    dnl = max(abs(step - mean_step) for step in steps)
     return {
         "span_mv": min(offsets[CODES - 1] - middle, middle - offsets[0]),
         "step_min_mv": min(steps),
         "step_max_mv": max(steps),
         "offset_mid_mv": middle,
+        "dnl_mv": dnl,
+        "residual_bound_mv": max(steps) / 2 + dnl,
     }
 
 
@@ -91,9 +123,22 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in reversed(range(CODE_BITS))]
 
 
-def deck(header, netlist, root):
+def unit_probe(root):
+    # one unit cell outside the core, whose flat extracted netlist keeps no device currents;
+    # it sits on the core's own nbias with both outputs at the main tia input's level
+    text = blocks.project_file(root, UNIT)
+    renamed = re.sub(r"^\.subckt trim_unit ", ".subckt trim_unit_probe ", text, flags=re.MULTILINE | re.IGNORECASE)
+    renamed = re.sub(r"^\.ends trim_unit\b", ".ends trim_unit_probe", renamed, flags=re.MULTILINE | re.IGNORECASE)
+    if renamed.lower().count("trim_unit_probe") != 2:
+        raise TrimError(f"{UNIT} holds no single trim_unit subcircuit")
+    return [renamed, "xprobe probe probe vdd xdut.nbias vdd vss trim_unit_probe", "eprobe probe vss iin vss 1"]
+
+
+def deck(header, netlist, root, probe=False):
     lines = blocks.prologue("samlux offset trim, 32 operating points in one session", header, netlist)
     lines += [blocks.project_file(root, FIXTURE), LOAD, ""]
+    if probe:
+        lines += [*unit_probe(root), ""]
 
     # a trim one sits exactly at the corner supply, handed to the control block as a vector
     lines.append(".csparam trim_high = {vdd}")
@@ -106,6 +151,9 @@ def deck(header, netlist, root):
         lines.append("op")
         lines.append(f"let offset_code_{code} = v(outp) - v(outn)")
         lines.append(f"print offset_code_{code}")
+        if probe and code == PROBE_CODE:
+            lines.append("let unit_current = -i(eprobe)")
+            lines.append("print unit_current")
     lines += ["", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -134,15 +182,19 @@ def main(argv=None):
         header = environment("SIGNOFF_HEADER")
         netlist = environment("SIGNOFF_NETLIST")
         run_dir = Path(environment("SIGNOFF_DIR"))
-        (run_dir / "trim.sp").write_text(deck(header, netlist, Path.cwd()))
-        offsets = parse_session(run(run_dir))
+        dac = arguments == ["--dac"]
+        (run_dir / "trim.sp").write_text(deck(header, netlist, Path.cwd(), probe=dac))
+        log = run(run_dir)
+        offsets = parse_session(log)
+        unit_current = parse_unit_current(log) if dac else None
     except (TrimError, OSError) as error:
         print(f"samlux.trim: {error}", file=sys.stderr)
         return 1
 
-    if arguments == ["--dac"]:
+    if dac:
         for name, value in dac_figures(offsets).items():
             print(f"{name} = {value + 0.0:.4f}")
+        print(f"unit_current_na = {unit_current:.2f}")
         return 0
 
     code, after, _ = search(offsets.__getitem__)

@@ -490,3 +490,150 @@ def test_run_keeps_stderr_apart(monkeypatch, tmp_path):
 
     monkeypatch.setattr(blocks.subprocess, "run", run)
     assert trim.run(tmp_path) == "offset_code_0 = 1e-3\nNote: gmin stepping\n"
+
+
+# dnl and residual bound
+
+def stepped_dac(steps):
+    offsets = {0: 0.0}
+    for code, step in enumerate(steps, start=1):
+        offsets[code] = offsets[code - 1] + step
+    return offsets
+
+
+def test_linear_dac_bound_is_half_step():
+    figures = trim.dac_figures({code: 4.0 + 6.2 * (code - 15.5) for code in range(CODES)})
+    assert figures["dnl_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["residual_bound_mv"] == pytest.approx(3.1)
+
+
+def test_wide_carry_step_known_bound():
+    # 30 steps of 6 mV and one of 9 mV: mean 189 / 31, so the dnl is 9 - 189 / 31
+    steps = [6.0] * (CODES - 1)
+    steps[15] = 9.0
+    figures = trim.dac_figures(stepped_dac(steps))
+    assert figures["dnl_mv"] == pytest.approx(9.0 - 189.0 / 31)
+    assert figures["residual_bound_mv"] == pytest.approx(4.5 + 9.0 - 189.0 / 31)
+
+
+@pytest.mark.parametrize("wide_code", [0, 29])
+def test_bound_is_the_same_wherever_the_wide_step_sits(wide_code):
+    steps = [6.0] * (CODES - 1)
+    steps[wide_code] = 9.0
+    figures = trim.dac_figures(stepped_dac(steps))
+    assert figures["residual_bound_mv"] == pytest.approx(4.5 + 9.0 - 189.0 / 31)
+
+
+@pytest.mark.parametrize("narrow_first", [False, True])
+def test_dnl_picks_the_larger_deviation_in_either_order(narrow_first):
+    # a 2 mV step lies further from the mean than a 9 mV one, whichever comes first
+    steps = [6.0] * (CODES - 1)
+    steps[3], steps[27] = (2.0, 9.0) if narrow_first else (9.0, 2.0)
+    figures = trim.dac_figures(stepped_dac(steps))
+    mean = (6.0 * 29 + 11.0) / 31
+    assert figures["dnl_mv"] == pytest.approx(mean - 2.0)
+    assert figures["residual_bound_mv"] == pytest.approx(4.5 + mean - 2.0)
+    assert figures["step_min_mv"] == pytest.approx(2.0)
+    assert figures["step_max_mv"] == pytest.approx(9.0)
+
+
+def test_falling_step_counts_past_the_mean():
+    steps = [6.0] * (CODES - 1)
+    steps[15] = -3.0
+    figures = trim.dac_figures(stepped_dac(steps))
+    assert figures["dnl_mv"] == pytest.approx((6.0 * 30 - 3.0) / 31 + 3.0)
+    assert figures["dnl_mv"] > figures["step_max_mv"]
+
+
+@pytest.mark.parametrize("garble", ["missing", "nan", "inf"])
+def test_dac_figures_refuse_garbled_offsets(garble):
+    offsets = {code: 6.0 * (code - 15.5) for code in range(CODES)}
+    if garble == "missing":
+        del offsets[12]
+        message = r"^no offset for codes 12$"
+    else:
+        offsets[12] = float(garble)
+        message = r"^an offset is not a finite number$"
+    with pytest.raises(trim.TrimError, match=message):
+        trim.dac_figures(offsets)
+
+
+# unit current
+
+@pytest.mark.parametrize("line, expected", [
+    ("unit_current = 8.1234e-07", 812.34),
+    ("  unit_current   =  1.0e-06\r", 1000.0),
+])
+def test_unit_current_in_nanoamperes(line, expected):
+    text = f"offset_code_16 = 1e-3\n{line}\noffset_code_17 = 2e-3\n"
+    assert trim.parse_unit_current(text) == pytest.approx(expected)
+
+
+GARBLED_UNIT = [
+    ("unit_current = 8.1e-O7\n", r"^line 1: unit current is not a number: 8\.1e-O7$"),
+    ("unit_current = nan\n", r"^line 1: unit current is nan$"),
+    ("unit_current = -8.1e-07\n", r"^line 1: unit current is -8\.1e-07$"),
+    ("unit_current = 0\n", r"^line 1: unit current is 0$"),
+    ("offset_code_16 = 1e-3\n", r"^0 unit current lines where one was expected$"),
+    ("unit_current = 8e-07\nunit_current = 8e-07\n", r"^2 unit current lines where one was expected$"),
+]
+
+
+@pytest.mark.parametrize("text, message", GARBLED_UNIT)
+def test_garbled_unit_current_raises(text, message):
+    with pytest.raises(trim.TrimError, match=message):
+        trim.parse_unit_current(text)
+
+
+def test_dac_deck_probes_one_unit(tmp_path):
+    text = trim.deck(tmp_path / "corner.spice", tmp_path / "samlux.spice", ROOT, probe=True)
+    lines = text.splitlines()
+    assert ".subckt trim_unit_probe main replica bit nbias vdd vss" in lines
+    assert ".ends trim_unit_probe" in lines
+    assert "xprobe probe probe vdd xdut.nbias vdd vss trim_unit_probe" in lines
+    assert "eprobe probe vss iin vss 1" in lines
+    index = lines.index(f"print offset_code_{trim.PROBE_CODE}")
+    assert lines[index + 1:index + 3] == ["let unit_current = -i(eprobe)", "print unit_current"]
+    assert sum(line == "print unit_current" for line in lines) == 1
+    assert sorted(alter_blocks(text)) == list(range(CODES))
+
+
+def test_trim_deck_has_no_probe(tmp_path):
+    text = trim.deck(tmp_path / "corner.spice", tmp_path / "samlux.spice", ROOT)
+    assert "trim_unit_probe" not in text
+    assert "unit_current" not in text
+
+
+def test_probe_needs_the_unit_subcircuit(tmp_path):
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / trim.UNIT).write_text("* no cell here\n")
+    with pytest.raises(trim.TrimError, match=r"holds no single trim_unit subcircuit"):
+        trim.unit_probe(tmp_path)
+
+
+def test_main_prints_dac_figures(monkeypatch, tmp_path, capsys):
+    set_environment(monkeypatch, tmp_path)
+    log = (CASES / "trim_session.log").read_text() + "unit_current = 8.1234e-07\n"
+    monkeypatch.setattr(trim, "run", lambda run_dir: log)
+
+    assert trim.main(["--dac"]) == 0
+    assert capsys.readouterr().out.splitlines() == [
+        "span_mv = 38.7500",
+        "step_min_mv = 2.5000",
+        "step_max_mv = 2.5000",
+        "offset_mid_mv = -18.6500",
+        "dnl_mv = 0.0000",
+        "residual_bound_mv = 1.2500",
+        "unit_current_na = 812.34",
+    ]
+    assert "trim_unit_probe" in (tmp_path / "trim.sp").read_text()
+
+
+def test_main_fails_without_unit_current(monkeypatch, tmp_path, capsys):
+    set_environment(monkeypatch, tmp_path)
+    monkeypatch.setattr(trim, "run", lambda run_dir: (CASES / "trim_session.log").read_text())
+
+    assert trim.main(["--dac"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.splitlines() == ["samlux.trim: 0 unit current lines where one was expected"]
