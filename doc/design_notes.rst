@@ -143,12 +143,12 @@ The TIA alone gives 60.9 dBOhm at 1.94 GHz at typical (signoff run, ac, tia_bw_g
 Trim unit current a third short
 -------------------------------
 
-The first trim DAC drew 0.33 uA a unit where 0.625 uA was planned, so its step was 1.72 mV and its span 27 mV at typical (signoff sim, dac). The 1 um wide unit cells copied a 16 um wide diode, and the 100 uA to 10 uA mirror copied a 10 um device with a 1 um one, so narrow-width effects took about a third of the current. Every copy in the bias block is now built from fingers of the same width as the device that it copies (ng on the wide device). The first cut then took 40 uA over 32 unit fingers, 1.25 uA, for a step of 6.5 mV at typical, and the revised chain, with its higher DC transimpedance, takes 40 uA over 52 fingers (see Trim step wider than its window).
+The first trim DAC drew 0.33 uA a unit where 0.625 uA was planned, so its step was 1.72 mV and its span 27 mV at typical (signoff sim, dac). The 1 um wide unit cells copied a 16 um wide diode, and the 100 uA to 10 uA mirror copied a 10 um device with a 1 um one, so narrow-width effects took about a third of the current. Every copy in the bias block is now built from fingers of the same width as the device that it copies (ng on the wide device). The first cut then took 40 uA over 32 unit fingers, 1.25 uA, for a step of 6.5 mV at typical, and the revised chain, with its higher DC transimpedance, takes 40 uA over 52 fingers (see Trim step wider than its window). Even with equal widths the chain of three mirrors ran its devices at unequal V_ds, and the unit carried 766.4 nA at slow_hot_bcs, 808.1 nA at typ and 858.9 nA at fast_cold (signoff sim dac with the unit probe on the revision before, run base_dac_probe). The bench current now flows straight into 124 fingers of the unit's own 1 um by 20 um device, with no PMOS turn-around, and the unit carries 810 to 828 nA over the five corners (see Trim step wider than its window).
 
 Trim reference slow to charge at power-up
 -----------------------------------------
 
-With 10 uA into the trim reference, both outputs took 571 ns to settle at slow_hot (signoff run, startup), against the 500 ns limit. The 39 gates of 1 um by 20 um on nbias, about 5.5 pF, slewed from 10 uA and reached their value only after 800 ns. The reference current was raised to 40 uA into the unit fingers, and the slowest node of the first cut then settled in 329 ns at slow_cold.
+With 10 uA into the trim reference, both outputs took 571 ns to settle at slow_hot (signoff run, startup), against the 500 ns limit. The 39 gates of 1 um by 20 um on nbias, about 5.5 pF, slewed from 10 uA and reached their value only after 800 ns. The reference current was raised to 40 uA into the unit fingers, and the slowest node of the first cut then settled in 329 ns at slow_cold. With the whole 100 uA now charging nbias, about 156 gates of 1 um by 20 um (the 124 reference fingers, the 31 units and the start-up's copy), nbias settles within 170 ns of the ramps at slow_hot and slow_hot_bcs and stays the slowest node (signoff sim startup, every corner, runs su124).
 
 Trim search stopped by a split result line
 ------------------------------------------
@@ -194,12 +194,68 @@ The first far end coupled the lines through 300 pF, chosen so that the capacitor
 Start-up device that no corner needs
 ------------------------------------
 
-In the first cut, a copy of the netlist without the constant-gm reference's start-up transistor stayed in its zero-current state at slow_cold, so the startup row caught the planted fault tests/faults/no_startup_device.patch there. The revised reference uses l = 0.2 um devices, and the same copy now leaves its zero-current state on its own leakage at every corner, even under a 5 us supply ramp (signoff sim, startup, each corner, on the faulted copy), and settles in 148 to 260 ns as the intact circuit does. The signoff run of this revision reports the fault as not caught. The start-up device stays in the design as a guard, because leakage is no start-up path to rely on, and lengthening the core's devices until the fault shows would make the design weaker to catch it. The fault is listed in signoff/pending as a miss. A second circuit fault, tests/faults/one_finger_sink_diode.patch, draws the low-V_dsat diode of the bias block as one finger instead of four, so the tail and the sinks copy four times the core current, and the floors row catches it (-159 mV at typ, signoff sim, floors, on the faulted copy).
+In the first cut, a copy of the netlist without the constant-gm reference's start-up transistor stayed in its zero-current state at slow_cold, so the startup row caught the planted fault tests/faults/no_startup_device.patch there. The revised reference uses l = 0.2 um devices, and the same copy left its zero-current state at every corner, even under a 5 us supply ramp, and settled in 148 to 260 ns as the intact circuit did, so the signoff run of that revision reported the fault as not caught. Two things hid it. The bench started every node at zero under a supply ramp, and the ramp itself couples the core out of its zero-current state. The start-up device, a 0.2 um by 1 um NMOS with its gate on the bench current's diode, never turned off and raised the core current by 3.3 to 6.4%.
+
+The startup bench now has a third case. The supply and the bias current are up from the start, the core's diode node (ncore) is held at zero by an initial condition, and the core is released at the first time point. Every transient stops after 20,000 time points (a 1 us run takes about 5,000), and a run cut short, like a node still outside 1 mV of its live value at 1 us, counts as never settled, which puts its settling at the full run.
+
+The start-up is now a switch. xmstart pulls the PMOS diode (pcgm) down while its gate, kick, is high. A PMOS copy of one unit's share of the bench current (xmdown, xmpd, xmpup, 0.83 to 0.86 uA) pulls kick up, and xmsense, one 2.5 um finger of the core's diode, pulls it down with a fifth of the core current. In the live state kick sits at 3.3 to 6.0 mV and the core carries 79.4 uA at typ and 46.1 uA at slow_cold (operating point of the startup decks su124, run with ngspice outside signoff). The bench reads the start-up current through a 0 V monitor in its source. The fault patch removes the whole start-up and leaves the monitor, so that the faulted copy is judged on its settling and not on a missing device.
+
+.. list-table:: Startup row with the switched start-up and with the planted fault (signoff sim startup, runs su124 and fault124)
+   :header-rows: 1
+
+   * - Corner
+     - settle_ns
+     - slowest node
+     - held case (ns)
+     - startup_current_na
+     - settle_ns, fault
+     - held case, fault (ns)
+   * - typ
+     - 134.1
+     - nbias, supply first
+     - 28.8
+     - 0.055
+     - 1000
+     - never
+   * - slow_hot
+     - 169.9
+     - nbias, supply first
+     - 36.0
+     - 0.087
+     - 781.3
+     - 781.3
+   * - slow_cold
+     - 100.3
+     - nbias, supply first
+     - 28.4
+     - 0.00004
+     - 1000
+     - never
+   * - fast_cold
+     - 99.3
+     - nbias, supply first
+     - 22.0
+     - 0.017
+     - 1000
+     - never
+   * - slow_hot_bcs
+     - 169.9
+     - nbias, supply first
+     - 32.0
+     - 0.083
+     - 738.3
+     - 738.3
+
+The faulted copy leaves its zero-current state on its own leakage only at the two hot corners, after about 740 ns, and never within the run at the other three, so the startup row catches the fault at every corner. Its two ramped cases still settle in 98 to 168 ns, as the intact circuit's do. The first version of the new bench set each case's release time with let before the transient, and the transient's new plot hid the vector, so every run was voided on an invalid expression. The release time is now held in a control variable.
+
+With the always-on current gone, the gain stage's tail and the followers, which copy the core current, carry less. The eye read 58.99 mV at slow_cold, where the revision before read 62.39 mV, and 60.67 mV at slow_hot and 60.95 mV at slow_hot_bcs (signoff sim eye, runs n124_eye and base_eye_slow_cold), so the eye row misses at slow_cold. The start-up is not the place to mend this. On a scratch copy, xrs at 9.3 um in place of 9.8 um gave 61.13 mV at slow_cold (signoff sim eye, run rs93_eye_slow_cold), and the core's own sizing is left to its owner.
+
+A second circuit fault, tests/faults/one_finger_sink_diode.patch, draws the low-V_dsat diode of the bias block as one finger instead of four, so the tail and the sinks copy four times the core current, and the floors row catches it (-159 mV at typ, signoff sim, floors, on the faulted copy).
 
 Start-up judged on a far end that no receiver has
 --------------------------------------------------
 
-The first startup bench settled in 172 to 329 ns only because the termination's centre tap went to ground through about 30 ohm, which charged the coupling capacitors quickly. The far end now biases its centre tap at half the supply through about 1 kOhm, as a receiver input would, and the bench judges settling on the front end's own nodes (ncgm, nbias, tia_out, ref_out) and on the differential output, in both orders of supply and bias current, so the common-mode charging of the coupling capacitors through the tap no longer counts. The slowest node is nbias, and every node settles within 268 ns of the ramps at slow_hot (signoff run, startup).
+The first startup bench settled in 172 to 329 ns only because the termination's centre tap went to ground through about 30 ohm, which charged the coupling capacitors quickly. The far end now biases its centre tap at half the supply through about 1 kOhm, as a receiver input would, and the bench judges settling on the front end's own nodes (ncgm, nbias, tia_out, ref_out) and on the differential output, in both orders of supply and bias current, so the common-mode charging of the coupling capacitors through the tap no longer counts. The slowest node is nbias, which settled within 268 ns of the ramps at slow_hot with the mirror chain (signoff run, startup) and within 170 ns with the bench current straight into the reference fingers (signoff sim startup, runs su124).
 
 Operating point of the eye bench
 --------------------------------
@@ -219,13 +275,71 @@ The drawn core carries 16.8 fF of wiring on node a and 19.5 fF on node b of each
 Trim step wider than its window
 -------------------------------
 
-The trim step is 2 I_u Z_DC, with I_u mirrored from the bench's fixed 100 uA (now 40 uA over 52 unit fingers, 0.77 uA). Z_DC is R_F times the gain stage's gm R_L times the follower's loss, and the gain stage's gm R_L follows the constant-gm core's gm R_S, which runs from 1.00 at slow_hot_bcs to 1.31 at fast_cold for every ratio, width and length of the core tried (K of 2, 4 and 8, 5 to 25 um, 0.2 to 1 um), because in weak and moderate inversion gm R_S is about ln K / n and carries the slope factor n of the corner. With R_F's own spread, the step runs from 5.05 mV at slow_hot_bcs to 7.82 mV at fast_cold (signoff run, dac), 1.55 to 1 against the 1.36 that the 5.3 to 7.2 mV window allows. Three attempts are recorded.
+The trim step is 2 I_u Z_DC, with I_u copied from the bench's fixed 100 uA (now 100 uA over 124 unit fingers, 0.81 uA). Z_DC is R_F times the gain stage's gm R_L times the follower's loss, and the gain stage's gm R_L follows the constant-gm core's gm R_S, which runs from 1.00 at slow_hot_bcs to 1.31 at fast_cold for every ratio, width and length of the core tried (K of 2, 4 and 8, 5 to 25 um, 0.2 to 1 um), because in weak and moderate inversion gm R_S is about ln K / n and carries the slope factor n of the corner. With R_F's own spread, the step ran from 5.05 mV at slow_hot_bcs to 7.82 mV at fast_cold through the mirror chain (signoff run, dac), 1.55 to 1 against the 1.36 that the 5.3 to 7.2 mV window allows, and runs from 5.27 to 7.36 mV, 1.40 to 1, with the reference fingers on the bench current (signoff sim dac, runs n124_dac). Four attempts are recorded.
 
 1. 32 unit fingers (1.25 uA) with the first chain's gain stage (77.5 um pair, 1 mA tail, 450 ohm loads) gave 9.85 to 11.93 mV, and 45 fingers gave 5.28 to 8.53 mV with 4.11 mV after trim at fast_cold (signoff sim, dac and trim).
 2. rhigh, whose temperature coefficient is negative, for a fifth of R_S in series with the rppd improved the ratio of the fast_cold step to the slow_hot_bcs span by about 4%. rsil in series with R_L did better (7.78 mV at fast_cold against an 83.8 mV span at slow_hot_bcs), but the dac bench failed at slow_hot on a singular matrix, and the series rppd and rhigh failed some trim samples the same way.
 3. rppd and rhigh in parallel (0.3 of R_S's conductance in rhigh) and R_L of 7.1 um, the sizes now in circuits/. With the inverter TIA and 52 unit fingers the step was 5.22 to 7.98 mV, the span at least 82.0 mV and the offset after trim at most 3.79 mV over 20 samples (signoff run, dac and trim).
 
-The cascoded TIA has 16 dB of DC loop gain where the inverter TIA had 23 dB, which lowers the step at slow_hot_bcs more than at fast_cold. With it, 50 unit fingers gave a span of 82.3 mV at slow_hot_bcs and 4.03 mV after trim in one fast_cold sample, 51 gave 80.8 mV and 3.97 mV on one run and 4.10 mV in one fast_cold sample on the next, after the core was redrawn, and 52 give 79.3 mV and 3.97 mV (signoff sim and signoff run, dac and trim). The residual of a successive-approximation trim is half the local step, and the fast_cold step (7.82 mV at 52 fingers) already sits at twice the 4 mV limit, while the span at slow_hot_bcs needs a step of at least 5.16 mV. The 1.52 to 1 spread leaves no unit current for both. 52 fingers keep the residual, which is what a receiver sees, and the span, short by 0.7 mV at slow_hot_bcs while the largest offset before trim over the 100 samples is 15.0 mV, stays listed in signoff/pending with the window.
+The cascoded TIA has 16 dB of DC loop gain where the inverter TIA had 23 dB, which lowers the step at slow_hot_bcs more than at fast_cold. With it, 50 unit fingers gave a span of 82.3 mV at slow_hot_bcs and 4.03 mV after trim in one fast_cold sample, 51 gave 80.8 mV and 3.97 mV on one run and 4.10 mV in one fast_cold sample on the next, after the core was redrawn, and 52 gave 79.3 mV and 3.97 mV (signoff sim and signoff run, dac and trim). Part of that spread came from the mirror chain, whose devices ran at unequal V_ds, so the unit carried 12% more at fast_cold than at slow_hot_bcs, and at 52 fingers the residual bound defined below was 4.11 mV at fast_cold (run base_dac_probe).
+
+4. The bench current straight into fingers of the unit's own 1 um by 20 um device, with the PMOS turn-around removed and nbias on the diode's gate. The unit carries 810 to 828 nA over the corners, which the dac bench reads from a lone trim unit on the core's nbias with both outputs at the main TIA input's level (unit_current_na). 125 fingers gave a span of 82.17 mV at slow_hot_bcs and a residual bound of 3.83 mV at fast_cold (signoff sim dac, runs n125_dac), and 124 fingers give the figures below.
+
+The dac bench judges the residual by a bound as well as by the 20 samples of the trim bench. A monotonic DAC trimmed by the search leaves at most half of the step at its crossing, and the bound adds the DNL, the largest departure of a step from the mean step, for the mismatch that moves a step away from its nominal size. Both the span and the bound scale with the unit current, so 124 fingers is the count that leaves about equal margin to both limits (3.5% in span, 3.5% in bound). The 10% aims, 88 mV of span and 3.6 mV of bound, would need 116 and 133 fingers and cannot both be met while the step spreads 1.40 to 1. The count is the one parameter trim_fingers in circuits/bias.spice, and it must be chosen again when the chain's DC gain changes.
+
+.. list-table:: Trim DAC at 124 fingers (signoff sim dac, runs n124_dac, and signoff sim trim over 20 samples, run n124_trim)
+   :header-rows: 1
+
+   * - Corner
+     - unit (nA)
+     - step min (mV)
+     - step max (mV)
+     - span (mV)
+     - DNL (mV)
+     - bound (mV)
+     - after trim, worst (mV)
+   * - typ
+     - 820.3
+     - 6.83
+     - 7.07
+     - 108.32
+     - 0.15
+     - 3.69
+     - 3.43
+   * - slow_hot
+     - 811.8
+     - 6.55
+     - 6.78
+     - 103.84
+     - 0.15
+     - 3.54
+     - 3.27
+   * - slow_cold
+     - 810.3
+     - 6.13
+     - 6.77
+     - 101.51
+     - 0.42
+     - 3.80
+     - 3.31
+   * - fast_cold
+     - 828.3
+     - 7.08
+     - 7.36
+     - 112.52
+     - 0.18
+     - 3.86
+     - 3.60
+   * - slow_hot_bcs
+     - 812.0
+     - 5.27
+     - 5.39
+     - 82.81
+     - 0.08
+     - 2.77
+     - 2.49
+
+The span and the residual are now met at every corner. The step still lies outside the 5.3 to 7.2 mV window at slow_hot_bcs and fast_cold, which stays listed in signoff/pending.
 
 Error model against the transistors
 -----------------------------------
