@@ -20,7 +20,7 @@ let startup_current_na = i(v.xdut.xbias.vstartup) * 1e9
 print live_ncgm live_nbias live_tia live_ref live_out
 print startup_current_na
 
-save v(xdut.ncgm) v(xdut.nbias) v(xdut.tia_out) v(xdut.ref_out) v(outp) v(outn)
+save v(xdut.ncgm) v(xdut.nbias) v(xdut.tia_out) v(xdut.ref_out) v(outp) v(outn) v(xdut.xbias.ncore)
 
 * a run cut short by this count ends before 1 us, and then counts as never settled
 stop after 20000
@@ -57,8 +57,19 @@ foreach case 1 2 3
   let reached_case = 1
   let final_time = time[length(time) - 1]
 
+  * a held case whose core did not start at zero current cannot show a missing start-up
+  let undecided = 0
+  if $case = 3
+    let held_ncore = v(xdut.xbias.ncore)[0]
+    print held_ncore
+    if held_ncore > 10m
+      let undecided = 1
+    end
+  end
+
   * each node settles at the first time point after it last lies outside 1 mV of its live value;
-  * one still outside at the end, or a run that stopped early, never settled
+  * one still outside at the end, or in a run that stopped early or an undecided held case,
+  * never settled
   let error_ncgm = abs(v(xdut.ncgm) - op1.live_ncgm)
   let error_nbias = abs(v(xdut.nbias) - op1.live_nbias)
   let error_tia = abs(v(xdut.tia_out) - op1.live_tia)
@@ -78,6 +89,10 @@ foreach case 1 2 3
       let reached_case = 0
     end
     if final_time < run_end - 1n
+      let node_settle = (run_end - release) * 1e9
+      let reached_case = 0
+    end
+    if undecided > 0
       let node_settle = (run_end - release) * 1e9
       let reached_case = 0
     end

@@ -196,7 +196,7 @@ Start-up device that no corner needs
 
 In the first cut, a copy of the netlist without the constant-gm reference's start-up transistor stayed in its zero-current state at slow_cold, so the startup row caught the planted fault tests/faults/no_startup_device.patch there. The revised reference uses l = 0.2 um devices, and the same copy left its zero-current state at every corner, even under a 5 us supply ramp, and settled in 148 to 260 ns as the intact circuit did, so the signoff run of that revision reported the fault as not caught. Two things hid it. The bench started every node at zero under a supply ramp, and the ramp itself couples the core out of its zero-current state. The start-up device, a 0.2 um by 1 um NMOS with its gate on the bench current's diode, never turned off and raised the core current by 3.3 to 6.4%.
 
-The startup bench now has a third case. The supply and the bias current are up from the start, the core's diode node (ncore) is held at zero by an initial condition, and the core is released at the first time point. Every transient stops after 20,000 time points (a 1 us run takes about 5,000), and a run cut short, like a node still outside 1 mV of its live value at 1 us, counts as never settled, which puts its settling at the full run.
+The startup bench now has a third case. The supply and the bias current are up from the start, the core's diode node (ncore) is held at zero by an initial condition, and the core is released at the first time point. Every transient stops after 20,000 time points (a 1 us run takes about 5,000), and a run cut short, like a node still outside 1 mV of its live value at 1 us, counts as never settled, which puts its settling at the full run. The held case also checks that ncore starts below 10 mV, and a held case that does not start there counts as never settled, so a hold that no longer reaches the core cannot let a missing start-up pass. A scratch copy of the bench without the hold read 1000 ns at slow_cold (signoff sim startup, run guard_noic_sc).
 
 The start-up is now a switch. xmstart pulls the PMOS diode (pcgm) down while its gate, kick, is high. A PMOS copy of one unit's share of the bench current (xmdown, xmpd, xmpup, 0.83 to 0.86 uA) pulls kick up, and xmsense, one 2.5 um finger of the core's diode, pulls it down with a fifth of the core current. In the live state kick sits at 3.3 to 6.0 mV and the core carries 79.4 uA at typ and 46.1 uA at slow_cold (operating point of the startup decks su124, run with ngspice outside signoff). The bench reads the start-up current through a 0 V monitor in its source. The fault patch removes the whole start-up and leaves the monitor, so that the faulted copy is judged on its settling and not on a missing device.
 
