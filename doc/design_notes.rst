@@ -148,7 +148,7 @@ The first trim DAC drew 0.33 uA a unit where 0.625 uA was planned, so its step w
 Trim reference slow to charge at power-up
 -----------------------------------------
 
-With 10 uA into the trim reference, both outputs took 571 ns to settle at slow_hot (signoff run, startup), against the 500 ns limit. The 39 gates of 1 um by 20 um on nbias, about 5.5 pF, slewed from 10 uA and reached their value only after 800 ns. The reference current was raised to 40 uA into the unit fingers, and the slowest node of the first cut then settled in 329 ns at slow_cold. With the whole 100 uA now charging nbias, about 156 gates of 1 um by 20 um (the 124 reference fingers, the 31 units and the start-up's copy), nbias settles within 170 ns of the ramps at slow_hot and slow_hot_bcs and stays the slowest node (signoff sim startup, every corner, runs su124).
+With 10 uA into the trim reference, both outputs took 571 ns to settle at slow_hot (signoff run, startup), against the 500 ns limit. The 39 gates of 1 um by 20 um on nbias, about 5.5 pF, slewed from 10 uA and reached their value only after 800 ns. The reference current was raised to 40 uA into the unit fingers, and the slowest node of the first cut then settled in 329 ns at slow_cold. With the whole 100 uA now charging nbias, about 156 gates of 1 um by 20 um (the 124 reference fingers, the 31 units and the start-up's copy), nbias settles within 170 ns of the ramps at slow_hot and slow_hot_bcs and stays the slowest node (signoff sim startup, every corner, run design_final2).
 
 Trim search stopped by a split result line
 ------------------------------------------
@@ -200,7 +200,7 @@ The startup bench now has a third case. The supply and the bias current are up f
 
 The start-up is now a switch. xmstart pulls the PMOS diode (pcgm) down while its gate, kick, is high. A PMOS copy of one unit's share of the bench current (xmdown, xmpd, xmpup, 0.83 to 0.86 uA) pulls kick up, and xmsense, one 2.5 um finger of the core's diode, pulls it down with a fifth of the core current. In the live state kick sits at 3.3 to 6.0 mV and the core carries 79.4 uA at typ and 46.1 uA at slow_cold (operating point of the startup decks su124, run with ngspice outside signoff). The bench reads the start-up current through a 0 V monitor in its source. The fault patch removes the whole start-up and leaves the monitor, so that the faulted copy is judged on its settling and not on a missing device.
 
-.. list-table:: Startup row with the switched start-up and with the planted fault (signoff sim startup, runs su124 and fault124)
+.. list-table:: Startup row with the switched start-up and with the planted fault (signoff sim startup, runs design_final2 and fault_final2)
    :header-rows: 1
 
    * - Corner
@@ -255,7 +255,7 @@ A second circuit fault, tests/faults/one_finger_sink_diode.patch, draws the low-
 Start-up judged on a far end that no receiver has
 --------------------------------------------------
 
-The first startup bench settled in 172 to 329 ns only because the termination's centre tap went to ground through about 30 ohm, which charged the coupling capacitors quickly. The far end now biases its centre tap at half the supply through about 1 kOhm, as a receiver input would, and the bench judges settling on the front end's own nodes (ncgm, nbias, tia_out, ref_out) and on the differential output, in both orders of supply and bias current, so the common-mode charging of the coupling capacitors through the tap no longer counts. The slowest node is nbias, which settled within 268 ns of the ramps at slow_hot with the mirror chain (signoff run, startup) and within 170 ns with the bench current straight into the reference fingers (signoff sim startup, runs su124).
+The first startup bench settled in 172 to 329 ns only because the termination's centre tap went to ground through about 30 ohm, which charged the coupling capacitors quickly. The far end now biases its centre tap at half the supply through about 1 kOhm, as a receiver input would, and the bench judges settling on the front end's own nodes (ncgm, nbias, tia_out, ref_out) and on the differential output, in both orders of supply and bias current, so the common-mode charging of the coupling capacitors through the tap no longer counts. The slowest node is nbias, which settled within 268 ns of the ramps at slow_hot with the mirror chain (signoff run, startup) and within 170 ns with the bench current straight into the reference fingers (signoff sim startup, run design_final2).
 
 Operating point of the eye bench
 --------------------------------
@@ -275,7 +275,7 @@ The drawn core carries 16.8 fF of wiring on node a and 19.5 fF on node b of each
 Trim step wider than its window
 -------------------------------
 
-The trim step is 2 I_u Z_DC, with I_u copied from the bench's fixed 100 uA (now 100 uA over 124 unit fingers, 0.81 uA). Z_DC is R_F times the gain stage's gm R_L times the follower's loss, and the gain stage's gm R_L follows the constant-gm core's gm R_S, which runs from 1.00 at slow_hot_bcs to 1.31 at fast_cold for every ratio, width and length of the core tried (K of 2, 4 and 8, 5 to 25 um, 0.2 to 1 um), because in weak and moderate inversion gm R_S is about ln K / n and carries the slope factor n of the corner. With R_F's own spread, the step ran from 5.05 mV at slow_hot_bcs to 7.82 mV at fast_cold through the mirror chain (signoff run, dac), 1.55 to 1 against the 1.36 that the 5.3 to 7.2 mV window allows, and runs from 5.27 to 7.36 mV, 1.40 to 1, with the reference fingers on the bench current (signoff sim dac, runs n124_dac). Four attempts are recorded.
+The trim step is 2 I_u Z_DC, with I_u copied from the bench's fixed 100 uA (now 100 uA over 124 unit fingers, 0.81 uA). Z_DC is R_F times the gain stage's gm R_L times the follower's loss, and the gain stage's gm R_L follows the constant-gm core's gm R_S, which runs from 1.00 at slow_hot_bcs to 1.31 at fast_cold for every ratio, width and length of the core tried (K of 2, 4 and 8, 5 to 25 um, 0.2 to 1 um), because in weak and moderate inversion gm R_S is about ln K / n and carries the slope factor n of the corner. With R_F's own spread, the step ran from 5.05 mV at slow_hot_bcs to 7.82 mV at fast_cold through the mirror chain (signoff run, dac), 1.55 to 1 against the 1.36 that the 5.3 to 7.2 mV window allows, and runs from 5.27 to 7.36 mV, 1.40 to 1, with the reference fingers on the bench current (signoff sim dac, run dac_final). Four attempts are recorded.
 
 1. 32 unit fingers (1.25 uA) with the first chain's gain stage (77.5 um pair, 1 mA tail, 450 ohm loads) gave 9.85 to 11.93 mV, and 45 fingers gave 5.28 to 8.53 mV with 4.11 mV after trim at fast_cold (signoff sim, dac and trim).
 2. rhigh, whose temperature coefficient is negative, for a fifth of R_S in series with the rppd improved the ratio of the fast_cold step to the slow_hot_bcs span by about 4%. rsil in series with R_L did better (7.78 mV at fast_cold against an 83.8 mV span at slow_hot_bcs), but the dac bench failed at slow_hot on a singular matrix, and the series rppd and rhigh failed some trim samples the same way.
@@ -287,7 +287,7 @@ The cascoded TIA has 16 dB of DC loop gain where the inverter TIA had 23 dB, whi
 
 The dac bench judges the residual by a bound as well as by the 20 samples of the trim bench. A monotonic DAC trimmed by the search leaves at most half of the step at its crossing, and the bound adds the DNL, the largest departure of a step from the mean step, for the mismatch that moves a step away from its nominal size. Both the span and the bound scale with the unit current, so 124 fingers is the count that leaves about equal margin to both limits (3.5% in span, 3.5% in bound). The 10% aims, 88 mV of span and 3.6 mV of bound, would need 116 and 133 fingers and cannot both be met while the step spreads 1.40 to 1. The count is the one parameter trim_fingers in circuits/bias.spice, and it must be chosen again when the chain's DC gain changes.
 
-.. list-table:: Trim DAC at 124 fingers (signoff sim dac, runs n124_dac, and signoff sim trim over 20 samples, run n124_trim)
+.. list-table:: Trim DAC at 124 fingers (signoff sim dac, run dac_final, and signoff sim trim over 20 samples, run n124_trim)
    :header-rows: 1
 
    * - Corner

@@ -109,6 +109,9 @@ def dac_figures(offsets):
     middle = offset_before(offsets.__getitem__)
     mean_step = (offsets[CODES - 1] - offsets[0]) / (CODES - 1)
     dnl = max(abs(step - mean_step) for step in steps)
+
+    # the search leaves at most half the step at its crossing, and the dnl stands for a step
+    # that mismatch moves away from its nominal size
     return {
         "span_mv": min(offsets[CODES - 1] - middle, middle - offsets[0]),
         "step_min_mv": min(steps),
@@ -186,13 +189,15 @@ def main(argv=None):
         (run_dir / "trim.sp").write_text(deck(header, netlist, Path.cwd(), probe=dac))
         log = run(run_dir)
         offsets = parse_session(log)
-        unit_current = parse_unit_current(log) if dac else None
+        if dac:
+            figures = dac_figures(offsets)
+            unit_current = parse_unit_current(log)
     except (TrimError, OSError) as error:
         print(f"samlux.trim: {error}", file=sys.stderr)
         return 1
 
     if dac:
-        for name, value in dac_figures(offsets).items():
+        for name, value in figures.items():
             print(f"{name} = {value + 0.0:.4f}")
         print(f"unit_current_na = {unit_current:.2f}")
         return 0
