@@ -1,9 +1,9 @@
 * three-stage shunt-feedback tia, main and replica
 *
-* pole placement against the 150 fF photodiode and the drawn input's 26 fF of wiring. the
-* cascoded input stage carries most of the loop gain into node a; tia_out held near 0.78 V puts
-* both inverter cells off balance, so they run as common-source stages into diodes and add
-* little gain. the loop is the input node, the poles at a, b and out, and the zero of r_f c_f,
+* pole placement against the 150 fF photodiode and the drawn input's 26 fF of wiring. a
+* cascoded nmos common-source stage into an rppd load carries most of the loop gain into node a,
+* and two common-source cells into diode loads follow it with little gain.
+* the loop is the input node, the poles at a, b and out, and the zero of r_f c_f,
 * and c_f (2.8 um square, about 12 fF) is placed for 0.8 dB of peaking at slow_hot_bcs, the
 * least damped corner. figures from the ac and loop benches (signoff run, extracted core for ac,
 * the core's schematic with the drawn wiring for loop):

@@ -13,21 +13,14 @@ xmc1 a vdd ca vss sg13_lv_nmos w=16u l=0.13u ng=8
 * about 470 ohm at typ, the drop that the gate of xmn2 leaves below the supply
 xrl1 vdd a vss rppd w=4u l=7u b=0
 
-* second cell, nmos into the pmos diode, about 3 dB
-* node a at 0.55 to 0.67 V and b at 0.38 to 0.62 V leave xmp2 and xmnd2 at 20 uA or less
-* (fast_cold), so they stay at one small finger
+* second cell, common-source nmos into a pmos diode, about 3 dB
 xmn2 b a vss vss sg13_lv_nmos w=25u l=0.13u ng=12
-xmp2 b a vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xmnd2 b b vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmpd2 b b vdd vdd sg13_lv_pmos w=15u l=0.13u ng=6
 
-* third cell, pmos into the nmos diode, about unity gain into the gain stage pair
-* out sits above the load's trip point, so xmn3 and xmpd3 carry 15 uA or less for the same reason
+* third cell, common-source pmos into an nmos diode, about unity gain into the gain stage pair
 * with 50 uA drawn, tia_out rises about 0.1 V and xmp3 comes 83 to 97 mV into triode at
 * slow_hot, slow_cold and slow_hot_bcs, which compresses the '1' level that the eye row judges
-xmn3 out b vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmp3 out b vdd vdd sg13_lv_pmos w=54u l=0.13u ng=27
 xmnd3 out out vss vss sg13_lv_nmos w=12u l=0.13u ng=6
-xmpd3 out out vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 .ends tia_amplifier

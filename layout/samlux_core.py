@@ -111,30 +111,36 @@ def input_stage(amplifier):
 
 
 def tia_stages(transistors, start):
-    """Inverters in signal order from start, each with the diode-connected loads on its output."""
-    inverters = []
-    for nmos in (t for t in transistors if t["model"] == "sg13_lv_nmos"):
-        drain, gate = nmos["pins"][0], nmos["pins"][1]
-        partner = [t for t in transistors if t["model"] == "sg13_lv_pmos" and t["pins"][0] == drain and t["pins"][1] == gate]
-        if len(partner) != 1:
-            raise SystemExit(f"{nmos['name']} has no single pmos partner")
-        if nmos["pins"][2:] != ["vss", "vss"] or partner[0]["pins"][2:] != ["vdd", "vdd"]:
-            raise SystemExit(f"{nmos['name']} and {partner[0]['name']} are not an inverter between the rails")
-        inverters.append({"gate": gate, "drain": drain, "n": nmos, "p": partner[0], "diode": gate == drain})
-    if len(inverters) * 2 != len(transistors):
-        raise SystemExit("the cells after the input stage hold transistors that are not inverters")
+    """Common-source cells in signal order from start, each with one diode-connected load of the other type."""
+    drivers, diodes = [], []
+    for device in transistors:
+        rail = "vss" if device["model"] == "sg13_lv_nmos" else "vdd"
+        if device["pins"][2:] != [rail, rail]:
+            raise SystemExit(f"{device['name']} has its source or body off its rail")
+        (diodes if device["pins"][0] == device["pins"][1] else drivers).append(device)
     stages, net = [], start
     while True:
-        driven = [i for i in inverters if i["gate"] == net and not i["diode"]]
+        driven = [d for d in drivers if d["pins"][1] == net]
         if not driven:
             break
-        stage = driven[0]
-        loads = [i for i in inverters if i["diode"] and i["drain"] == stage["drain"]]
-        stages.append({"gate": net, "drain": stage["drain"], "columns": [stage, *loads]})
-        net = stage["drain"]
-    if net != "out" or sum(len(s["columns"]) for s in stages) != len(inverters):
-        raise SystemExit(f"the amplifier is not a chain of inverters from {start} to out")
+        if len(driven) != 1:
+            raise SystemExit(f"more than one device is driven by {net}")
+        driver = driven[0]
+        drain = driver["pins"][0]
+        loads = [d for d in diodes if d["pins"][0] == drain]
+        if len(loads) != 1 or loads[0]["model"] == driver["model"]:
+            raise SystemExit(f"{driver['name']} needs one diode load of the other type on {drain}")
+        stages.append({"gate": net, "drain": drain, "columns": [{"driver": driver, "load": loads[0]}]})
+        net = drain
+    if net != "out" or 2 * len(stages) != len(transistors):
+        raise SystemExit(f"the amplifier is not a chain of common-source cells from {start} to out")
     return stages
+
+
+def column_devices(column):
+    """The column's nmos and pmos, whichever of them drives."""
+    pair = (column["driver"], column["load"])
+    return sorted(pair, key=lambda device: device["model"] != "sg13_lv_nmos")
 
 
 UNIT_PINS = {
@@ -281,25 +287,35 @@ RAIL_IN, RAIL_OUT = 0.40, 2.20
 PITCH = 1.0
 
 
-def inverter_column(canvas, column, x0, y0, top, gate_y, drain_y):
-    """Nmos from y0 up, pmos mirrored down from top so the gates face; gate pad left, drain link right."""
-    n = Transistor(canvas, "nmos", column["n"]["w"], column["n"]["l"], column["n"]["ng"])
-    p = Transistor(canvas, "pmos", column["p"]["w"], column["p"]["l"], column["p"]["ng"])
+def cell_column(canvas, column, x0, y0, top, gate_y, drain_y):
+    """Nmos from y0 up, pmos mirrored down from top so the gates face; gate pad left, drain link right.
+
+    The driver's gate drops to the gate track and the load's gate to the drain track, so each
+    row puts its gate track on the driver's side of the gap.
+    """
+    n_device, p_device = column_devices(column)
+    n = Transistor(canvas, "nmos", n_device["w"], n_device["l"], n_device["ng"])
+    p = Transistor(canvas, "pmos", p_device["w"], p_device["l"], p_device["ng"])
     ny = place(canvas, n, x0, y0)
     py = place(canvas, p, x0, top, flip=True)
     gate_x = x0 + 0.45
     drain_x = x0 + max(n.right, p.right) + 0.45
 
-    canvas.box("m1", gate_x - WIRE_M1 / 2, ny(n.wf + 0.20), gate_x + WIRE_M1 / 2, py(p.wf + 0.20))
+    # gate straps, the nmos's up and the pmos's down
+    n_y = gate_y if column["driver"] is n_device else drain_y
+    p_y = drain_y if n_y == gate_y else gate_y
+    canvas.box("m1", gate_x - WIRE_M1 / 2, ny(n.wf + 0.20), gate_x + WIRE_M1 / 2, n_y + 0.2)
+    canvas.box("m1", gate_x - WIRE_M1 / 2, p_y - 0.2, gate_x + WIRE_M1 / 2, py(p.wf + 0.20))
     canvas.via(gate_x, gate_y, 1, 2)
     canvas.box("m2", gate_x - 0.2, gate_y - 0.2, gate_x + 0.2, gate_y + 0.2)
+    canvas.via(gate_x, gate_y, 2, 3)
+    canvas.via(gate_x, drain_y, 1, 2)
+    canvas.hwire("m2", gate_x, drain_x, drain_y)
+
+    # drain link
     canvas.hwire("m2", x0 + n.drain_x[0], drain_x, ny(n.drain_y))
     canvas.hwire("m2", x0 + p.drain_x[0], drain_x, py(p.drain_y))
     canvas.vwire("m2", drain_x, ny(n.drain_y), py(p.drain_y))
-    if column["diode"]:
-        canvas.hwire("m2", gate_x, drain_x, gate_y)
-    else:
-        canvas.via(gate_x, gate_y, 2, 3)
     canvas.via(drain_x, drain_y, 2, 3)
     return {"gate": gate_x, "drain": drain_x, "left": x0 + min(n.left, p.left), "right": drain_x + END,
             "pmos": (x0 + p.left - 0.31, x0 + p.right + 0.31)}
@@ -363,20 +379,22 @@ def cascode_row(canvas, stage, right):
 
 
 def draw_rows(canvas, first, stages, right):
-    """One row per stage, stacked upwards from the input stage; each cell's inverter sits at the right, its loads to the left."""
+    """One row per stage, stacked upwards from the input stage, each cell in one column at the right."""
     rows = [cascode_row(canvas, first, right)]
     y0 = rows[0]["top"] + RAIL_OUT + 0.05 + 1.0 + RAIL_OUT
     for stage in stages:
-        sized = [(c, Transistor(canvas, "nmos", c["n"]["w"], c["n"]["l"], c["n"]["ng"]),
-                  Transistor(canvas, "pmos", c["p"]["w"], c["p"]["l"], c["p"]["ng"])) for c in stage["columns"]]
+        sized = [(c, *(Transistor(canvas, kind, d["w"], d["l"], d["ng"]) for kind, d in zip(("nmos", "pmos"), column_devices(c))))
+                 for c in stage["columns"]]
         n_wf = max(n.wf for _, n, _ in sized)
         p_wf = max(p.wf for _, _, p in sized)
         top = y0 + n_wf + GAP + p_wf
-        gate_y, drain_y = y0 + n_wf + GAP / 2 - 0.9, y0 + n_wf + GAP / 2 + 0.9
+        low, high = y0 + n_wf + GAP / 2 - 0.9, y0 + n_wf + GAP / 2 + 0.9
+        nmos_drives = stage["columns"][0]["driver"]["model"] == "sg13_lv_nmos"
+        gate_y, drain_y = (low, high) if nmos_drives else (high, low)
         placed, x_right = [], right
         for column, n, p in sized:
             width = max(n.right, p.right) + 0.45 + END
-            placed.append(inverter_column(canvas, column, x_right - width, y0, top, gate_y, drain_y))
+            placed.append(cell_column(canvas, column, x_right - width, y0, top, gate_y, drain_y))
             x_right -= width + 1.2
         rows.append({"stage": stage, "columns": placed, "bottom": y0, "top": top, "gate_y": gate_y, "drain_y": drain_y,
                      "left": min(c["left"] for c in placed), "right": right, "p_wf": p_wf})
