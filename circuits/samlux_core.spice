@@ -7,5 +7,10 @@ xreplica rin ref_out vdd vss tia
 * replica input load, 150 fF in place of the photodiode
 xcpd rin vss cap_cmim w=10u l=10u
 
-xdac iin rin trim4 trim3 trim2 trim1 trim0 nbias vdd vss trim_dac
+* dac leads through rppd, which keep the switches' triode channels and tails off both inputs
+* full code drops 0.17 V across a lead at fast_cold, and the unit cells keep 20 mV of v_ds over
+* v_dsat at fast_hot_low; a longer lead takes them into triode there
+xrdac_main iin dac_main vss rppd w=0.5u l=14u b=0
+xrdac_replica rin dac_replica vss rppd w=0.5u l=14u b=0
+xdac dac_main dac_replica trim4 trim3 trim2 trim1 trim0 nbias vdd vss trim_dac
 .ends samlux_core

@@ -97,6 +97,7 @@ The plan named NMOS common-source cells with rppd loads inside the loop as a lev
 25. The gain stage's pair, tail and loads 1.5 times wider on attempt 23 with C_F at 3.1 um. The stage's pole rose from 3.0 to 3.8 GHz at slow_hot, but the wider pair loads tia_out, the TIA's peaking rose to 1.14 and 1.36 dB at fast_cold and slow_hot_bcs, and the chain did not move (1.67 GHz at slow_hot).
 26. C_F at 3.1 um (14.4 fF) and 32 fF of input wiring, the sizes now in circuits/. 1.92, 1.67, 1.81, 2.13 and 1.90 GHz, peaking at most 0.98 dB, margin 59.6 to 64.1 degrees, eye 58.4 to 58.8 mV at the three slow corners with the 300 pF coupling of the first far end.
 27. The complementary halves of the two cells removed (xmp2 and xmnd2 in cell 2, xmn3 and xmpd3 in cell 3, each 0.5 um and carrying under 8 uA at typ). The cells lost a little gain (cell 2 from 2.97 to 2.90 dB, cell 3 from 0.60 to 0.54 dB at typ) and the drawn wiring on b and out fell from 17.9 and 19.9 fF to 15.3 and 18.1 fF. The chain went from 67.60 dBOhm, 1.91 GHz and 0.34 dB of TIA peaking to 67.58 dBOhm, 1.89 GHz and 0.25 dB at typ, and from 66.65 dBOhm, 1.83 GHz and 0.42 dB to 66.65 dBOhm, 1.82 GHz and 0.34 dB at slow_cold. The eye went from 93.6 to 92.3 mV at typ and from 62.4 to 62.5 mV at slow_cold (signoff sim, ac and eye, extracted core, before and after). The lower peaking leaves room for a smaller C_F.
+28. An rppd lead of 0.5 by 14 um between each TIA input and its DAC line, drawn beside the DAC so that the DAC's lines, switches and tails lie behind it. The trim DAC's on-switches sit in triode and hang each unit's tail on the input. The extracted wiring on iin fell from 26.0 to 9.5 fF and on rin from 37.3 to 13.5 fF, with 17.5 and 24.9 fF left on the DAC's side. The chain reached 2.09, 1.79, 1.92, 2.37 and 2.03 GHz at typ, slow_hot, slow_cold, fast_cold and slow_hot_bcs with 0.22 to 0.67 dB of TIA peaking (signoff sim, ac, extracted core), against 1.89 and 1.82 GHz at typ and slow_cold before. A lead of 18 um gave 1.80 GHz at slow_hot, but at full code (31 units on one side) its drop took the unit cells 30 mV into triode at the crossing fast_hot_low, where 14 um leaves them 19 mV out of it (floors deck of signoff sim at that crossing, run with every trim pin high).
 
 Attempts on the gain stage and the follower
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

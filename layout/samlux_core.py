@@ -706,6 +706,22 @@ def replica_load():
             "w": number(load["params"]["w"]) * 1e6, "l": number(load["params"]["l"]) * 1e6}
 
 
+def dac_leads():
+    """The rppd between each tia input and its dac line, keyed by side."""
+    core = read_subcircuits(ROOT / "circuits/samlux_core.spice")["samlux_core"]
+    leads = {}
+    for element in core["elements"]:
+        if element["model"] != "rppd":
+            continue
+        side = {"iin": "main", "rin": "replica"}.get(element["nodes"][0])
+        if side is None or element["nodes"][2] != "vss":
+            raise SystemExit(f"{element['name']} is no dac lead from iin or rin")
+        leads[side] = {"w": number(element["params"]["w"]) * 1e6, "l": number(element["params"]["l"]) * 1e6}
+    if sorted(leads) != ["main", "replica"]:
+        raise SystemExit("samlux_core needs one rppd lead from each tia input to the dac")
+    return leads
+
+
 def build():
     layout = pya.Layout()
     layout.dbu = 0.001
@@ -718,21 +734,35 @@ def build():
     main = draw_tia(Canvas(layout, main_cell), amplifier, passives)
     replica = draw_tia(Canvas(layout, replica_cell), amplifier, passives, extra=[replica_load()])
 
+    # each dac lead runs outwards from under its tia's input spine, the replica's mirrored
     sizes, bits = trim_units()
     width = Unit(canvas, sizes).width
-    risers = {"main": main["spine"]["in"], "replica": -replica["spine"]["in"]}
+    leads = dac_leads()
+    near = {"main": snap(main["spine"]["in"] - 0.28), "replica": snap(replica["spine"]["in"] - 0.28)}
+    far = {side: near[side] - leads[side]["l"] - 0.28 for side in near}
+    risers = {"main": far["main"], "replica": -far["replica"]}
     dac = draw_dac(canvas, sizes, bits, -(CORE_COLUMNS + 2) * width / 2, risers)
 
-    # supply links from the dac straps, then the input risers straight up to the input gate tracks
+    # supply links from the dac straps, the leads above them, then the tias
     links = {net: dac["top"] + 1.5 + k * 0.8 for k, net in enumerate(["vss", "vdd"])}
-    tia_y = max(links.values()) + 2.0 - main["bottom"]
+    lead_y = max(links.values()) + 1.2
+    tia_y = lead_y + max(lead["w"] for lead in leads.values()) + 1.7 - main["bottom"]
     canvas.place(main_cell, pya.DTrans(pya.DVector(0, snap(tia_y))))
     canvas.place(replica_cell, pya.DTrans(pya.DTrans.M90, pya.DVector(0, snap(tia_y))))
-    for side, x in risers.items():
-        tia = main if side == "main" else replica
+
+    # dac line up to the lead's far end, the near end straight up to the input gate track
+    for side, tia in (("main", main), ("replica", replica)):
+        view = canvas if side == "main" else canvas.view(pya.DTrans.M90)
+        lead = leads[side]
+        resistor = view.pcell("rppd", {"w": um(lead["w"]), "l": um(lead["l"]), "b": "0"})
+        view.place(resistor, pya.DTrans(pya.DTrans.R90, pya.DVector(near[side], snap(lead_y))))
+        head_y = lead_y + lead["w"] / 2
+        view.via(far[side], head_y, 1, 5)
+        view.vwire("m5", far[side], dac["start"][side], head_y, INPUT_WIRE)
         landing = tia_y + min(tia["reach"]["in"])
-        canvas.vwire("m5", x, dac["start"][side], landing, INPUT_WIRE)
-        canvas.via(x, landing, 3, 5)
+        view.via(near[side] + 0.28, head_y, 1, 5)
+        view.vwire("m5", near[side] + 0.28, head_y, landing, INPUT_WIRE)
+        view.via(near[side] + 0.28, landing, 3, 5)
     ends = {("main", "vss"): links["vss"], ("main", "vdd"): links["vdd"]}
     # each spine runs only between its own connections, to keep the inner nodes light
     spine_x, spine_low = {}, {}
