@@ -5,7 +5,7 @@ xmain iin tia_out vdd vss tia
 xreplica rin ref_out vdd vss tia
 
 * replica input load, 150 fF in place of the photodiode
-xcpd rin vss cap_cmim w=10u l=10u
+xcpd rin vss cap_cmim w=9.825u l=9.825u
 
 * dac leads through rppd, which keep the switches' triode channels and tails off both inputs
 * full code drops 0.17 V across a lead at fast_cold, and the unit cells keep 20 mV of v_ds over

@@ -14,13 +14,13 @@ xmc1 a vdd ca vss sg13_lv_nmos w=16u l=0.13u ng=8
 xrl1 vdd a vss rppd w=4u l=7u b=0
 
 * second cell, common-source nmos into a pmos diode, about 3 dB
-xmn2 b a vss vss sg13_lv_nmos w=25u l=0.13u ng=12
-xmpd2 b b vdd vdd sg13_lv_pmos w=15u l=0.13u ng=6
+xmn2 b a vss vss sg13_lv_nmos w=37.5u l=0.13u ng=18
+xmpd2 b b vdd vdd sg13_lv_pmos w=22.5u l=0.13u ng=9
 
 * third cell, common-source pmos into an nmos diode, about unity gain into the gain stage pair
 * with 50 uA drawn, tia_out rises about 0.1 V and xmp3 comes 83 to 97 mV into triode at
 * slow_hot, slow_cold and slow_hot_bcs, which compresses the '1' level that the eye row judges
-xmp3 out b vdd vdd sg13_lv_pmos w=54u l=0.13u ng=27
-xmnd3 out out vss vss sg13_lv_nmos w=12u l=0.13u ng=6
+xmp3 out b vdd vdd sg13_lv_pmos w=80u l=0.13u ng=40
+xmnd3 out out vss vss sg13_lv_nmos w=18u l=0.13u ng=9
 
 .ends tia_amplifier
