@@ -4,7 +4,8 @@
 xmain iin tia_out vdd vss tia
 xreplica rin ref_out vdd vss tia
 
-* replica input load, 150 fF in place of the photodiode
+* replica input load in place of the 150 fF photodiode, 146.4 fF with its perimeter, so that both
+* inputs carry 159.6 fF with the extracted wiring (9.7 fF on iin, 13.3 fF on rin)
 xcpd rin vss cap_cmim w=9.825u l=9.825u
 
 * dac leads through rppd, which keep the switches' triode channels and tails off both inputs
