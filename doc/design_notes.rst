@@ -6,9 +6,9 @@ Each note records a design failure met while the front end was built, with its c
 Bandwidth of the three-stage chain
 ----------------------------------
 
-The front end as now built holds the eye, the peaking, the phase margin, the noise, the residual offset, the output match, the power, the start-up and every DC floor at the five corners, but its bandwidth reaches 2 GHz only at fast_cold, and its transimpedance and trim span miss at slow_hot_bcs (see Transimpedance at slow_hot_bcs and Trim step wider than its window). The figures below are from ``signoff run signoff/samlux.toml -j 8`` on this revision, with the extracted core in every whole-circuit bench.
+The front end as now built holds the eye, the peaking, the phase margin, the noise, the residual offset, the output match, the power, the start-up and every DC floor at the five corners, but its bandwidth reaches 2 GHz only at typ, fast_cold and slow_hot_bcs, and its transimpedance and trim span miss at slow_hot_bcs (see Transimpedance at slow_hot_bcs and Trim step wider than its window). The figures below are from ``signoff sim`` of the ac, eye and loop benches on this revision, with the extracted core in the ac and eye benches.
 
-.. list-table:: Chain figures at the five corners (signoff run, extracted core)
+.. list-table:: Chain figures at the five corners (signoff sim, extracted core)
    :header-rows: 1
 
    * - Corner
@@ -18,37 +18,37 @@ The front end as now built holds the eye, the peaking, the phase margin, the noi
      - TIA peaking (dB)
      - margin (deg)
    * - typ
-     - 67.60
-     - 1.91
-     - 93.6
-     - 0.34
-     - 59.9
+     - 67.54
+     - 2.15
+     - 106.2
+     - 0.76
+     - 59.7
    * - slow_hot
-     - 66.84
-     - 1.69
-     - 62.6
-     - 0.49
-     - 62.3
+     - 66.79
+     - 1.86
+     - 72.4
+     - 0.60
+     - 63.8
    * - slow_cold
-     - 66.65
-     - 1.83
-     - 62.4
-     - 0.42
-     - 61.7
+     - 66.63
+     - 1.97
+     - 68.4
+     - 0.50
+     - 62.2
    * - fast_cold
-     - 68.28
-     - 2.04
-     - 114.1
-     - 0.30
-     - 57.8
+     - 68.23
+     - 2.42
+     - 118.9
+     - 0.80
+     - 56.9
    * - slow_hot_bcs
-     - 64.72
-     - 1.93
-     - 62.4
-     - 0.81
-     - 60.0
+     - 64.71
+     - 2.12
+     - 71.4
+     - 0.89
+     - 60.9
 
-The TIA's own response, loaded by the gain stage, reaches 2.02 GHz at slow_hot and 2.25 to 2.46 GHz at the other corners (signoff run, ac, tia_bw_ghz). The gain stage adds 8.0 to 10.0 dB with its pole at 2.84 to 3.59 GHz, and the follower into the line loses 6.9 to 8.3 dB with its pole at 6.9 to 9.9 GHz (signoff run, ac, gain_stage_db, buffer_line_db and their poles). The chain therefore keeps 0.81 to 0.86 of the TIA's bandwidth, and 2 GHz at slow_hot needs a TIA of about 2.4 GHz there.
+The TIA's own response, loaded by the gain stage, reaches 2.20 GHz at slow_hot and 2.43 to 2.89 GHz at the other corners (signoff sim, ac, tia_bw_ghz). The gain stage adds 8.0 to 10.0 dB with its pole at 2.84 to 3.58 GHz, and the follower into the line loses 6.9 to 8.3 dB with its pole at 6.9 to 9.9 GHz (signoff sim, ac, gain_stage_db, buffer_line_db and their poles). The chain therefore keeps 0.81 to 0.86 of the TIA's bandwidth, and 2 GHz at slow_hot needs a TIA of about 2.4 GHz there.
 
 Limit of the TIA
 ~~~~~~~~~~~~~~~~
@@ -81,7 +81,7 @@ Each attempt is a design change run through the ac and loop benches on a scratch
 Attempts on the input stage
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The plan named NMOS common-source cells with rppd loads inside the loop as a lever not yet tried, because such a stage needs one threshold of headroom where an inverter needs two. These attempts were run on scratch copies of the chain with the inverter TIA above as the reference (signoff sim, ac, loop and noise, schematic with estimated wiring of 20 fF on the input unless stated), and the last one is the TIA now in circuits/.
+The plan named NMOS common-source cells with rppd loads inside the loop as a lever not yet tried, because such a stage needs one threshold of headroom where an inverter needs two. These attempts were run on scratch copies of the chain with the inverter TIA above as the reference (signoff sim, ac, loop and noise, schematic with estimated wiring of 20 fF on the input unless stated). Attempts 27 to 39 were run on the drawn core itself, and attempt 38 is the TIA now in circuits/.
 
 14. An NMOS input stage (48 um at 0.13 um into a 4 by 6.7 um rppd) with the inverter cells, R_lift 50 um and C_F 25 fF. The stage gives 11.9 dB at 6.7 GHz (26 GHz of gain-bandwidth) at typ and 11.5 dB at 5.7 GHz (21.6 GHz) at slow_cold, twice the inverter's there, but the loop gain falls to about 10 dB and the chain to 0.87 and 0.77 GHz.
 15. The same without C_F. 1.23 and 1.12 GHz at typ and slow_cold, 91 and 94 degrees.
@@ -95,9 +95,24 @@ The plan named NMOS common-source cells with rppd loads inside the loop as a lev
 23. Attempt 22 with the drawn core's wiring in place of the estimates (40 fF on the input, 17 fF on a, 20 fF on b, 23 fF on the output). 1.95, 1.70, 1.86, 2.16 and 1.91 GHz, with 1.01 to 1.32 dB of peaking at four corners. C_F was raised to 3 by 3 um (13.5 fF), which gave 0.54 to 1.02 dB and 1.66 to 2.12 GHz.
 24. R_F raised 15% (10 um) with R_lift scaled alike. The transimpedance at slow_hot_bcs rose only to 65.9 dBOhm, the chain fell to 1.48 GHz at slow_hot and the eye there to 51.0 mV.
 25. The gain stage's pair, tail and loads 1.5 times wider on attempt 23 with C_F at 3.1 um. The stage's pole rose from 3.0 to 3.8 GHz at slow_hot, but the wider pair loads tia_out, the TIA's peaking rose to 1.14 and 1.36 dB at fast_cold and slow_hot_bcs, and the chain did not move (1.67 GHz at slow_hot).
-26. C_F at 3.1 um (14.4 fF) and 32 fF of input wiring, the sizes now in circuits/. 1.92, 1.67, 1.81, 2.13 and 1.90 GHz, peaking at most 0.98 dB, margin 59.6 to 64.1 degrees, eye 58.4 to 58.8 mV at the three slow corners with the 300 pF coupling of the first far end.
+26. C_F at 3.1 um (14.4 fF) and 32 fF of input wiring. 1.92, 1.67, 1.81, 2.13 and 1.90 GHz, peaking at most 0.98 dB, margin 59.6 to 64.1 degrees, eye 58.4 to 58.8 mV at the three slow corners with the 300 pF coupling of the first far end.
 27. The complementary halves of the two cells removed (xmp2 and xmnd2 in cell 2, xmn3 and xmpd3 in cell 3, each 0.5 um and carrying under 8 uA at typ). The cells lost a little gain (cell 2 from 2.97 to 2.90 dB, cell 3 from 0.60 to 0.54 dB at typ) and the drawn wiring on b and out fell from 17.9 and 19.9 fF to 15.3 and 18.1 fF. The chain went from 67.60 dBOhm, 1.91 GHz and 0.34 dB of TIA peaking to 67.58 dBOhm, 1.89 GHz and 0.25 dB at typ, and from 66.65 dBOhm, 1.83 GHz and 0.42 dB to 66.65 dBOhm, 1.82 GHz and 0.34 dB at slow_cold. The eye went from 93.6 to 92.3 mV at typ and from 62.4 to 62.5 mV at slow_cold (signoff sim, ac and eye, extracted core, before and after). The lower peaking leaves room for a smaller C_F.
 28. An rppd lead of 0.5 by 14 um between each TIA input and its DAC line, drawn beside the DAC so that the DAC's lines, switches and tails lie behind it. The trim DAC's on-switches sit in triode and hang each unit's tail on the input. The extracted wiring on iin fell from 26.0 to 9.5 fF and on rin from 37.3 to 13.5 fF, with 17.5 and 24.9 fF left on the DAC's side. The chain reached 2.09, 1.79, 1.92, 2.37 and 2.03 GHz at typ, slow_hot, slow_cold, fast_cold and slow_hot_bcs with 0.22 to 0.67 dB of TIA peaking (signoff sim, ac, extracted core), against 1.89 and 1.82 GHz at typ and slow_cold before. A lead of 18 um gave 1.80 GHz at slow_hot, but at full code (31 units on one side) its drop took the unit cells 30 mV into triode at the crossing fast_hot_low, where 14 um leaves them 19 mV out of it (floors deck of signoff sim at that crossing, run with every trim pin high).
+29. The second and third cells 1.5 times wider (xmn2 37.5 um, xmpd2 22.5 um, xmp3 80 um, xmnd3 18 um), which keeps their operating points. Chain 2.13, 1.82, 1.94, 2.41 and 2.08 GHz, TIA peaking 0.35 to 0.72 dB, margin 57.4 to 64.8 degrees, against 56.6 to 64.3 degrees after attempt 28.
+30. C_F at 2.6 um on attempt 29. 2.17, 1.86, 1.99, 2.45 and 2.10 GHz, with 0.95 dB of peaking and 55.9 degrees at fast_cold.
+31. C_F at 2.65 um. 2.16, 1.85, 1.98, 2.44 and 2.10 GHz, peaking at most 0.89 dB, 56.2 degrees at fast_cold, and an eye of 72.6 mV at slow_hot (signoff sim, eye).
+32. Both cells twice as wide. The wider xmn2 loads node a, and the chain stayed at 1.85 GHz at slow_hot with 1.07 and 1.08 dB of peaking at fast_cold and slow_hot_bcs.
+33. The input device at 56 um, the cascode at 18 um and the load 4.65 um wide, for the same drop. At C_F of 2.65 um the loop was better damped (0.52 dB, 59.5 degrees) but slower (1.77 GHz at slow_hot), and with C_F at 2.4 um it gave 1.82 GHz with 0.78 dB and 57.8 degrees.
+34. The input device at 40 um, the cascode at 14 um and the load 3.35 um wide. 1.92 GHz at slow_hot with 1.39 dB of peaking and 52.4 degrees at fast_cold, and with C_F at 3.0 um 1.85 GHz with 0.92 dB and 55.1 degrees.
+35. The second cell back at its first width beside the wider third cell. 1.83 GHz, 1.01 dB and 54.5 degrees at fast_cold. The second cell at twice its width gave 1.84 GHz, 0.96 dB and 56.6 degrees.
+36. The third cell at 1.25 times its first width (xmp3 66 um, xmnd3 15 um) with the second at 1.5 times. 1.83 GHz with peaking at most 0.77 dB and 57.3 degrees, and with C_F at 2.55 um 2.16, 1.85, 1.98, 2.44 and 2.10 GHz with at most 0.89 dB and 56.6 degrees. The third cell at its first width with C_F at 2.45 um peaked 1.09 dB at fast_cold.
+37. The cascode width on attempt 36. At 12 um the input device loses headroom at the slow corners and the chain fell to 1.77 GHz at slow_hot. At 20 um it reached 1.89 GHz there but peaked 1.12 dB at slow_hot_bcs, and C_F at 2.7 and 2.75 um brought that to 0.95 and 0.90 dB with 1.86 and 1.85 GHz and 57.1 and 57.5 degrees.
+38. The cascode at 18 um with C_F at 2.65 um, the sizes now in circuits/. 2.15, 1.86, 1.97, 2.42 and 2.12 GHz, TIA peaking 0.50 to 0.89 dB, margin 56.9 to 63.8 degrees and eye 68.4 to 118.9 mV over the five corners (signoff sim, ac, loop and eye).
+39. R_L1 at 7.5 um on attempt 38. 1.89 GHz at slow_hot, but 1.27 dB of peaking at slow_hot_bcs and 55.1 degrees at fast_cold, which C_F can only buy back along the same frontier.
+
+Attempts 29 to 39 ran the ac bench on the extracted core and the loop bench on the core's schematic. The loop bench adds the drawn wiring from constants in samlux/schematic.py, which still hold the earlier drawing (26.1 fF on the input and 8.4, 17.9 and 20.0 fF on a, b and out). A copy of the loop deck with this drawing's figures (9.5 fF on iin with 3.6 fF more on rin, and 11.0, 9.6, 20.3 and 20.6 fF on ca, a, b and out) read 58.3, 62.1, 60.6, 55.7 and 59.3 degrees at typ, slow_hot, slow_cold, fast_cold and slow_hot_bcs, 1.2 to 1.7 degrees under the bench. The constants must be brought to the present drawing.
+
+At the crossing fast_hot_low (ff, 1.14 V, 85 C, wcs) the chain read 1.30 GHz before the DAC leads. With the leads and the cells of attempt 38 it reads 1.62 GHz with 68.74 dBOhm and 0.07 dB of TIA peaking (signoff sim crossings/samlux.toml, ac, fast_hot_low). Node a still sits at 0.456 V there, and the cascode stays 217 mV under its V_dsat (operating point of the core's schematic, dark), because the load's drop at that corner's current and resistance leaves no room for two saturated devices. A shorter load would lift node a at every corner and cost loop gain where the bandwidth row is judged.
 
 Attempts on the gain stage and the follower
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
