@@ -57,7 +57,7 @@ A shunt-feedback TIA of transimpedance R_T and flat bandwidth f against an input
 
 The first revision used an inverter for the input stage (attempts 1 to 13 below). With tia_out held at 0.72 to 0.80 V, one half of each inverter cell carries under 5 uA at every corner, so each cell runs as a common-source device into a diode at about unity gain, and the loop gain comes from the input inverter alone. Its gain-bandwidth, read as the gain into node a times the pole at a, was 22.4 GHz at typ, 14.8 GHz at slow_hot and slow_hot_bcs, 11.5 GHz at slow_cold and 33.4 GHz at fast_cold (signoff sim, ac, input_db and input_pole_ghz), because the inverter's current falls from 721 uA at typ to 199 uA at slow_cold, where its two thresholds leave about 0.1 V of overdrive. That capped the TIA near 2.0 GHz at slow_hot and 1.76 GHz at slow_cold before the later poles and the Miller effect of the inverter's 35 fF of C_gd were counted, and the chain reached 1.16 to 1.55 GHz with the drawn core (signoff run of that revision).
 
-The cascoded NMOS input stage needs one threshold of headroom, so its current holds at slow and cold (0.92 mA at slow_cold), and its gain-bandwidth is about 21.6 GHz there (attempt 14). Its gain, about gm1 R_L1, is bounded by the drop that R_L1 may take: node a is the gate of the second cell's NMOS, 0.59 V at slow_hot and 0.67 V at slow_cold, which leaves 0.47 to 0.55 V across the load, and with the measured gm/I of about 8 per volt the stage gives 4.3 to 4.7 (12.6 to 13.6 dB, signoff run, ac, input_db). A larger load raised the gain but lowered the pole at a, so C_F had to grow and the chain stayed at 1.78 to 1.81 GHz at slow_hot (attempt 20). The later cells cannot be made faster within the current budget: the second cell's pole is 3.4 GHz at slow_hot with a gain of 1.4, and 30 to 40% more speed in every stage costs about as much more current, which would take fast_cold past 4 mA for each TIA. Three common-source stages with rppd loads, each about 9 GHz of gain-bandwidth, leave no margin at all (attempt 18). The gain stage's pole, 3.0 GHz at slow_hot, is the other half of the gap: with an ideal gain stage the TIA and the follower would reach only about 2.0 GHz there.
+The cascoded NMOS input stage needs one threshold of headroom, so its current holds at slow and cold (0.92 mA at slow_cold), and its gain-bandwidth is about 21.6 GHz there (attempt 14). Its gain, about gm1 R_L1, is bounded by the drop that R_L1 may take: node a is the gate of the second cell's NMOS, 0.59 V at slow_hot and 0.67 V at slow_cold, which leaves 0.47 to 0.55 V across the load, and with the measured gm/I of about 8 per volt the stage gives 4.3 to 4.7 (12.6 to 13.6 dB, signoff run, ac, input_db). A larger load raised the gain but lowered the pole at a, so C_F had to grow and the chain stayed at 1.78 to 1.81 GHz at slow_hot (attempt 20). The later cells cannot be made faster within the current budget: the second cell's pole is 4.1 GHz at slow_hot with a gain of 1.4 (signoff sim, ac, cell2_pole), and 30 to 40% more speed in every stage costs about as much more current, which would take fast_cold past 4 mA for each TIA. Three common-source stages with rppd loads, each about 9 GHz of gain-bandwidth, leave no margin at all (attempt 18). The gain stage's pole, 3.0 GHz at slow_hot, is the other half of the gap: with an ideal gain stage the TIA and the follower would reach only about 2.0 GHz there.
 
 Attempts on the TIA
 ~~~~~~~~~~~~~~~~~~~
