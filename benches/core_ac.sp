@@ -1,13 +1,14 @@
 * samlux_core transimpedance and bandwidth at tia_out, extracted core alone
 .include $ROOT/benches/lib/photodiode.spice
 .include $ROOT/benches/lib/trim_pins.spice
+.include $ROOT/circuits/bias.spice
 
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 
-* bench bias for the trim units, 40 uA into a diode of 52 unit fingers as in the bias block
-ibench vdd nbias dc 40u
-xmbias nbias nbias vss vss sg13_lv_nmos w=52u l=20u ng=52
+* the bias block's own trim reference on the bench current
+ibench vdd nbias dc 100u
+xbias nbias ncgm vdd vss bias
 
 * mid-scale code 10000 through 100 ohm of pad resistance
 xpins t4 t3 t2 t1 t0 vss trim_pins

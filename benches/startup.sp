@@ -12,7 +12,7 @@ xload outp outn termp termn vss output_load
 * live operating point, as every other bench starts
 op
 let live_ncgm = v(xdut.ncgm)
-let live_nbias = v(xdut.nbias)
+let live_nbias = v(ibias)
 let live_tia = v(xdut.tia_out)
 let live_ref = v(xdut.ref_out)
 let live_out = v(outp) - v(outn)
@@ -20,7 +20,7 @@ let startup_current_na = i(v.xdut.xbias.vstartup) * 1e9
 print live_ncgm live_nbias live_tia live_ref live_out
 print startup_current_na
 
-save v(xdut.ncgm) v(xdut.nbias) v(xdut.tia_out) v(xdut.ref_out) v(outp) v(outn) v(xdut.xbias.ncore)
+save v(xdut.ncgm) v(ibias) v(xdut.tia_out) v(xdut.ref_out) v(outp) v(outn) v(xdut.xbias.ncore)
 
 * a run cut short by this count ends before 1 us, and then counts as never settled
 stop after 20000
@@ -71,7 +71,7 @@ foreach case 1 2 3
   * one still outside at the end, or in a run that stopped early or an undecided held case,
   * never settled
   let error_ncgm = abs(v(xdut.ncgm) - op1.live_ncgm)
-  let error_nbias = abs(v(xdut.nbias) - op1.live_nbias)
+  let error_nbias = abs(v(ibias) - op1.live_nbias)
   let error_tia = abs(v(xdut.tia_out) - op1.live_tia)
   let error_ref = abs(v(xdut.ref_out) - op1.live_ref)
   let error_out = abs(v(outp) - v(outn) - op1.live_out)

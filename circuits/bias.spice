@@ -1,14 +1,13 @@
 * trim reference and constant-gm reference with its start-up
-.subckt bias ibias nbias ncgm vdd vss
+.subckt bias nbias ncgm vdd vss
 
 * trim reference, the bench current into fingers of the trim unit's own 1 um x 20 um
-* with no mirror between them, each unit carries 810 to 828 nA over the corners
+* with no mirror between them, so the bench pin is nbias itself; each unit carries 810 to
+* 828 nA over the corners
 * the count sets the trim step against the chain's dc gain; 124 leaves 82.8 mV of span at
 * slow_hot_bcs and a residual bound of 3.86 mV at fast_cold (signoff sim dac, every corner)
 .param trim_fingers = 124
-xmnb ibias ibias vss vss sg13_lv_nmos w={trim_fingers * 1u} l=20u ng={trim_fingers}
-* the bench current pin is nbias itself
-vnbias ibias nbias 0
+xmnb nbias nbias vss vss sg13_lv_nmos w={trim_fingers * 1u} l=20u ng={trim_fingers}
 
 * constant-gm core, k = 4 with r_s about 1 kohm sets 79 uA at typ and 46 uA at slow_cold
 * 2.5 um fingers at l = 0.2 um, the gain stage pair's own

@@ -1,8 +1,8 @@
 * samlux top level
 .subckt samlux iin outp outn trim4 trim3 trim2 trim1 trim0 ibias vdd vss
 
-xcore iin tia_out ref_out trim4 trim3 trim2 trim1 trim0 nbias vdd vss samlux_core
-xbias ibias nbias ncgm vdd vss bias
+xcore iin tia_out ref_out trim4 trim3 trim2 trim1 trim0 ibias vdd vss samlux_core
+xbias ibias ncgm vdd vss bias
 xgain tia_out ref_out gp gn ncgm vdd vss gain_stage
 xbufp gp outp ncgm vdd vss buffer
 xbufn gn outn ncgm vdd vss buffer

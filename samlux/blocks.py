@@ -125,7 +125,7 @@ def gain_stage_deck(header, netlist, root, inp_v, inn_v):
     lines = prologue("samlux model, gain stage loaded by the buffers", header, netlist)
     lines += [
         project_file(root, SUPPLY),
-        "xbias ibias nbias ncgm vdd vss bias",
+        "xbias ibias ncgm vdd vss bias",
         "xgain inp inn gp gn ncgm vdd vss gain_stage",
         "xbufp gp outp ncgm vdd vss buffer",
         "xbufn gn outn ncgm vdd vss buffer",
@@ -157,7 +157,7 @@ def buffer_deck(header, netlist, root, in_v):
     lines = prologue("samlux model, output buffers open", header, netlist)
     lines += [
         project_file(root, SUPPLY),
-        "xbias ibias nbias ncgm vdd vss bias",
+        "xbias ibias ncgm vdd vss bias",
         "xbufp inp outp ncgm vdd vss buffer",
         "xbufn inn outn ncgm vdd vss buffer",
         f"vinp inp vss dc {in_v:.6f} ac 0.5",
@@ -218,8 +218,8 @@ def dac_deck(header, netlist, root, input_v):
         f".include {circuits / 'trim_dac.spice'}",
         f".include {circuits / 'trim_unit.spice'}",
         project_file(root, SUPPLY),
-        "xbias ibias nbias ncgm vdd vss bias",
-        "xdac main replica t4 t3 t2 t1 t0 nbias vdd vss trim_dac",
+        "xbias ibias ncgm vdd vss bias",
+        "xdac main replica t4 t3 t2 t1 t0 ibias vdd vss trim_dac",
         f"vmain main vss dc {input_v:.6f}",
         f"vreplica replica vss dc {input_v:.6f}",
     ]

@@ -134,7 +134,7 @@ def unit_probe(root):
     renamed = re.sub(r"^\.ends trim_unit\b", ".ends trim_unit_probe", renamed, flags=re.MULTILINE | re.IGNORECASE)
     if renamed.lower().count("trim_unit_probe") != 2:
         raise TrimError(f"{UNIT} holds no single trim_unit subcircuit")
-    return [renamed, "xprobe probe probe vdd xdut.nbias vdd vss trim_unit_probe", "eprobe probe vss iin vss 1"]
+    return [renamed, "xprobe probe probe vdd ibias vdd vss trim_unit_probe", "eprobe probe vss iin vss 1"]
 
 
 def deck(header, netlist, root, probe=False):
