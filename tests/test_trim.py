@@ -590,7 +590,7 @@ def test_dac_deck_probes_one_unit(tmp_path):
     lines = text.splitlines()
     assert ".subckt trim_unit_probe main replica bit nbias vdd vss" in lines
     assert ".ends trim_unit_probe" in lines
-    assert "xprobe probe probe vdd xdut.nbias vdd vss trim_unit_probe" in lines
+    assert "xprobe probe probe vdd ibias vdd vss trim_unit_probe" in lines
     assert "eprobe probe vss iin vss 1" in lines
     index = lines.index(f"print offset_code_{trim.PROBE_CODE}")
     assert lines[index + 1:index + 3] == ["let unit_current = -i(eprobe)", "print unit_current"]
