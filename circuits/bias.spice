@@ -15,20 +15,20 @@ xmpup nbias pmir vdd vdd sg13_lv_pmos w=16u l=1u ng=4
 * 40 uA rather than 10 uA slews the unit gates, so nbias settles within 270 ns of the ramps
 xmnb nbias nbias vss vss sg13_lv_nmos w=52u l=20u ng=52
 
-* constant-gm core, k = 4 with r_s about 1 kohm sets 83 uA at typ and 49 uA at slow_cold
+* constant-gm core, k = 4 with r_s about 1 kohm sets 80 uA at typ and 45 uA at slow_cold
 * 2.5 um fingers at l = 0.2 um, the gain stage pair's own
 xm1 ncore ncore vss vss sg13_lv_nmos w=12.5u l=0.2u ng=5
 xm2a pcgm ncore src vss sg13_lv_nmos w=12.5u l=0.2u ng=5
 xm2b pcgm ncore src vss sg13_lv_nmos w=12.5u l=0.2u ng=5
 xm2c pcgm ncore src vss sg13_lv_nmos w=12.5u l=0.2u ng=5
 xm2d pcgm ncore src vss sg13_lv_nmos w=12.5u l=0.2u ng=5
-* 0.3 of the conductance of r_s in rhigh, whose negative temperature coefficient raises gm
-* at 85 C and lowers it at -40 C; in series with the rppd it narrowed the trim step's spread
-* between fast_cold and slow_hot_bcs by about 4%
+* 0.45 of the conductance of r_s in rhigh, whose negative temperature coefficient and wider
+* corner spread raise the gain at slow_hot_bcs, where r_f is lowest, and lower it at fast_cold;
+* 0.64 lost the eye at slow_cold, where the tail falls to 0.6 mA and the pair compresses a '1'
 * the two sit in parallel, because in series they left a singular matrix in some mismatch
 * samples of the trim bench at slow_hot and slow_cold
-xrs src vss vss rppd w=2u l=9.8u b=0
-xrh src vss vss rhigh w=1u l=2.3u b=0
+xrs src vss vss rppd w=2u l=13.7u b=0
+xrh src vss vss rhigh w=1u l=1.38u b=0
 xmp1 ncore pcgm vdd vdd sg13_lv_pmos w=16u l=0.5u
 xmp2 pcgm pcgm vdd vdd sg13_lv_pmos w=16u l=0.5u
 

@@ -1,15 +1,16 @@
 * nmos source follower driving one output line
 .subckt buffer in out ncgm vdd vss
 
-* follower at 2.6 mA at typ, 1/(gm + gmb) 43 ohm at typ and 54 ohm at slow_hot
-* l = 0.2 um for a lower threshold than at the minimum length, with a c_gs that the source bootstraps
-xmf vdd in src vss sg13_lv_nmos w=80u l=0.2u ng=16
+* follower at 2.6 mA at typ, 1/(gm + gmb) 35 ohm at typ and 41 ohm at slow_hot
+* minimum length, wide: less c_gd on the gain stage per ms than at l = 0.2 um, and v_gs still
+* 12 mV under the old 80 um at l = 0.2 um at typ, which the sink's floor at slow_hot_bcs needs
+xmf vdd in src vss sg13_lv_nmos w=140u l=0.13u ng=28
 
 * sink, 120 fingers of the 10 um low-vdsat diode in the bias block, 30 times the core current
 xms src ncgm vss vss sg13_lv_nmos w=1200u l=0.3u ng=120
 
 * series rppd, wide so that the follower sets most of the output resistance
-* s22 stays at -13.5 dB or better up to 2 GHz at every corner, fast_cold included
+* s22 -12.0 dB or better up to 2 GHz, worst at fast_cold near dc
 xrs src out vss rppd w=48u l=0.5u b=0
 
 * estimated wire load, source strap
