@@ -2,8 +2,8 @@
 .subckt buffer in out ncgm vdd vss
 
 * follower at 2.6 mA at typ, 1/(gm + gmb) 35 ohm at typ and 41 ohm at slow_hot
-* minimum length, wide: less c_gd on the gain stage per ms than at l = 0.2 um, and v_gs still
-* 12 mV under the old 80 um at l = 0.2 um at typ, which the sink's floor at slow_hot_bcs needs
+* minimum length, for less load on the gain stage than at l = 0.2 um; its v_gs at typ is still
+* 12 mV under that of the former 80 um at l = 0.2 um, which the sink's floor at slow_hot_bcs needs
 xmf vdd in src vss sg13_lv_nmos w=140u l=0.13u ng=28
 
 * sink, 120 fingers of the 10 um low-vdsat diode in the bias block, 30 times the core current

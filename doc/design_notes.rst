@@ -103,6 +103,12 @@ Attempts on the gain stage and the follower
 1. A scratch stand-in with the inputs driven at a 0.72 V common mode through 300 ohm, with the line and the far end. The pair at the constant-gm device's current density gave 7.8 dB at 2.6 GHz at typ and 6.4 to 8.7 dB over the corners. A tail mirror at l = 0.2 um lost 15 to 29% of its current to the difference in V_ds, so the diode and the sinks moved to l = 0.3 um. The sinks at l = 0.5 um took the follower's pole from 14.7 to 8.1 GHz.
 2. Two random searches over pair, follower, sink and load sizes (100 points each, fixed seeds, five corners). No point with every floor at 20 mV or more and S22 at -11 dB or better reached 9 dB at 5 GHz. The stage's gain-bandwidth stayed near 6 GHz at slow_hot, set by the follower's 33 fF of C_gd and its bootstrapped C_gs. PMOS bleeds had no V_sd left on a '1' (102 mV under the supply at slow_hot, 23 mV at slow_cold) and were dropped, and with them the negative-capacitance cell, whose current the output common mode had no room for.
 3. Pair, tail and loads scaled 1.5, 2 and 3 times. The stage's pole rose to 4.35, 4.67 and 5.68 GHz at typ, but the wider pair loads tia_out, and the TIA's peaking at slow_hot_bcs rose to 0.76 and 1.23 dB at 1.5 and 2 times while the margin fell to 55.0 degrees. 1.25 times (97.5 um) is kept.
+4. The follower at 120 um and l = 0.13 um in place of 80 um at l = 0.2 um, on the stage and core of that time. The follower's loss into the line fell from 8.27 to 7.09 dB at slow_hot_bcs and the chain rose to 68.40, 67.92, 67.31, 68.88 and 65.91 dBOhm with the bandwidth held within 0.02 GHz (1.69 GHz at slow_hot), the sink's floor at slow_hot_bcs stayed thin (12.7 mV against 9.2 mV), and S22 was -12.4 dB at worst, at fast_cold near DC (ngspice on the ac bench's deck with the blocks replaced, and signoff sim, s22). At l = 0.2 um the same width kept 47.5 mV of floor but lost 0.07 GHz at slow_hot, since its C_gd and C_gs load the gain stage's output. 140 um at l = 0.13 um gave 66.14 dBOhm at slow_hot_bcs and 1.67 GHz at slow_hot.
+5. The RC degeneration of the scratch study on the stage of that time: each source into the shared tail through 26 ohm of rppd (20 by 1.7 um), about 51 ohm between the sources, with 2.41 pF of cap_cmim (40 by 40 um) across them, and the 120 um follower at l = 0.13 um. The stage fell to 7.28, 6.61, 6.41, 8.03 and 6.53 dB with its pole at 3.4 to 4.4 GHz, and the chain gave 2.07, 1.83, 1.98, 2.22 and 2.05 GHz at 66.61, 66.29, 65.75, 66.89 and 64.24 dBOhm. The eye rose to 68.1, 64.5 and 66.2 mV at slow_hot, slow_cold and slow_hot_bcs, the floors were at least 30.5 mV, and the step 4.37 to 6.33 mV with a span of 68.3 mV at slow_hot_bcs (signoff sim, ac, eye, floors and dac, extracted core). Against the follower alone (attempt 4) the zero buys 0.14 GHz at slow_hot for 1.8 dB of the stage's DC gain, which the sinks' floor does not let R_L win back.
+6. The same RC degeneration on the present core and follower. The chain gave 2.03, 1.80, 1.93, 2.17 and 2.03 GHz at 66.61, 66.34, 65.45, 66.87 and 64.55 dBOhm, with the stage at 6.06 to 7.87 dB. The eye was 66.6, 59.7 and 67.3 mV at slow_hot, slow_cold and slow_hot_bcs, the floors at least 38.0 mV, and the step 4.43 to 6.25 mV with a span of 69.2 mV at slow_hot_bcs (signoff sim, ac, eye, floors and dac, extracted core). The eye at slow_cold misses 60 mV, and the transimpedance misses 66 dBOhm at slow_cold and slow_hot_bcs.
+7. The tail at 80 fingers with R_L at 5.5 um, with 0.64 of R_S in rhigh and the 140 um follower: 1.75 GHz at slow_hot for 65.47 and 65.63 dBOhm at slow_cold and slow_hot_bcs (ngspice on the ac bench's deck with the blocks replaced). Like the RC zero, it trades the DC gain for the stage's pole at 0.08 to 0.11 GHz per dB.
+
+The follower of 140 um at l = 0.13 um is kept with 0.45 of R_S in rhigh, because the transimpedance and the trim span then hold at every corner (see Transimpedance at slow_hot_bcs). It lowers the gain stage's pole at slow_hot from 3.00 to 2.74 GHz and raises the follower's from 7.07 to 8.04 GHz, and the chain at slow_hot loses 0.02 GHz (1.67 GHz). S22 is -12.0 dB at worst, at fast_cold near DC, the input noise at most 0.331 uA at slow_hot_bcs and the power 15.4 mW at typ (signoff sim, ac, s22, noise and eye, extracted core). The RC zero is not kept, because every point of it that added bandwidth at slow_hot took the transimpedance at slow_cold or slow_hot_bcs under 66 dBOhm.
 
 First cut short of the specification
 ------------------------------------
@@ -178,13 +184,70 @@ With 50 uA drawn out of iin, tia_out rises about 0.1 V, and the third cell's PMO
 Transimpedance at slow_hot_bcs
 ------------------------------
 
-The transimpedance row holds at four corners and misses at slow_hot_bcs, where the bcs rppd puts R_F about 10% under typical and the gain stage's gm R_L is at its lowest (the constant-gm core's gm R_S is 1.00 there against 1.31 at fast_cold, see Trim step wider than its window). Three attempts are recorded.
+The transimpedance row held at four corners and missed at slow_hot_bcs (64.72 dBOhm), where the bcs rppd puts R_F about 10% under typical and the gain stage's gm R_L is near its lowest. The gain stage gave 7.97 to 10.02 dB over the five corners (signoff sim, ac, extracted core), because the constant-gm core's gm R_S runs from 0.94 at slow_hot_bcs to 1.21 at fast_cold (xm1's gm times R_S at the ac bench's operating point) and R_S mixes rhigh into rppd. Six attempts are recorded. The fourth to sixth aim at a gain that holds over the corners and give the gain stage, the chain, the eye at the slow corners, the floors and the trim step at all five corners (signoff sim, ac, eye, floors and dac, extracted core), in the order typ, slow_hot, slow_cold, fast_cold, slow_hot_bcs.
 
 1. R_F and R_lift 13% longer on the inverter TIA (9.3 and 28.3 um), with the unit fingers raised to 59 to hold the trim step. 66.12 dBOhm at slow_hot_bcs, but the chain fell from 1.55 to 1.39 GHz there and from 1.28 to 1.12 GHz at fast_cold, and the fast_cold eye, the only one then met, fell from 60.2 to 51.8 mV (signoff sim, ac and eye, extracted core).
 2. The same with C_F 14% smaller to win the bandwidth back. 66.13 dBOhm, but 1.07 GHz and a 19.5 mV eye at slow_hot (signoff sim, ac and eye).
 3. R_F 15% longer on the cascoded TIA (attempt 24 above). 65.9 dBOhm at slow_hot_bcs, and the eye at the slow corners fell from 57 to 50 mV.
+4. R_S all rppd (2 by 6.9 um), so that R_L / R_S holds. The gain stage gave 9.21, 8.35, 8.43, 10.13 and 7.91 dB, a spread of 2.22 dB against 2.05 dB before, since what is left is the core's own gm R_S (0.96 to 1.20). The chain gave 67.76, 66.97, 67.30, 68.42 and 64.33 dBOhm at 1.91, 1.69, 1.83, 2.04 and 1.93 GHz, the eye 63.4, 67.5 and 59.9 mV at slow_hot, slow_cold and slow_hot_bcs, the floors 97.9, 28.1, 144.8, 183.2 and 31.4 mV, and the step 4.90 to 7.91 mV with a span of 77.0 mV at slow_hot_bcs. A core of two fingers a device and one of ten, each with an rppd R_S, left the stage's spread at 2.17 and 2.29 dB (ngspice on the ac bench's deck with the blocks replaced).
+5. Source degeneration by a ratio: each source into the shared tail through 51 ohm of rppd (10 by 1.7 um), about 100 ohm between the sources, which for the differential signal is the split tail joined by R_S and keeps the one tail that the floors bench reads, with R_L raised to 10.5 um to win the gain back. The stage held within 1.38 dB (8.51, 7.89, 7.95, 9.19 and 7.81 dB), but the chain fell to 66.80, 66.21, 66.47, 67.27 and 63.96 dBOhm at 1.68, 1.52, 1.59, 1.79 and 1.77 GHz, the eye to 49.2, 52.6 and 48.5 mV and the floors to 34.2, -35.2, 114.4, 119.6 and -60.9 mV. The step was 4.70 to 7.07 mV with a span of 73.8 mV at slow_hot_bcs. The pair's gm/I is about 11.5 per volt at slow_hot_bcs and R_L may drop about 0.25 V there, so gm R_L cannot pass about 3, and each unit of gm R_S / 2 is paid for in gain or in the sinks' floor.
+6. 0.64 of R_S's conductance in rhigh (rppd 2 by 22.9 um, rhigh 1 by 0.99 um), which trades the stage's spread against R_F's. rhigh's negative temperature coefficient and wider corner spread raise the gain at slow_hot_bcs and lower it at the cold corners. The stage gave 8.64, 7.89, 7.02, 9.52 and 8.25 dB, the chain 67.02, 66.36, 65.32, 67.64 and 64.77 dBOhm at 1.91, 1.69, 1.82, 2.04 and 1.93 GHz, and the eye 59.4, 52.9 and 62.7 mV, because at slow_cold the tail falls to about 0.6 mA and the pair compresses a full-scale '1'. The floors were 140.8, 62.5, 220.9, 212.1 and 6.2 mV, and the step 5.07 to 7.42 mV with a span of 79.6 mV at slow_hot_bcs.
 
-Each dB at slow_hot_bcs costs about 10% of bandwidth at every corner, and the eye row, met at every corner now, would be lost first. The row stays listed with its figure.
+No attempt held the stage's gain over the corners within the headroom that the follower sinks have at slow_hot_bcs. The design now puts 0.45 of R_S's conductance in rhigh (rppd 2 by 13.7 um, rhigh 1 by 1.38 um) and takes a 140 um follower at l = 0.13 um (see Attempts on the gain stage and the follower), whose lower output resistance recovers about 1.4 dB of the line's loss at slow_hot_bcs.
+
+.. list-table:: Present design at the five corners (signoff sim, extracted core)
+   :header-rows: 1
+
+   * - Corner
+     - gain stage (dB)
+     - tz (dBOhm)
+     - bw (GHz)
+     - eye (mV)
+     - floors (mV)
+     - step (mV)
+     - span (mV)
+   * - typ
+     - 8.90
+     - 68.37
+     - 1.87
+     - 99.0
+     - 127.7
+     - 6.95 to 7.18
+     - 110.0
+   * - slow_hot
+     - 8.10
+     - 67.95
+     - 1.67
+     - 69.5
+     - 55.6
+     - 6.48 to 6.68
+     - 102.5
+   * - slow_cold
+     - 7.55
+     - 66.94
+     - 1.78
+     - 61.4
+     - 182.1
+     - 5.85 to 6.40
+     - 96.2
+   * - fast_cold
+     - 9.82
+     - 68.82
+     - 1.98
+     - 117.8
+     - 206.5
+     - 7.51 to 7.83
+     - 119.6
+   * - slow_hot_bcs
+     - 8.28
+     - 66.23
+     - 1.91
+     - 72.8
+     - 19.7
+     - 5.34 to 5.44
+     - 83.8
+
+The transimpedance then holds 66 dBOhm at every corner and the trim span 80 mV, with the step at 5.34 to 7.83 mV, 1.47 to 1 against 1.55 to 1 before. The bandwidth at slow_hot falls from 1.69 to 1.67 GHz. The eye at slow_cold, the lowest of the five, is what limits a larger share of rhigh (attempt 6).
 
 Coupling of the far end
 -----------------------
@@ -226,6 +289,8 @@ The trim step is 2 I_u Z_DC, with I_u mirrored from the bench's fixed 100 uA (no
 3. rppd and rhigh in parallel (0.3 of R_S's conductance in rhigh) and R_L of 7.1 um, the sizes now in circuits/. With the inverter TIA and 52 unit fingers the step was 5.22 to 7.98 mV, the span at least 82.0 mV and the offset after trim at most 3.79 mV over 20 samples (signoff run, dac and trim).
 
 The cascoded TIA has 16 dB of DC loop gain where the inverter TIA had 23 dB, which lowers the step at slow_hot_bcs more than at fast_cold. With it, 50 unit fingers gave a span of 82.3 mV at slow_hot_bcs and 4.03 mV after trim in one fast_cold sample, 51 gave 80.8 mV and 3.97 mV on one run and 4.10 mV in one fast_cold sample on the next, after the core was redrawn, and 52 give 79.3 mV and 3.97 mV (signoff sim and signoff run, dac and trim). The residual of a successive-approximation trim is half the local step, and the fast_cold step (7.82 mV at 52 fingers) already sits at twice the 4 mV limit, while the span at slow_hot_bcs needs a step of at least 5.16 mV. The 1.52 to 1 spread leaves no unit current for both. 52 fingers keep the residual, which is what a receiver sees, and the span, short by 0.7 mV at slow_hot_bcs while the largest offset before trim over the 100 samples is 15.0 mV, stays listed in signoff/pending with the window.
+
+With 0.45 of R_S's conductance in rhigh and the 140 um follower (see Transimpedance at slow_hot_bcs), the step runs from 5.34 mV at slow_hot_bcs to 7.83 mV at fast_cold, 1.47 to 1, and the span is 83.8 mV at slow_hot_bcs (signoff sim, dac, extracted core). The offset after trim is at most 3.69 mV at fast_cold and 2.50 mV at slow_hot_bcs over 20 samples each (signoff sim, trim, extracted core).
 
 Error model against the transistors
 -----------------------------------
