@@ -2,14 +2,14 @@
 .subckt bias nbias ncgm vdd vss
 
 * trim reference, the bench current into fingers of the trim unit's own 1 um x 20 um
-* with no mirror between them, so the bench pin is nbias itself; each unit carries 810 to
-* 828 nA over the corners
-* the count sets the trim step against the chain's dc gain; 124 leaves 82.8 mV of span at
-* slow_hot_bcs and a residual bound of 3.86 mV at fast_cold (signoff sim dac, every corner)
-.param trim_fingers = 124
+* with no mirror between them, so the bench pin is nbias itself; each unit carries 785 to
+* 803 nA over the corners
+* the count sets the trim step against the chain's dc gain; 128 leaves 86.4 mV of span at
+* slow_hot_bcs and a residual bound of 3.76 mV at fast_cold (signoff sim dac, every corner)
+.param trim_fingers = 128
 xmnb nbias nbias vss vss sg13_lv_nmos w={trim_fingers * 1u} l=20u ng={trim_fingers}
 
-* constant-gm core, k = 4 with r_s about 1 kohm
+* constant-gm core, k = 4 with r_s about 0.9 kohm
 * 2.5 um fingers at l = 0.2 um, the gain stage pair's own
 xm1 ncore ncore vss vss sg13_lv_nmos w=12.5u l=0.2u ng=5
 xm2a pcgm ncore src vss sg13_lv_nmos w=12.5u l=0.2u ng=5
@@ -21,8 +21,10 @@ xm2d pcgm ncore src vss sg13_lv_nmos w=12.5u l=0.2u ng=5
 * 0.64 lost the eye at slow_cold, where the tail falls to 0.6 mA and the pair compresses a '1'
 * the two sit in parallel, because in series they left a singular matrix in some mismatch
 * samples of the trim bench at slow_hot and slow_cold
-xrs src vss vss rppd w=2u l=13.7u b=0
-xrh src vss vss rhigh w=1u l=1.38u b=0
+* both 5% shorter than at 13.7 and 1.38 um, for more core current and 3.3 mV more eye at
+* slow_cold, where the '1' level compresses; the follower sink keeps 13 mV at slow_hot_bcs
+xrs src vss vss rppd w=2u l=13.0u b=0
+xrh src vss vss rhigh w=1u l=1.31u b=0
 xmp1 ncore pcgm vdd vdd sg13_lv_pmos w=16u l=0.5u
 xmp2 pcgm pcgm vdd vdd sg13_lv_pmos w=16u l=0.5u
 
