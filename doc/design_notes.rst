@@ -6,9 +6,9 @@ Each note records a design failure met while the front end was built, with its c
 Bandwidth of the three-stage chain
 ----------------------------------
 
-The front end as now built holds the eye, the peaking, the phase margin, the noise, the residual offset, the output match, the power, the start-up and every DC floor at the five corners, but its bandwidth reaches 2 GHz only at typ, fast_cold and slow_hot_bcs, and its transimpedance and trim span miss at slow_hot_bcs (see Transimpedance at slow_hot_bcs and Trim step wider than its window). The figures below are from ``signoff sim`` of the ac, eye and loop benches on this revision, with the extracted core in the ac and eye benches.
+The front end as now built holds the eye, the transimpedance, the peaking, the phase margin, the noise, the residual offset, the trim span, the output match, the power, the start-up and every DC floor at the five corners, but its bandwidth misses 2 GHz at slow_hot and slow_cold. The figures below are from the signoff run of this revision (``signoff run signoff/samlux.toml -j 8``), with the extracted core in the ac and eye benches and the core's schematic with the extracted wiring in the loop bench.
 
-.. list-table:: Chain figures at the five corners (signoff sim, extracted core)
+.. list-table:: Chain figures at the five corners (signoff run, extracted core)
    :header-rows: 1
 
    * - Corner
@@ -18,37 +18,37 @@ The front end as now built holds the eye, the peaking, the phase margin, the noi
      - TIA peaking (dB)
      - margin (deg)
    * - typ
-     - 67.54
-     - 2.15
-     - 106.2
-     - 0.76
-     - 59.7
+     - 68.35
+     - 2.11
+     - 114.8
+     - 0.73
+     - 59.4
    * - slow_hot
-     - 66.79
-     - 1.86
-     - 72.4
-     - 0.60
-     - 63.8
+     - 67.65
+     - 1.83
+     - 77.5
+     - 0.57
+     - 63.0
    * - slow_cold
-     - 66.63
-     - 1.97
-     - 68.4
-     - 0.50
-     - 62.2
+     - 66.52
+     - 1.91
+     - 63.6
+     - 0.46
+     - 61.7
    * - fast_cold
-     - 68.23
-     - 2.42
-     - 118.9
-     - 0.80
+     - 69.05
+     - 2.37
+     - 130.7
+     - 0.77
      - 56.9
    * - slow_hot_bcs
-     - 64.71
-     - 2.12
-     - 71.4
-     - 0.89
-     - 60.9
+     - 66.65
+     - 2.10
+     - 88.1
+     - 0.87
+     - 60.3
 
-The TIA's own response, loaded by the gain stage, reaches 2.20 GHz at slow_hot and 2.43 to 2.89 GHz at the other corners (signoff sim, ac, tia_bw_ghz). The gain stage adds 8.0 to 10.0 dB with its pole at 2.84 to 3.58 GHz, and the follower into the line loses 6.9 to 8.3 dB with its pole at 6.9 to 9.9 GHz (signoff sim, ac, gain_stage_db, buffer_line_db and their poles). The chain therefore keeps 0.81 to 0.86 of the TIA's bandwidth, and 2 GHz at slow_hot needs a TIA of about 2.4 GHz there.
+The TIA's own response, loaded by the gain stage, reaches 2.20 GHz at slow_hot and 2.43 to 2.89 GHz at the other corners (signoff run, ac, tia_bw_ghz). The gain stage adds 7.5 to 9.8 dB with its pole at 2.47 to 3.35 GHz, and the follower into the line loses 5.9 to 7.6 dB with its pole at 7.5 to 10.5 GHz (signoff run, ac, gain_stage_db, buffer_line_db and their poles). The chain therefore keeps 0.79 to 0.86 of the TIA's bandwidth, and 2 GHz at slow_hot needs a TIA of about 2.4 GHz there. The wider follower that holds the transimpedance at slow_hot_bcs (see Attempts on the gain stage and the follower) lowers the gain stage's pole, so the chain at slow_hot reads 1.83 GHz where the core's attempt 38 alone gave 1.86 GHz.
 
 Limit of the TIA
 ~~~~~~~~~~~~~~~~
@@ -110,7 +110,7 @@ The plan named NMOS common-source cells with rppd loads inside the loop as a lev
 38. The cascode at 18 um with C_F at 2.65 um, the sizes now in circuits/. 2.15, 1.86, 1.97, 2.42 and 2.12 GHz, TIA peaking 0.50 to 0.89 dB, margin 56.9 to 63.8 degrees and eye 68.4 to 118.9 mV over the five corners (signoff sim, ac, loop and eye).
 39. R_L1 at 7.5 um on attempt 38. 1.89 GHz at slow_hot, but 1.27 dB of peaking at slow_hot_bcs and 55.1 degrees at fast_cold, which C_F can only buy back along the same frontier.
 
-Attempts 29 to 39 ran the ac bench on the extracted core and the loop bench on the core's schematic. The loop bench adds the drawn wiring from constants in samlux/schematic.py, which still hold the earlier drawing (26.1 fF on the input and 8.4, 17.9 and 20.0 fF on a, b and out). A copy of the loop deck with this drawing's figures (9.5 fF on iin with 3.6 fF more on rin, and 11.0, 9.6, 20.3 and 20.6 fF on ca, a, b and out) read 58.3, 62.1, 60.6, 55.7 and 59.3 degrees at typ, slow_hot, slow_cold, fast_cold and slow_hot_bcs, 1.2 to 1.7 degrees under the bench. The constants must be brought to the present drawing.
+Attempts 29 to 39 ran the ac bench on the extracted core and the loop bench on the core's schematic with wiring constants of the earlier drawing (26.1 fF on the input and 8.4, 17.9 and 20.0 fF on a, b and out, all to ground). The loop bench now takes each TIA's wiring and the couplings between its nodes from the extracted core (see Loop wiring from the extraction), and reads 56.9 to 63.0 degrees over the five corners (signoff run, loop).
 
 At the crossing fast_hot_low (ff, 1.14 V, 85 C, wcs) the chain read 1.30 GHz before the DAC leads. With the leads and the cells of attempt 38 it reads 1.62 GHz with 68.74 dBOhm and 0.07 dB of TIA peaking (signoff sim crossings/samlux.toml, ac, fast_hot_low). Node a still sits at 0.456 V there, and the cascode stays 217 mV under its V_dsat (operating point of the core's schematic, dark), because the load's drop at that corner's current and resistance leaves no room for two saturated devices. A shorter load would lift node a at every corner and cost loop gain where the bandwidth row is judged.
 
@@ -167,12 +167,12 @@ The TIA alone gives 60.9 dBOhm at 1.94 GHz at typical (signoff run, ac, tia_bw_g
 Trim unit current a third short
 -------------------------------
 
-The first trim DAC drew 0.33 uA a unit where 0.625 uA was planned, so its step was 1.72 mV and its span 27 mV at typical (signoff sim, dac). The 1 um wide unit cells copied a 16 um wide diode, and the 100 uA to 10 uA mirror copied a 10 um device with a 1 um one, so narrow-width effects took about a third of the current. Every copy in the bias block is now built from fingers of the same width as the device that it copies (ng on the wide device). The first cut then took 40 uA over 32 unit fingers, 1.25 uA, for a step of 6.5 mV at typical, and the revised chain, with its higher DC transimpedance, takes 40 uA over 52 fingers (see Trim step wider than its window). Even with equal widths the chain of three mirrors ran its devices at unequal V_ds, and the unit carried 766.4 nA at slow_hot_bcs, 808.1 nA at typ and 858.9 nA at fast_cold (signoff sim dac with the unit probe on the revision before, run base_dac_probe). The bench current now flows straight into 124 fingers of the unit's own 1 um by 20 um device, with no PMOS turn-around, and the unit carries 810 to 828 nA over the five corners (see Trim step wider than its window).
+The first trim DAC drew 0.33 uA a unit where 0.625 uA was planned, so its step was 1.72 mV and its span 27 mV at typical (signoff sim, dac). The 1 um wide unit cells copied a 16 um wide diode, and the 100 uA to 10 uA mirror copied a 10 um device with a 1 um one, so narrow-width effects took about a third of the current. Every copy in the bias block is now built from fingers of the same width as the device that it copies (ng on the wide device). The first cut then took 40 uA over 32 unit fingers, 1.25 uA, for a step of 6.5 mV at typical, and the revised chain, with its higher DC transimpedance, took 40 uA over 52 fingers (see Trim step and its window). Even with equal widths the chain of three mirrors ran its devices at unequal V_ds, and the unit carried 766.4 nA at slow_hot_bcs, 808.1 nA at typ and 858.9 nA at fast_cold (signoff sim dac with the unit probe on the revision before). The bench current now flows straight into 128 fingers of the unit's own 1 um by 20 um device, with no PMOS turn-around, and the unit carries 785 to 803 nA over the five corners (signoff run, dac, unit_current_na).
 
 Trim reference slow to charge at power-up
 -----------------------------------------
 
-With 10 uA into the trim reference, both outputs took 571 ns to settle at slow_hot (signoff run, startup), against the 500 ns limit. The 39 gates of 1 um by 20 um on nbias, about 5.5 pF, slewed from 10 uA and reached their value only after 800 ns. The reference current was raised to 40 uA into the unit fingers, and the slowest node of the first cut then settled in 329 ns at slow_cold. With the whole 100 uA now charging nbias, about 156 gates of 1 um by 20 um (the 124 reference fingers, the 31 units and the start-up's copy), nbias settles within 170 ns of the ramps at slow_hot and slow_hot_bcs and stays the slowest node (signoff sim startup, every corner, run design_final2).
+With 10 uA into the trim reference, both outputs took 571 ns to settle at slow_hot (signoff run, startup), against the 500 ns limit. The 39 gates of 1 um by 20 um on nbias, about 5.5 pF, slewed from 10 uA and reached their value only after 800 ns. The reference current was raised to 40 uA into the unit fingers, and the slowest node of the first cut then settled in 329 ns at slow_cold. With the whole 100 uA now charging nbias, about 156 gates of 1 um by 20 um (the 124 reference fingers, the 31 units and the start-up's copy), nbias settles within 171 ns of the ramps at slow_hot and slow_hot_bcs and stays the slowest node (signoff sim startup, every corner, run design_final2).
 
 Trim search stopped by a split result line
 ------------------------------------------
@@ -213,7 +213,7 @@ The transimpedance row held at four corners and missed at slow_hot_bcs (64.72 dB
 
 No attempt held the stage's gain over the corners within the headroom that the follower sinks have at slow_hot_bcs. The design now puts 0.45 of R_S's conductance in rhigh (rppd 2 by 13.7 um, rhigh 1 by 1.38 um) and takes a 140 um follower at l = 0.13 um (see Attempts on the gain stage and the follower), whose lower output resistance recovers about 1.4 dB of the line's loss at slow_hot_bcs.
 
-.. list-table:: Present design at the five corners (signoff sim, extracted core)
+.. list-table:: The chosen stage on the core of that time, before the DAC leads and the wider cells (signoff sim, extracted core)
    :header-rows: 1
 
    * - Corner
@@ -265,7 +265,9 @@ No attempt held the stage's gain over the corners within the headroom that the f
      - 5.34 to 5.44
      - 83.8
 
-The transimpedance then holds 66 dBOhm at every corner and the trim span 80 mV, with the step at 5.34 to 7.83 mV, 1.47 to 1 against 1.55 to 1 before. The bandwidth at slow_hot falls from 1.69 to 1.67 GHz. The eye at slow_cold, the lowest of the five, is what limits a larger share of rhigh (attempt 6).
+The transimpedance then held 66 dBOhm at every corner and the trim span 80 mV, with the step at 5.34 to 7.83 mV, 1.47 to 1 against 1.55 to 1 before. The bandwidth at slow_hot fell from 1.69 to 1.67 GHz. The eye at slow_cold, the lowest of the five, is what limits a larger share of rhigh (attempt 6).
+
+With the redrawn core (attempts 27 to 38 of the TIA), the switched start-up and the constant-gm resistors 5% shorter (see Eye margin at slow_cold), the signoff run of this revision gives 66.52 to 69.05 dBOhm, the lowest at slow_cold, and the row is met at every corner. The gain stage still spreads from 7.51 dB at slow_cold to 9.82 dB at fast_cold (signoff run, ac, gain_stage_db).
 
 Coupling of the far end
 -----------------------
@@ -275,13 +277,13 @@ The first far end coupled the lines through 300 pF, chosen so that the capacitor
 Start-up device that no corner needs
 ------------------------------------
 
-In the first cut, a copy of the netlist without the constant-gm reference's start-up transistor stayed in its zero-current state at slow_cold, so the startup row caught the planted fault tests/faults/no_startup_device.patch there. The revised reference uses l = 0.2 um devices, and the same copy left its zero-current state at every corner, even under a 5 us supply ramp, and settled in 148 to 260 ns as the intact circuit did, so the signoff run of that revision reported the fault as not caught. Two things hid it. The bench started every node at zero under a supply ramp, and the ramp itself couples the core out of its zero-current state. The start-up device, a 0.2 um by 1 um NMOS with its gate on the bench current's diode, never turned off and raised the core current by 4.8% at typ, 5.4% at fast_cold and 3.3% at slow_hot_bcs (operating points of the dac decks of runs base_dac_probe and dac_final, run with ngspice outside signoff).
+In the first cut, a copy of the netlist without the constant-gm reference's start-up transistor stayed in its zero-current state at slow_cold, so the startup row caught the planted fault tests/faults/no_startup_device.patch there. The revised reference uses l = 0.2 um devices, and the same copy left its zero-current state at every corner, even under a 5 us supply ramp, and settled in 148 to 260 ns as the intact circuit did, so the signoff run of that revision reported the fault as not caught. Two things hid it. The bench started every node at zero under a supply ramp, and the ramp itself couples the core out of its zero-current state. The start-up device, a 0.2 um by 1 um NMOS with its gate on the bench current's diode, never turned off and raised the core current by 4.8% at typ, 5.4% at fast_cold and 3.3% at slow_hot_bcs (operating points of the dac bench's decks before and after the change, run with ngspice outside signoff).
 
-The startup bench now has a third case. The supply and the bias current are up from the start, the core's diode node (ncore) is held at zero by an initial condition, and the core is released at the first time point. Every transient stops after 20,000 time points (a 1 us run takes about 5,000), and a run cut short, like a node still outside 1 mV of its live value at 1 us, counts as never settled, which puts its settling at the full run. The held case also checks that ncore starts below 10 mV, and a held case that does not start there counts as never settled, so a hold that no longer reaches the core cannot let a missing start-up pass. A scratch copy of the bench without the hold read 1000 ns at slow_cold (signoff sim startup, run guard_noic_sc).
+The startup bench now has a third case. The supply and the bias current are up from the start, the core's diode node (ncore) is held at zero by an initial condition, and the core is released at the first time point. Every transient stops after 20,000 time points (a 1 us run takes about 5,000), and a run cut short, like a node still outside 1 mV of its live value at 1 us, counts as never settled, which puts its settling at the full run. The held case also checks that ncore starts below 10 mV, and a held case that does not start there counts as never settled, so a hold that no longer reaches the core cannot let a missing start-up pass. A scratch copy of the bench without the hold read 1000 ns at slow_cold (signoff sim startup on that copy).
 
-The start-up is now a switch. xmstart pulls the PMOS diode (pcgm) down while its gate, kick, is high. A PMOS copy of one unit's share of the bench current (xmdown, xmpd, xmpup, 0.83 to 0.86 uA) pulls kick up, and xmsense, one 2.5 um finger of the core's diode, pulls it down with a fifth of the core current. In the live state kick sits at 3.3 to 6.0 mV and the core carries 79.4 uA at typ and 46.1 uA at slow_cold (operating point of the startup decks su124, run with ngspice outside signoff). The bench reads the start-up current through a 0 V monitor in its source. The fault patch removes the whole start-up and leaves the monitor, so that the faulted copy is judged on its settling and not on a missing device.
+The start-up is now a switch. xmstart pulls the PMOS diode (pcgm) down while its gate, kick, is high. A PMOS copy of one unit's share of the bench current (xmdown, xmpd, xmpup, 0.83 to 0.86 uA) pulls kick up, and xmsense, one 2.5 um finger of the core's diode, pulls it down with a fifth of the core current. In the live state kick sits at 3.3 to 6.0 mV and the core carries 79.4 uA at typ and 46.1 uA at slow_cold (operating point of the startup bench's deck, run with ngspice outside signoff). The bench reads the start-up current through a 0 V monitor in its source. The fault patch removes the whole start-up and leaves the monitor, so that the faulted copy is judged on its settling and not on a missing device.
 
-.. list-table:: Startup row with the switched start-up and with the planted fault (signoff sim startup, runs design_final2 and fault_final2)
+.. list-table:: Startup row with the switched start-up and with the planted fault (signoff sim startup at every corner, on the design and on a patched copy, with 124 trim fingers)
    :header-rows: 1
 
    * - Corner
@@ -329,14 +331,14 @@ The start-up is now a switch. xmstart pulls the PMOS diode (pcgm) down while its
 
 The faulted copy leaves its zero-current state on its own leakage only at the two hot corners, after about 740 ns, and never within the run at the other three, so the startup row catches the fault at every corner. Its two ramped cases still settle in 98 to 168 ns, as the intact circuit's do. The first version of the new bench set each case's release time with let before the transient, and the transient's new plot hid the vector, so every run was voided on an invalid expression. The release time is now held in a control variable.
 
-With the always-on current gone, the gain stage's tail and the followers, which copy the core current, carry less. The eye read 58.99 mV at slow_cold, where the revision before read 62.39 mV, and 60.67 mV at slow_hot and 60.95 mV at slow_hot_bcs (signoff sim eye, runs n124_eye and base_eye_slow_cold), so the eye row misses at slow_cold. The start-up is not the place to mend this. On a scratch copy, xrs at 9.3 um in place of 9.8 um gave 61.13 mV at slow_cold (signoff sim eye, run rs93_eye_slow_cold), and the core's own sizing is left to its owner.
+With the always-on current gone, the gain stage's tail and the followers, which copy the core current, carry less. The eye read 58.99 mV at slow_cold, where the revision before read 62.39 mV, and 60.67 mV at slow_hot and 60.95 mV at slow_hot_bcs (signoff sim eye), so the eye row missed at slow_cold. The constant-gm resistors were then shortened, which restores the core current (see Eye margin at slow_cold). The signoff run of this revision gives 100.9 to 170.9 ns of settling over the five corners, and its fault check finds the planted fault caught.
 
 A second circuit fault, tests/faults/one_finger_sink_diode.patch, draws the low-V_dsat diode of the bias block as one finger instead of four, so the tail and the sinks copy four times the core current, and the floors row catches it (-159 mV at typ, signoff sim, floors, on the faulted copy).
 
 Start-up judged on a far end that no receiver has
 --------------------------------------------------
 
-The first startup bench settled in 172 to 329 ns only because the termination's centre tap went to ground through about 30 ohm, which charged the coupling capacitors quickly. The far end now biases its centre tap at half the supply through about 1 kOhm, as a receiver input would, and the bench judges settling on the front end's own nodes (ncgm, nbias, tia_out, ref_out) and on the differential output, in both orders of supply and bias current, so the common-mode charging of the coupling capacitors through the tap no longer counts. The slowest node is nbias, which settled within 268 ns of the ramps at slow_hot with the mirror chain (signoff run, startup) and within 170 ns with the bench current straight into the reference fingers (signoff sim startup, run design_final2).
+The first startup bench settled in 172 to 329 ns only because the termination's centre tap went to ground through about 30 ohm, which charged the coupling capacitors quickly. The far end now biases its centre tap at half the supply through about 1 kOhm, as a receiver input would, and the bench judges settling on the front end's own nodes (ncgm, nbias, tia_out, ref_out) and on the differential output, in both orders of supply and bias current, so the common-mode charging of the coupling capacitors through the tap no longer counts. The slowest node is nbias, which settled within 268 ns of the ramps at slow_hot with the mirror chain (signoff run, startup) and within 171 ns with the bench current straight into the reference fingers (signoff run, startup).
 
 Operating point of the eye bench
 --------------------------------
@@ -353,20 +355,20 @@ Loop margin read without the inner wiring
 
 The drawn core carries 16.8 fF of wiring on node a and 19.5 fF on node b of each TIA, where the schematic had estimated 4 fF each. The loop bench cannot open the extracted core, so it runs on the core's schematic, and a first version added the drawn wiring only at the TIA's input and output. A scratch copy of that run with the inner wiring added read 55.9 degrees at slow_hot_bcs where the bench read 60.0 degrees (signoff sim, loop, slow_hot_bcs, and ngspice on the copied deck). The loop bench now takes an opened TIA generated from the amplifier's own netlist with the drawn wiring on every node (benches/lib/tia_open.spice, written by samlux/schematic.py), and read 55.9 degrees there with the inverter TIA of that revision. The wiring figures in samlux/schematic.py follow the drawn core and are typed from its extraction, so they must be read again after the layout changes.
 
-Trim step wider than its window
--------------------------------
+Trim step and its window
+------------------------
 
-The trim step is 2 I_u Z_DC, with I_u copied from the bench's fixed 100 uA (now 100 uA over 124 unit fingers, 0.81 uA). Z_DC is R_F times the gain stage's gm R_L times the follower's loss, and the gain stage's gm R_L follows the constant-gm core's gm R_S, which runs from 1.00 at slow_hot_bcs to 1.31 at fast_cold for every ratio, width and length of the core tried (K of 2, 4 and 8, 5 to 25 um, 0.2 to 1 um), because in weak and moderate inversion gm R_S is about ln K / n and carries the slope factor n of the corner. With R_F's own spread, the step ran from 5.05 mV at slow_hot_bcs to 7.82 mV at fast_cold through the mirror chain (signoff run, dac), 1.55 to 1 against the 1.36 that the 5.3 to 7.2 mV window allows, and runs from 5.27 to 7.36 mV, 1.40 to 1, with the reference fingers on the bench current (signoff sim dac, run dac_final). Four attempts are recorded.
+The trim step is 2 I_u Z_DC, with I_u copied from the bench's fixed 100 uA (now 100 uA over 128 unit fingers, 0.79 uA). Z_DC is R_F times the gain stage's gm R_L times the follower's loss, and the gain stage's gm R_L follows the constant-gm core's gm R_S, which runs from 1.00 at slow_hot_bcs to 1.31 at fast_cold for every ratio, width and length of the core tried (K of 2, 4 and 8, 5 to 25 um, 0.2 to 1 um), because in weak and moderate inversion gm R_S is about ln K / n and carries the slope factor n of the corner. With R_F's own spread, the step ran from 5.05 mV at slow_hot_bcs to 7.82 mV at fast_cold through the mirror chain (signoff run, dac), 1.55 to 1 against the 1.36 that the 5.3 to 7.2 mV window allows, and ran from 5.27 to 7.36 mV, 1.40 to 1, with the reference fingers on the bench current (signoff sim dac). Five attempts are recorded.
 
 1. 32 unit fingers (1.25 uA) with the first chain's gain stage (77.5 um pair, 1 mA tail, 450 ohm loads) gave 9.85 to 11.93 mV, and 45 fingers gave 5.28 to 8.53 mV with 4.11 mV after trim at fast_cold (signoff sim, dac and trim).
 2. rhigh, whose temperature coefficient is negative, for a fifth of R_S in series with the rppd improved the ratio of the fast_cold step to the slow_hot_bcs span by about 4%. rsil in series with R_L did better (7.78 mV at fast_cold against an 83.8 mV span at slow_hot_bcs), but the dac bench failed at slow_hot on a singular matrix, and the series rppd and rhigh failed some trim samples the same way.
 3. rppd and rhigh in parallel (0.3 of R_S's conductance in rhigh) and R_L of 7.1 um, the sizes now in circuits/. With the inverter TIA and 52 unit fingers the step was 5.22 to 7.98 mV, the span at least 82.0 mV and the offset after trim at most 3.79 mV over 20 samples (signoff run, dac and trim).
 
-The cascoded TIA has 16 dB of DC loop gain where the inverter TIA had 23 dB, which lowers the step at slow_hot_bcs more than at fast_cold. With it, 50 unit fingers gave a span of 82.3 mV at slow_hot_bcs and 4.03 mV after trim in one fast_cold sample, 51 gave 80.8 mV and 3.97 mV on one run and 4.10 mV in one fast_cold sample on the next, after the core was redrawn, and 52 gave 79.3 mV and 3.97 mV (signoff sim and signoff run, dac and trim). Part of that spread came from the mirror chain, whose devices ran at unequal V_ds, so the unit carried 12% more at fast_cold than at slow_hot_bcs, and at 52 fingers the residual bound defined below was 4.11 mV at fast_cold (run base_dac_probe).
+The cascoded TIA has 16 dB of DC loop gain where the inverter TIA had 23 dB, which lowers the step at slow_hot_bcs more than at fast_cold. With it, 50 unit fingers gave a span of 82.3 mV at slow_hot_bcs and 4.03 mV after trim in one fast_cold sample, 51 gave 80.8 mV and 3.97 mV on one run and 4.10 mV in one fast_cold sample on the next, after the core was redrawn, and 52 gave 79.3 mV and 3.97 mV (signoff sim and signoff run, dac and trim). Part of that spread came from the mirror chain, whose devices ran at unequal V_ds, so the unit carried 12% more at fast_cold than at slow_hot_bcs, and at 52 fingers the residual bound defined below was 4.11 mV at fast_cold (signoff sim dac with the bound added to the bench).
 
-4. The bench current straight into fingers of the unit's own 1 um by 20 um device, with the PMOS turn-around removed and nbias on the diode's gate. The unit carries 810 to 828 nA over the corners, which the dac bench reads from a lone trim unit on the core's nbias with both outputs at the main TIA input's level (unit_current_na). 125 fingers gave a span of 82.17 mV at slow_hot_bcs and a residual bound of 3.83 mV at fast_cold (signoff sim dac, runs n125_dac), and 124 fingers give the figures below.
+4. The bench current straight into fingers of the unit's own 1 um by 20 um device, with the PMOS turn-around removed and nbias on the diode's gate. The unit carries 810 to 828 nA over the corners, which the dac bench reads from a lone trim unit on the core's nbias with both outputs at the main TIA input's level (unit_current_na). 125 fingers gave a span of 82.17 mV at slow_hot_bcs and a residual bound of 3.83 mV at fast_cold (signoff sim dac), and 124 fingers gave 82.81 mV and 3.86 mV, with at most 3.60 mV after trim at fast_cold (signoff sim dac and trim, every corner).
 
-The dac bench judges the residual by a bound as well as by the 20 samples of the trim bench. A monotonic DAC trimmed by the search leaves at most half of the step at its crossing, and the bound adds the DNL, the largest departure of a step from the mean step, for the mismatch that moves a step away from its nominal size. Both the span and the bound scale with the unit current, so 124 fingers is the count that leaves about equal margin to both limits (3.5% in span, 3.5% in bound). The 10% aims, 88 mV of span and 3.6 mV of bound, would need 116 and 133 fingers and cannot both be met while the step spreads 1.40 to 1. The count is the one parameter trim_fingers in circuits/bias.spice, and it must be chosen again when the chain's DC gain changes.
+The dac bench judges the residual by a bound as well as by the 20 samples of the trim bench. A monotonic DAC trimmed by the search leaves at most half of the step at its crossing, and the bound adds the DNL, the largest departure of a step from the mean step, for the mismatch that moves a step away from its nominal size. Both the span and the bound scale with the unit current, so the count is chosen to leave about equal margin to both limits. The count is the one parameter trim_fingers in circuits/bias.spice, and it must be chosen again when the chain's DC gain changes.
 
 .. list-table:: Trim DAC at 124 fingers (signoff sim dac, run dac_final, and signoff sim trim over 20 samples, run n124_trim)
    :header-rows: 1
@@ -420,9 +422,53 @@ The dac bench judges the residual by a bound as well as by the 20 samples of the
      - 2.77
      - 2.49
 
-The span and the residual are now met at every corner. The step still lies outside the 5.3 to 7.2 mV window at slow_hot_bcs and fast_cold, which stays listed in signoff/pending.
+5. 128 fingers on the chain of this revision, whose gain stage, follower and constant-gm resistors changed (see Transimpedance at slow_hot_bcs and Eye margin at slow_cold). The figures below are from the signoff run. The span keeps 8% over its limit at slow_hot_bcs and the bound 6% under its limit at fast_cold, and the step, 5.49 to 7.20 mV, now lies inside the 5.3 to 7.2 mV window, with 0.003 mV to spare at fast_cold. The 10% aims on the offset after trim (3.6 mV) and the span are not both in reach while the step spreads 1.31 to 1.
 
-With 0.45 of R_S's conductance in rhigh and the 140 um follower (see Transimpedance at slow_hot_bcs), the step runs from 5.34 mV at slow_hot_bcs to 7.83 mV at fast_cold, 1.47 to 1, and the span is 83.8 mV at slow_hot_bcs (signoff sim, dac, extracted core). The offset after trim is at most 3.69 mV at fast_cold and 2.50 mV at slow_hot_bcs over 20 samples each (signoff sim, trim, extracted core).
+.. list-table:: Trim DAC at 128 fingers (signoff run, dac and trim over 20 samples)
+   :header-rows: 1
+
+   * - Corner
+     - unit (nA)
+     - step min (mV)
+     - step max (mV)
+     - span (mV)
+     - bound (mV)
+     - after trim, worst (mV)
+   * - typ
+     - 795.2
+     - 6.75
+     - 6.98
+     - 106.96
+     - 3.64
+     - 3.20
+   * - slow_hot
+     - 786.9
+     - 6.58
+     - 6.83
+     - 104.50
+     - 3.58
+     - 3.27
+   * - slow_cold
+     - 785.4
+     - 5.92
+     - 6.56
+     - 98.21
+     - 3.70
+     - 3.42
+   * - fast_cold
+     - 803.0
+     - 6.94
+     - 7.20
+     - 110.14
+     - 3.76
+     - 3.67
+   * - slow_hot_bcs
+     - 787.1
+     - 5.49
+     - 5.63
+     - 86.45
+     - 2.90
+     - 2.60
 
 Error model against the transistors
 -----------------------------------
