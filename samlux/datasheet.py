@@ -152,6 +152,8 @@ MODEL_ROWS = [
     ("TIA R_F (kOhm)", "tia_r_f_kohm"),
     ("TIA C_F (fF)", "tia_c_f_ff"),
     ("TIA input node C_T (fF)", "tia_c_t_ff"),
+    ("TIA trim DAC side behind its lead (fF)", "tia_c_dac_ff"),
+    ("TIA lead to the trim DAC (kOhm)", "tia_r_lead_kohm"),
     ("TIA open-loop gain", "tia_open_loop_gain"),
     ("gain stage gain", "gain_stage_gain"),
     ("buffer open-circuit gain", "buffer_gain"),

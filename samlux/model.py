@@ -17,11 +17,16 @@ NOISE_START_HZ = 1e6
 NOISE_STOP_HZ = 2e9
 FIT_START_HZ = 10e6
 FIT_STOP_HZ = 10e9
+INPUT_FIT_STOP_HZ = 5e9
+INPUT_FIT_RMS = 0.1
 GRID = np.logspace(6, np.log10(40e9), 1201)
 
 TIA_POLES = 3
 GAIN_STAGE_POLES = 2
 TRIM_CODES = 32
+
+# an input with no dac behind a lead, and parameter files from before the lead, hold zeros here
+ZERO_ALLOWED = ("c_dac", "r_lead")
 
 
 class ModelError(Exception):
@@ -38,6 +43,8 @@ class Tia:
     g_t: float           # input node to ground: lift resistor, photodiode and leakage
     c_t: float           # input node to ground: photodiode, input devices and wiring
     r_o: float           # amplifier's open-loop output resistance
+    c_dac: float = 0.0   # trim dac's switches and wiring, behind the lead
+    r_lead: float = 0.0  # rppd lead from the input to the trim dac
 
 
 @dataclass
@@ -117,7 +124,8 @@ def feedback_admittance(tia, s):
 
 
 def input_admittance(tia, s):
-    return tia.g_t + s * tia.c_t
+    # the dac's side drops out above 1 / (2 pi r_lead c_dac)
+    return tia.g_t + s * tia.c_t + s * tia.c_dac / (1 + s * tia.r_lead * tia.c_dac)
 
 
 def tia_transimpedance(tia, s):
@@ -219,7 +227,8 @@ def noise_densities(parameters, frequency):
     thermal = 4 * BOLTZMANN * noise.temperature_k
     tia = np.abs(tia_transimpedance(parameters.tia, s)) ** 2
     resistor_f = thermal / parameters.tia.r_f * tia
-    input_conductance = thermal * parameters.tia.g_t * tia
+    # g_t and the lead, from the real part of the input admittance
+    input_conductance = thermal * input_admittance(parameters.tia, s).real * tia
     main = measured("tia_main")
     return {
         "tia_main_rf": resistor_f * after_tia,
@@ -334,6 +343,42 @@ def fit_poles(frequency, response, count, sign, zero=False):
     return fitted
 
 
+def fit_input_admittance(frequency, admittance):
+    # g_t from the lowest point, then c_t and the dac's branch by least squares on the relative
+    # error, real and imaginary parts alike
+    g_t = float(admittance[0].real)
+    band = (frequency >= FIT_START_HZ) & (frequency <= INPUT_FIT_STOP_HZ)
+    if np.count_nonzero(band) < 8:
+        raise ModelError("too few points in the input admittance's fitting band")
+    omega = 2 * math.pi * frequency[band]
+    measured = admittance[band] - g_t
+    if not np.all(np.isfinite(measured)) or np.any(measured == 0):
+        raise ModelError("the input admittance is not finite and nonzero over its fitting band")
+
+    # start from the capacitance at either end of the band, the dac's share changing over near
+    # the band's geometric middle
+    low = float(measured[0].imag / omega[0])
+    high = float(measured[-1].imag / omega[-1])
+    middle = math.sqrt(omega[0] * omega[-1])
+    share = max(low - high, 0.1 * abs(low))
+    start = np.array([abs(high), share, 1 / (middle * share)])
+
+    def residuals(scale):
+        c_t, c_dac, r_lead = scale * start
+        shape = 1j * omega * c_t + 1j * omega * c_dac / (1 + 1j * omega * r_lead * c_dac)
+        error = (shape - measured) / np.abs(measured)
+        return np.concatenate([error.real, error.imag])
+
+    solution = least_squares(residuals, np.ones(3), bounds=(0, np.inf))
+    if not solution.success:
+        raise ModelError(f"input admittance fit failed: {solution.message}")
+    rms = float(np.sqrt(np.mean(solution.fun ** 2)))
+    if rms > INPUT_FIT_RMS:
+        raise ModelError(f"input admittance fit is off by {100 * rms:.1f}% rms")
+    c_t, c_dac, r_lead = (float(value) for value in solution.x * start)
+    return {"g_t": g_t, "c_t": c_t, "c_dac": c_dac, "r_lead": r_lead}
+
+
 def at(frequency, values, hertz):
     return values[int(np.argmin(np.abs(np.log(frequency / hertz))))]
 
@@ -351,11 +396,8 @@ def tia_parameters(results):
 
     # the input node in place, by kcl with a unit current drawn out of it
     admittance = (-1 - (v_in - v_out) * feedback) / v_in
-    g_t = admittance[0].real
-    c_t = at(frequency, admittance.imag / (2 * math.pi * frequency), MIDBAND_HZ)
-
     tia = Tia(**fit_poles(frequency, v_out / v_in, TIA_POLES, -1, zero=True),
-              r_f=r_f, c_f=c_f, g_t=g_t, c_t=c_t, r_o=0.0)
+              r_f=r_f, c_f=c_f, r_o=0.0, **fit_input_admittance(frequency, admittance))
 
     # open-loop output resistance from the replica's closed-loop one at dc
     replica = results["replica_output"]
@@ -464,7 +506,8 @@ def noise_parameters(results, temperature):
 def check_positive(block, values):
     for name, value in values.items():
         numbers = value if isinstance(value, list) else [value]
-        if not numbers or not all(math.isfinite(number) and number > 0 for number in numbers):
+        allowed = [number > 0 or (number == 0 and name in ZERO_ALLOWED) for number in numbers]
+        if not numbers or not all(math.isfinite(number) for number in numbers) or not all(allowed):
             raise ModelError(f"{block}: {name} is {value}")
 
 
@@ -525,6 +568,8 @@ def report(parameters, model, transistors):
         "tia_r_f_kohm": parameters.tia.r_f / 1e3,
         "tia_c_f_ff": parameters.tia.c_f * 1e15,
         "tia_c_t_ff": parameters.tia.c_t * 1e15,
+        "tia_c_dac_ff": parameters.tia.c_dac * 1e15,
+        "tia_r_lead_kohm": parameters.tia.r_lead / 1e3,
         "tia_open_loop_gain": parameters.tia.gain,
         "gain_stage_gain": parameters.gain_stage.gain,
         "buffer_gain": parameters.buffer.gain,

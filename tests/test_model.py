@@ -180,6 +180,73 @@ def test_tia_parameters_come_back_from_its_own_response():
     assert found.r_o == pytest.approx(130.0, rel=1e-3)
 
 
+def test_tia_parameters_separate_the_dac_from_the_input_node():
+    known = ideal_tia(gain=7.2, poles_hz=[2.3e9, 6e9, 9e9], zero_hz=14e9, r_f=2.3e3, c_f=12e-15,
+                      g_t=7e-5, c_t=260e-15, c_dac=95e-15, r_lead=4.2e3, r_o=130.0)
+    found = model.tia_parameters(synthetic_tia_results(known))
+    assert found.c_t == pytest.approx(260e-15, rel=1e-3)
+    assert found.c_dac == pytest.approx(95e-15, rel=1e-3)
+    assert found.r_lead == pytest.approx(4.2e3, rel=1e-3)
+    assert found.r_o == pytest.approx(130.0, rel=1e-3)
+
+
+def input_node(frequency, **values):
+    return model.input_admittance(ideal_tia(**values), 2j * math.pi * frequency)
+
+
+def test_input_fit_recovers_the_dac_behind_its_lead():
+    frequency = np.logspace(6, math.log10(40e9), 185)
+    admittance = input_node(frequency, g_t=7e-5, c_t=260e-15, c_dac=95e-15, r_lead=4.2e3)
+    found = model.fit_input_admittance(frequency, admittance)
+    assert found["g_t"] == pytest.approx(7e-5, rel=1e-3)
+    assert found["c_t"] == pytest.approx(260e-15, rel=1e-3)
+    assert found["c_dac"] == pytest.approx(95e-15, rel=1e-3)
+    assert found["r_lead"] == pytest.approx(4.2e3, rel=1e-3)
+
+
+def test_input_without_the_dac_branch_is_a_plain_capacitor():
+    frequency = np.logspace(6, math.log10(40e9), 185)
+    s = 2j * math.pi * frequency
+    plain = ideal_tia(g_t=7e-5, c_t=345e-15)
+    assert model.input_admittance(plain, s) == pytest.approx(7e-5 + s * 345e-15, rel=1e-12)
+    found = model.fit_input_admittance(frequency, model.input_admittance(plain, s))
+    assert found["c_t"] == pytest.approx(345e-15, rel=1e-3)
+    assert found["c_dac"] < 1e-3 * found["c_t"]
+
+
+def test_parameters_written_before_the_dac_branch_still_load():
+    parameters = model.load_parameters(CASES / "model_parameters_typ.json")
+    assert parameters.tia.c_dac == 0
+    s = np.array([2j * math.pi * 1e9])
+    expected = parameters.tia.g_t + s * parameters.tia.c_t
+    assert model.input_admittance(parameters.tia, s) == pytest.approx(expected, rel=1e-12)
+
+
+def scrambled(admittance):
+    values = admittance.copy()
+    values[::2] = values[::2] * 3
+    return values
+
+
+@pytest.mark.parametrize("garble", [
+    scrambled,
+    lambda admittance: admittance.real - 1j * admittance.imag,
+    lambda admittance: np.where(np.arange(len(admittance)) == 90, np.nan, admittance),
+    lambda admittance: admittance[0].real + 0 * admittance,
+])
+def test_input_fit_that_cannot_match_fails(garble):
+    frequency = np.logspace(6, math.log10(40e9), 185)
+    admittance = input_node(frequency, g_t=7e-5, c_t=260e-15, c_dac=95e-15, r_lead=4.2e3)
+    with pytest.raises(model.ModelError):
+        model.fit_input_admittance(frequency, garble(admittance))
+
+
+def test_input_fit_needs_points_in_its_band():
+    frequency = np.logspace(6, 7.1, 40)
+    with pytest.raises(model.ModelError):
+        model.fit_input_admittance(frequency, input_node(frequency))
+
+
 # worst corner
 
 @pytest.mark.parametrize("order", [["slow_hot", "fast_cold"], ["fast_cold", "slow_hot"]])
