@@ -436,6 +436,18 @@ The model (samlux/model.py) takes every parameter from block runs of the model b
 
 With these the model meets the model_agreement row at 2.3 to 5.4% over the five corners, its midband transimpedance lies within 0.11 dB of the transistors', and its input noise within 3.1% (signoff run, model). The model reads the bandwidth 3.3 to 6.6% high at every corner. At typ the error is spread over the blocks: each block's model put in place of its measured response in the composed chain raises the bandwidth by 1.6% (TIA), 1.4% (replica pull) and 1.0% (buffer and line), and the gain stage's lowers it by 0.4% (composition of the block runs of the model bench at typ).
 
+5. After the core was redrawn, an rppd lead (0.5 by 14 um, about 7 kOhm) joins each TIA input, iin and rin, to the trim DAC. The DAC's switches and wiring load the input at low frequency, but the lead isolates them above a few hundred MHz. C_T was still read from the input admittance at 100 MHz, where the DAC's side counts in full, and came to 355 fF at typ. The model's bandwidth then read about 9.5% low, and the signoff run gave 9.67% at typ and 9.87% at fast_cold against the 10% limit (7.82, 1.42 and 7.10% at slow_hot, slow_cold and slow_hot_bcs). The input admittance is now G_T + s C_T + s C_DAC / (1 + s R_lead C_DAC), the DAC's side (C_DAC) behind a lumped lead (R_lead), and C_T, C_DAC and R_lead are fitted by least squares to the relative error of its real and imaginary parts from 10 MHz to 5 GHz. A fit whose rms error exceeds 10% stops the bench. The fits are within 1.6 to 3.6% rms. R_lead comes out under the drawn 7 kOhm because one lumped resistor stands for the distributed lead and its own capacitance. The lead's thermal noise is counted with G_T's, from the real part of the admittance, and the model's input noise lies within 1.7% of the transistors'. The model now meets the model_agreement row at 3.7 to 6.2% and again reads the bandwidth high, by 4.4 to 6.8%, with its transimpedance within 0.11 dB (signoff sim, model, every corner).
+
+   ============  =================  ===============  =====================  =================  =======================  ========  ==========  =============
+   Corner        TZ x BW error (%)  BW, model (GHz)  BW, transistors (GHz)  TZ, model (dBOhm)  TZ, transistors (dBOhm)  C_T (fF)  C_DAC (fF)  R_lead (kOhm)
+   ============  =================  ===============  =====================  =================  =======================  ========  ==========  =============
+   typ           5.45               2.246            2.115                  68.29              68.35                    263.4     101.3       4.16
+   slow_hot      5.11               1.938            1.829                  67.58              67.65                    254.0     81.6        5.43
+   slow_cold     3.84               2.008            1.910                  66.41              66.52                    246.3     53.4        2.87
+   fast_cold     6.20               2.530            2.369                  69.00              69.05                    274.5     116.5       2.56
+   slow_hot_bcs  3.72               2.195            2.102                  66.59              66.65                    252.3     67.7        4.19
+   ============  =================  ===============  =====================  =================  =======================  ========  ==========  =============
+
 Long eyes above the transistors at the slow corners
 ---------------------------------------------------
 
