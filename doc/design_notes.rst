@@ -473,14 +473,14 @@ The dac bench judges the residual by a bound as well as by the 20 samples of the
 Error model against the transistors
 -----------------------------------
 
-The model (samlux/model.py) takes every parameter from block runs of the model bench at the corner, and the bench compares its transimpedance-bandwidth product with the whole chain's in the same command. Its first versions missed for four reasons, each found by composing the measured block responses of one model bench run at typ and comparing them with the chain run of the same bench.
+The model (samlux/model.py) takes every parameter from block runs of the model bench at the corner, and the bench compares its transimpedance-bandwidth product with the whole chain's in the same command. Its versions missed for the five reasons below. The first four were found by composing the measured block responses of one model bench run at typ and comparing them with the chain run of the same bench.
 
 1. The buffer was first characterised as one follower driven alone. Its gain then fell from 0.78 at DC to about 0.55 between 0.5 and 2 GHz, because the sink's gate node ncgm, shared with the other follower and the tail, followed the output through the sink's C_gd. In the chain the two followers move in antiphase and ncgm stays still. The composed chain read 2167 ohm where the transistors gave 2399 ohm at 100 MHz. Both followers are now driven in antiphase, which gives 0.78 at DC and 0.76 at 1 GHz, and the buffer, line and far end composed from their block runs match the chain's own ratio of termination to gain stage output within 0.1% up to 3 GHz.
 2. The buffer's output impedance was first taken as half the differential figure, although the bench drives half a unit current into each output, so the difference is already a side's impedance. The model read 69.8 dBOhm against 67.6 dBOhm.
 3. Three real poles could not fit the TIA's open loop in place. The fit ended with three equal poles at 4.37 GHz and a residual of 0.080 (rms of the log error), because the measured loop loses 10% of its gain by 1 GHz with 43 degrees of lag, more lag than poles give for that loss. A right-half-plane zero, which the cells' C_gd feeding forward produces, brought the residual to 0.004 (poles at 2.27, 7.73 and 7.73 GHz, zero at 13.8 GHz), and the model TIA's bandwidth to 2.26 GHz against 2.31 GHz in place.
 4. The gain stage sees tia_out minus ref_out, and ref_out is not still. The pair's tail couples the main output's swing into the replica's output, whose closed-loop impedance rises to about 157 ohm near 2 GHz. ref_out then carries 17% of tia_out at 2 GHz, and the difference is 0.93 of tia_out there. Without this the model read 2.02 GHz against 1.91 GHz at typ (4.9% on the product). The model now takes the coupling capacitance and its pole from the gain stage's inputs, one held while the other is driven, and the replica's output impedance as the amplifier's own output resistance, with the gain stage's input capacitance across it, divided by one plus the model's loop gain. That gives 0.95 at 2 GHz and 2.3% on the product at typ.
 
-With these the model meets the model_agreement row at 2.3 to 5.4% over the five corners, its midband transimpedance lies within 0.11 dB of the transistors', and its input noise within 3.1% (signoff run, model). The model reads the bandwidth 3.3 to 6.6% high at every corner. At typ the error is spread over the blocks: each block's model put in place of its measured response in the composed chain raises the bandwidth by 1.6% (TIA), 1.4% (replica pull) and 1.0% (buffer and line), and the gain stage's lowers it by 0.4% (composition of the block runs of the model bench at typ).
+With these four the model met the model_agreement row at 2.3 to 5.4% over the five corners on the revision before the DAC leads, its midband transimpedance within 0.11 dB of the transistors' and its input noise within 3.1% (signoff run of that revision, model), and it read the bandwidth 3.3 to 6.6% high at every corner. At typ the error was spread over the blocks: each block's model put in place of its measured response in the composed chain raised the bandwidth by 1.6% (TIA), 1.4% (replica pull) and 1.0% (buffer and line), and the gain stage's lowered it by 0.4% (composition of the block runs of the model bench at typ).
 
 5. After the core was redrawn, an rppd lead (0.5 by 14 um, about 7 kOhm) joins each TIA input, iin and rin, to the trim DAC. The DAC's switches and wiring load the input at low frequency, but the lead isolates them above a few hundred MHz. C_T was still read from the input admittance at 100 MHz, where the DAC's side counts in full, and came to 355 fF at typ. The model's bandwidth then read about 9.5% low, and the signoff run gave 9.67% at typ and 9.87% at fast_cold against the 10% limit (7.82, 1.42 and 7.10% at slow_hot, slow_cold and slow_hot_bcs). The input admittance is now G_T + s C_T + s C_DAC / (1 + s R_lead C_DAC), the DAC's side (C_DAC) behind a lumped lead (R_lead), and C_T, C_DAC and R_lead are fitted by least squares to the relative error of its real and imaginary parts from 10 MHz to 5 GHz. A fit whose rms error exceeds 10% stops the bench. The fits are within 1.6 to 3.6% rms. R_lead comes out under the drawn 7 kOhm because one lumped resistor stands for the distributed lead and its own capacitance. The lead's thermal noise is counted with G_T's, from the real part of the admittance, and the model's input noise lies within 1.7% of the transistors'. The model now meets the model_agreement row at 3.7 to 6.2% and again reads the bandwidth high, by 4.4 to 6.8%, with its transimpedance within 0.11 dB (signoff sim, model, every corner).
 
