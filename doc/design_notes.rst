@@ -197,7 +197,7 @@ With 1 nF coupling capacitors and a 1 kOhm bias resistor on the termination's ce
 Third cell out of saturation on a '1'
 -------------------------------------
 
-With 50 uA drawn out of iin, tia_out rises about 0.1 V, and the third cell's PMOS, xmp3, comes 84 mV into triode at slow_hot, 97 mV at slow_cold and 83 mV at slow_hot_bcs, where it keeps 60 to 253 mV of V_ds above V_dsat in the dark at every corner (operating point of the core's schematic, V_ds minus vdss, read once outside CI). The cascode xmc1, whose gate is on vdd, sits 82 mV under its V_dsat at typ and 164 mV at fast_cold in the dark. The floors row judges current sources and sinks only, so neither shows there. Both compress the large signal rather than break the bias, and the eye row, which judges the '1' level at every corner in transient, holds. A wider xmp3 was tried on the inverter TIA (attempts 11 and 13) and cost phase margin, and a divider-biased cascode gate cost bandwidth (attempt 21).
+With 50 uA drawn out of iin, tia_out rises about 0.1 V, and the third cell's PMOS, xmp3, comes 86 mV into triode at slow_hot, 100 mV at slow_cold and 84 mV at slow_hot_bcs, while it keeps 59 to 255 mV of V_ds above V_dsat in the dark. The cascode xmc1, whose gate is on vdd, sits 87 mV under its V_dsat at typ and 168 mV at fast_cold in the dark, and 30 and 119 mV under it with 50 uA drawn. The floors bench prints both beside the sources and sinks that its row judges (signal_third_cell_mv and signal_cascode_mv, dark and lit, signoff run, floors), but the row does not judge them, because they compress the large signal rather than break the bias. The eye row judges the '1' level at every corner in transient and holds. A wider xmp3 was tried on the inverter TIA (attempts 11 and 13) and cost phase margin, a divider-biased cascode gate cost bandwidth (attempt 21), and a lift lowered to keep xmp3 saturated costs bandwidth too. The compression's cost in eye is given in Eye margin at slow_cold.
 
 Transimpedance at slow_hot_bcs
 ------------------------------
@@ -272,7 +272,9 @@ With the redrawn core (attempts 27 to 38 of the TIA), the switched start-up and 
 Coupling of the far end
 -----------------------
 
-The first far end coupled the lines through 300 pF, chosen so that the capacitors charged within about 0.25 us through the 30 ohm centre tap. With the tap now at half the supply through about 1 kOhm and start-up judged on the front end's own nodes, that reason is gone, and 300 pF left a PRBS7 run of seven bits to droop about 6% against the 100 ohm loop (tau about 30 ns). The coupling is now 1 nF (tau about 100 ns, under 2% of droop), as a receiver with its termination behind the coupling would have. With the cascoded TIA and C_F at 3.1 um, the eye at the three slow corners read 58.4 to 58.8 mV with 300 pF and 60.2 to 60.6 mV with 1 nF (signoff sim, eye, schematic with estimated wiring).
+The first far end coupled the lines through 300 pF, chosen so that the capacitors charged within about 0.25 us through the 30 ohm centre tap. With the tap at half the supply through about 1 kOhm and start-up judged on the front end's own nodes, that reason was gone, and 300 pF left a PRBS7 run of seven bits to droop about 6% against the 100 ohm loop (tau about 30 ns). The coupling was raised to 1 nF (tau about 100 ns, under 2% of droop), drawn as an 816 by 816 um cap_cmim a side, which no receiver die can afford, and the eye row at slow_cold then passed on it alone (62.4 mV, against 60.6 mV with 300 pF and 55.5 mV with 100 pF).
+
+The far end is now stated as the load that Samlux is specified into: an off-die AC-coupled 100 ohm load, a 1 nF DC block on each line ahead of a 50 ohm input to ground with 50 fF of input capacitance, as a receiver or an instrument presents it. Its parts are off the die and are modelled as ideal elements. The kit's rppd termination had read about 10% above 50 ohm at the wcs corners, so the ideal termination took the slow_cold eye of the revision before from 62.4 to 59.7 mV (signoff sim, eye, slow_cold), and the eye margin was won back in the chain (see Eye margin at slow_cold). On this revision the slow_cold eye is 63.6 mV with 1 nF, 56.3 mV with 100 pF and 61.8 mV with 300 pF (make coupling), and the datasheet gives the eye against the coupling.
 
 Start-up device that no corner needs
 ------------------------------------
@@ -353,7 +355,9 @@ The first line model put air above the TopMetal2 strip, because the closed-form 
 Loop margin read without the inner wiring
 -----------------------------------------
 
-The drawn core carries 16.8 fF of wiring on node a and 19.5 fF on node b of each TIA, where the schematic had estimated 4 fF each. The loop bench cannot open the extracted core, so it runs on the core's schematic, and a first version added the drawn wiring only at the TIA's input and output. A scratch copy of that run with the inner wiring added read 55.9 degrees at slow_hot_bcs where the bench read 60.0 degrees (signoff sim, loop, slow_hot_bcs, and ngspice on the copied deck). The loop bench now takes an opened TIA generated from the amplifier's own netlist with the drawn wiring on every node (benches/lib/tia_open.spice, written by samlux/schematic.py), and read 55.9 degrees there with the inverter TIA of that revision. The wiring figures in samlux/schematic.py follow the drawn core and are typed from its extraction, so they must be read again after the layout changes.
+The drawn core carries 16.8 fF of wiring on node a and 19.5 fF on node b of each TIA, where the schematic had estimated 4 fF each. The loop bench cannot open the extracted core, so it runs on the core's schematic, and a first version added the drawn wiring only at the TIA's input and output. A scratch copy of that run with the inner wiring added read 55.9 degrees at slow_hot_bcs where the bench read 60.0 degrees (signoff sim, loop, slow_hot_bcs, and ngspice on the copied deck). The loop bench now takes an opened TIA generated from the amplifier's own netlist with the drawn wiring on every node (benches/lib/tia_open.spice, written by samlux/schematic.py), and read 55.9 degrees there with the inverter TIA of that revision. Those wiring figures were typed from the main TIA's extraction and tied every node to ground, so the replica's input, with 37.4 fF where the main one had 26.1 fF, and the couplings between nodes (1.9 fF from b to out, 2.1 fF from ca to a, 0.4 fF from the input to the output across C_F) were not as drawn. ``make schematic`` now writes benches/lib/tia_open.spice from the drawn core's extraction, each TIA with its own wiring to ground and the couplings between its own nodes, and ``make wiring-check``, part of ``make test``, fails when a node's total has moved more than 5% from the committed file. On the drawing of that time the margins moved from 59.9 to 61.3 degrees at typ and from 57.8 to 59.2 degrees at fast_cold (signoff sim, loop, before and after).
+
+The same 11 fF unbalanced the two halves of the pseudo-differential pair, and the supply bench (differential output across the termination per volt on vdd, dark, mid-scale code) read -34.9 dB at 150 MHz at typ but -22.2 dB at 150 MHz, -9.3 dB at 1 GHz and -8.9 dB at its worst between 10 MHz and 2 GHz at slow_cold (signoff sim, supply, typ and slow_cold, on the revision before the core was redrawn). The replica's capacitor is now 9.825 um square (146.4 fF), so that both inputs carry 159.5 fF with the extracted wiring (9.5 fF on iin beside the 150 fF photodiode, 13.1 fF on rin), and the supply bench reads -32.7 dB at 150 MHz and -25.4 dB at worst at typ, and -23.8 dB at 150 MHz, -19.6 dB at 1 GHz and -18.1 dB at worst at slow_cold (make supply).
 
 Trim step and its window
 ------------------------
@@ -503,3 +507,16 @@ rppd noise in .noise
 --------------------
 
 A lone rppd resistor (w = 1 um, l = 4 um, 1.098 kOhm at typical) gives 4.27 nV/sqrt(Hz) in .noise, which equals sqrt(4kTR) at 27 C to three digits, so the kit's resistors carry their thermal noise into the noise bench. This was run once outside CI, at typical.
+
+Eye margin at slow_cold
+-----------------------
+
+With the switched start-up, the ideal far end and the gain stage of this revision, the eye at slow_cold read 60.4 mV against its 60 mV limit (signoff sim, eye, every corner). The '1' level is compressed there. The eye bench with the pattern scaled to 10 uA, on a scratch copy, gave 17.2 mV at slow_cold, 18.1 mV at slow_hot and 24.2 mV at typ, which is 86.0, 90.7 and 120.8 mV at 50 uA against the 63.6, 77.5 and 114.8 mV that the full pattern gives on this revision (signoff sim, eye, both). At slow_cold 26% of the eye is lost to compression, mostly in xmp3 (see Third cell out of saturation on a '1') and in the gain stage, whose tail runs at its lowest current there.
+
+The constant-gm resistors were shortened by 5% (rppd 2 by 13.0 um, rhigh 1 by 1.31 um), which raises the core current, and with it the tail and the follower sinks, by about 10%. The eye at slow_cold rose from 60.4 to 63.6 mV and the transimpedance there from 66.15 to 66.52 dBOhm, while the follower sink's floor at slow_hot_bcs fell from 30.1 to 13.3 mV and the trim step grew, so the trim reference went from 124 to 128 fingers to hold the residual bound (3.79 mV at fast_cold before, 3.76 mV after) (signoff sim, ac, eye, floors and dac, every corner, before and after). The eye stays short of the project's 10% aim (66 mV), which is listed with the other aims in signoff/pending.
+
+Floors at the ends of the trim range
+------------------------------------
+
+The floors row is judged at the mid-scale code, dark and with 50 uA drawn. With every trim pin high and 50 uA drawn, the low side's follower sink, xbufn.xms, falls 22.0 mV under its V_dsat at slow_hot_bcs and keeps 13.6 mV at slow_hot and 84 mV or more at the other corners. With every pin low it keeps at least 55 mV (signoff sim, floors, every corner, on copies of the fixture with the pins set). At code 11111 with no mismatch, the output carries half the trim span of offset, about 43 mV at slow_hot_bcs, and the '1' adds its own swing on top. A trimmed part does not sit there, because the code that cancels an input offset leaves the gain stage's outputs balanced, and the offsets before trim over the mismatch run stay under 14.5 mV (signoff run, trim). The case is listed in signoff/pending rather than judged by the row.
+
