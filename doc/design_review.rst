@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the front end was reviewed by reading and hand calculation against the specification, and a second set of cases was found later by reading the plan and the specification again. The first cut as built was then read and rerun (L rows), and the plan revised after it was reviewed once more (P rows). The table keeps each fault that held, the fix taken in the design, and the test or run that covers it. A row whose test does not run yet, or whose run shows a miss, says so.
+The plan of the front end was reviewed by reading and hand calculation against the specification, and a second set of cases was found later by reading the plan and the specification again. The first cut as built was then read and rerun (L rows), the plan revised after it was reviewed once more (P rows), and the chain as drawn and extracted was read and rerun again (Q and X rows). The table keeps each fault that held, the fix taken in the design, and the test or run that covers it. A row whose test does not run yet, or whose run shows a miss, says so.
 
 Cases of the first review
 -------------------------
@@ -33,7 +33,7 @@ Cases of the first review
      - fatal
      - A resistor lift for the TIA output, the gain stage's tail and the follower sinks mirrored from a low-V_dsat diode, a follower with a series rppd. The PMOS bleeds of the first cut were dropped, because a '1' leaves them no V_sd.
      - floors bench (floor_margin_mv, V_ds minus V_dsat of every source and sink, dark and at 50 uA) and s22 at every corner
-     - yes, met (9.1 mV worst, slow_hot_bcs at 50 uA)
+     - yes, met (13.3 mV worst, slow_hot_bcs at 50 uA)
    * - R4
      - Photocurrent into iin worked against the lift current, so a '1' at slow and cold pulled the tail and the low line below their floors.
      - serious
@@ -45,13 +45,13 @@ Cases of the first review
      - fatal
      - Constant-gm bias on rppd for the gain stage and the followers, and a step window of 5.3 to 7.2 mV at the outputs.
      - dac bench (span_mv, step_min_mv, step_max_mv) at every corner; trim bench with 20 samples at every corner
-     - residual met (3.97 mV worst); the span misses at slow_hot_bcs (79.3 mV) and the window (5.05 to 7.82 mV), both listed in signoff/pending
+     - yes; residual 3.67 mV worst over the samples and 3.76 mV as a bound, span 86.4 mV or more, step 5.49 to 7.20 mV, all met
    * - R6
      - With bcs rppd at fast and cold the transimpedance fell about 2.5 dB through three resistors.
      - serious
      - With the constant-gm bias the loss follows R_F alone.
      - ac bench at fast_cold and at slow_hot_bcs, now a locked corner
-     - yes, 64.7 dBOhm at slow_hot_bcs, missed and listed
+     - yes, 66.65 dBOhm at slow_hot_bcs, met
    * - R7
      - The function bench sampled at the source's bit centres, so the chain delay of about half a bit gave false errors, and the eye scan over one bit missed the best phase.
      - fatal as written
@@ -67,7 +67,7 @@ Cases of the first review
    * - R9
      - The receiver input behind the coupling capacitor touched only capacitors, so no operating point could be found.
      - minor
-     - Every node of the far end has a DC path. The coupling capacitors now sit ahead of the termination (case S3), which gives the receiver input its path through the termination and the tap resistor.
+     - Every node of the far end has a DC path. The coupling capacitors now sit ahead of the termination (case S3), which gives the receiver input its path through the termination to ground.
      - every bench's operating point at typ
      - yes
 
@@ -88,7 +88,7 @@ Cases of the second review
      - A start-up row judged on the termination voltage against its own final value passes when the constant-gm reference never starts, because both outputs then sit at the same level.
      - serious
      - The startup bench runs two copies of the circuit, one with the bias current ramped before the supply and one after it. It judges each output voltage and the reference node ncgm against their values at the live operating point, and a node still outside 1 mV at the end of the run counts as never settled.
-     - startup bench at every corner; the planted fault tests/faults/no_startup_device.patch, which the startup row catches at slow_cold
+     - startup bench at every corner; the planted fault tests/faults/no_startup_device.patch, which the startup row catches at every corner with the held-zero case (Q2)
      - yes
    * - S2
      - No run puts the extracted core back into the whole circuit, so a 20 fF wiring load on the TIA input could take the bandwidth below 2 GHz while every schematic row passes.
@@ -121,7 +121,7 @@ Cases of the review of the first cut
      - fatal
      - slow_hot_bcs is a locked corner. The tail is saturated and mirrored from a low-V_dsat diode, and the unit current stays on the bench's fixed current.
      - dac and trim benches at slow_hot_bcs; make crossings (doc/crossings.rst)
-     - yes; span 79.3 mV and transimpedance 64.7 dBOhm there, both listed
+     - yes; span 86.4 mV and transimpedance 66.65 dBOhm there, both met
    * - L2
      - The noise figure took the output noise over the 100 MHz transimpedance without saying so, and the input-referred density read higher.
      - serious
@@ -149,9 +149,9 @@ Cases of the review of the first cut
    * - L6
      - Start-up settled quickly only because the far end's centre tap went to ground through 30 ohm.
      - serious
-     - The centre tap is biased at half the supply through about 1 kOhm, and settling is judged on ncgm, nbias, tia_out, ref_out and the differential output.
+     - The centre tap was biased at half the supply through about 1 kOhm, and the far end is now the off-die load, 50 ohm to ground behind each DC block (Q3). Settling is judged on ncgm, nbias, tia_out, ref_out and the differential output.
      - startup bench at every corner
-     - yes; the planted start-up fault is no longer caught, see below
+     - yes; the planted start-up fault is caught again by the held-zero case (Q2)
    * - L7
      - Pole placement was claimed, but the loop sat at 77 to 84 degrees, and b1 used the unloaded gain.
      - serious
@@ -183,7 +183,7 @@ Cases of the review of the first cut
      - read at review; tests/test_trim.py (the trim deck includes the fixture)
      - yes
 
-The start-up fault of the first cut (S1) is no longer caught. With the revised constant-gm core, a copy without the start-up device leaves its zero-current state on its own leakage at every corner, so the startup row passes on it. The fault stays in signoff/samlux.toml as a listed miss, and doc/design_notes.rst gives the runs.
+The start-up fault of the first cut (S1) went uncaught for a time. With the revised constant-gm core, a copy without the start-up device left its zero-current state at every corner, because the bench's ramped start coupled the core out of it. The held-zero case of the startup bench (Q2) catches it again at every corner, and doc/design_notes.rst, section Start-up device that no corner needs, gives the runs.
 
 Cases of the review of the revised plan
 ---------------------------------------
@@ -201,9 +201,9 @@ Cases of the review of the revised plan
    * - P1
      - A unit current from the constant-gm reference would spread the step 2.3 to 1 over the corners.
      - fatal
-     - The unit current is mirrored from the bench's fixed 100 uA.
+     - The unit current is copied from the bench's fixed 100 uA.
      - dac bench at the five corners
-     - yes, 5.05 to 7.82 mV, wider than the window (listed)
+     - yes; the unit current now comes from the bench current with no mirror between (Q5), and the step is 5.49 to 7.20 mV, inside the window
    * - P2
      - A constant-gm lift current would put tia_out under the pair's and tail's 0.72 V at slow_cold.
      - serious
@@ -215,7 +215,7 @@ Cases of the review of the revised plan
      - serious
      - C_F is placed at the least damped of the five corners, and every corner is checked.
      - loop and ac benches at slow_hot_bcs
-     - yes, 60.0 degrees and 0.81 dB there
+     - yes; 60.3 degrees and 0.87 dB there
    * - P4
      - The budget's gains summed 1 dB high, and a flat 2.6 GHz TIA with later poles at 5 and 6 GHz gives 2.17 GHz.
      - serious
@@ -227,4 +227,80 @@ Cases of the review of the revised plan
      - minor
      - Operating point at the pattern's mean photocurrent.
      - CI wall time
+     - yes
+
+Cases of the review of the chain as drawn and extracted
+-------------------------------------------------------
+
+The landed chain, with its core drawn and extracted, was read again as netlists, benches and waveforms, and its benches were rerun at single corners and at the crossing fast_hot_low (Q and X rows). The figures in the last column are from this revision's signoff run unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 20 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+     - Runs
+   * - Q1
+     - The second and third cells' complementary halves were 0.5 um devices that carried under 8 uA at typ, so the cells were common-source stages into diodes and the TIA was not inverter-based, while the README called them inverter cells.
+     - serious
+     - The dead halves are removed (attempt 27 of the input stage in doc/design_notes.rst). The README, the datasheet and circuits/tia.spice describe the TIA as it is, and the departure from the specification's inverter-based TIA is listed in signoff/pending with the inverter-input attempts' best figures.
+     - ac and eye benches at typ and slow_cold before and after the removal; the listed item tia_inverter_departure
+     - yes; 67.60 to 67.58 dBOhm and 1.91 to 1.89 GHz at typ, 62.4 to 62.5 mV of eye at slow_cold (signoff sim, ac and eye)
+   * - Q2
+     - The startup row could not fail: the bench's all-zero start under a supply ramp coupled the constant-gm core out of its zero-current state, so a copy without the start-up device passed. The start-up device never turned off and raised the core current by 3.3 to 6.4%.
+     - serious
+     - The startup bench has a held-zero case (supply and bias current up, the core's diode held at zero, then released). The start-up is a switch that a sense of the core current turns off, and the bench prints its current in the live state.
+     - startup bench at every corner with the planted fault no_startup_device
+     - yes; caught at every corner, startup_current_na 0.00004 to 0.087 nA live
+   * - Q3
+     - The slow_cold eye passed only on a 1 nF on-die far-end coupling, an 816 by 816 um cap_cmim a side, and its '1' level was compressed.
+     - serious
+     - The far end is stated as the load that Samlux is specified into, an off-die AC-coupled 100 ohm load (1 nF DC blocks ahead of 50 ohm inputs with 50 fF), and is modelled as ideal off-die parts. The datasheet gives the eye at slow_cold against the coupling. The constant-gm resistors were shortened by 5% for eye margin, and the compression's cost is given in doc/design_notes.rst, section Eye margin at slow_cold.
+     - eye bench at every corner; make coupling (eye at slow_cold with 100 pF, 300 pF and 1 nF)
+     - yes; 63.6 mV at slow_cold with 1 nF, 61.8 mV with 300 pF and 56.3 mV with 100 pF (make coupling); the project's 10% aim on the eye is listed in signoff/pending
+   * - Q4
+     - The loop bench's typed wiring matched the main TIA only and tied the node-to-node couplings to ground, nothing checked it against a new extraction, and the replica's input carried 11 fF more than the main input, which unbalanced the pair against the supply (-9.3 dB at 1 GHz at slow_cold).
+     - serious
+     - ``make schematic`` writes the opened TIAs from the drawn core's extraction, each TIA with its own wiring and couplings, and ``make wiring-check``, part of ``make test``, fails when a node's total has moved more than 5%. The replica's capacitor is 9.825 um square, so that both inputs carry 159.5 fF. A supply bench of the project's own gives the rejection at every corner in the datasheet.
+     - tests/test_schematic.py; make wiring-check; the supply bench (make supply) at every corner
+     - yes; supply rejection -18.1 dB at worst at slow_cold, -25.4 dB at typ (make supply)
+   * - Q5
+     - The trim unit current followed the corners (858.9 nA at fast_cold, 766.4 nA at slow_hot_bcs), because the mirror chain ran at unequal V_ds, and the fast_cold residual held only for the 20 seeds.
+     - serious
+     - The unit cells copy the bench current straight from 128 fingers of the unit's own device, with no mirror between. The dac bench prints the unit current, the DNL and half the largest step plus the DNL, and the project's row trim_residual_bound holds that bound to 4 mV at every corner.
+     - dac and trim benches at the five corners; the row trim_residual_bound
+     - yes; unit current 785.4 to 803.0 nA, span 86.4 mV or more, bound 3.76 mV at worst (fast_cold)
+   * - Q6
+     - circuits/trim_unit.spice said that the steering pair passes 1.25 uA, where the unit carried 0.77 to 0.86 uA.
+     - minor
+     - The comment gives the unit current that the dac bench prints.
+     - the comment compared with the dac bench's unit_current_na at the five corners
+     - yes
+   * - Q7
+     - With 50 uA drawn, the third cell's xmp3 was 97 mV into triode at slow_cold, and the cascode xmc1 was 82 mV under V_dsat at typ in the dark. The floors row judged neither.
+     - serious
+     - The floors bench prints both margins, dark and lit, beside the sources and sinks that its row judges. They are not resized: a lift lowered to hold xmp3 saturated costs bandwidth, and the row does not judge them, because they compress the '1' level rather than break the bias. The eye row judges the '1' level, and doc/design_notes.rst gives the compression's cost in eye. The case is listed in signoff/pending.
+     - floors bench at the five corners (signal_third_cell_mv, signal_cascode_mv); eye bench
+     - yes; printed, xmp3 100.3 mV into triode at slow_cold with 50 uA drawn, xmc1 168.3 mV under V_dsat at fast_cold in the dark; listed
+   * - X1
+     - At the crossing fast_hot_low (ff, 1.14 V, 85 C, wcs passives) the chain reached 1.30 GHz, under every locked corner, because the trim DAC's on-switches hung 47.5 fF on the input and the cascode xmc1 sat deep in triode.
+     - serious
+     - Each DAC line reaches its TIA input through an rppd lead of 0.5 by 14 um, which takes the DAC's switches and tails off the input. The cascode's triode at that crossing stays, because node a cannot hold two saturated devices at that corner's current and load. The crossing is listed in signoff/pending with its figures.
+     - make crossings (doc/crossings.rst), with the eye and function benches added to it
+     - yes; 1.59 GHz at fast_hot_low (make crossings), under the worst locked corner (1.83 GHz at slow_hot); listed
+   * - X2
+     - .ci/run installed the pinned packages with pip into the first python3 on PATH, which a system python3 refuses, and ``make`` alone installed nothing.
+     - serious
+     - ``make`` and ``make test`` build a virtual environment under build/ from requirements.txt on first use, and .ci/run calls ``make test``.
+     - .ci/run on a clean clone with an empty HOME and only the system's PATH
+     - yes
+   * - X3
+     - On a fresh clone ``make`` simulated before the drawn core's GDS existed and stopped.
+     - serious
+     - Every make target builds what it simulates first (the venv and the GDS).
+     - ``make`` on a fresh clone with an empty HOME
      - yes
