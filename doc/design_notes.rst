@@ -112,7 +112,7 @@ The plan named NMOS common-source cells with rppd loads inside the loop as a lev
 
 Attempts 29 to 39 ran the ac bench on the extracted core and the loop bench on the core's schematic with wiring constants of the earlier drawing (26.1 fF on the input and 8.4, 17.9 and 20.0 fF on a, b and out, all to ground). The loop bench now takes each TIA's wiring and the couplings between its nodes from the extracted core (see Loop wiring from the extraction), and reads 56.9 to 63.0 degrees over the five corners (signoff run, loop).
 
-At the crossing fast_hot_low (ff, 1.14 V, 85 C, wcs) the chain read 1.30 GHz before the DAC leads. With the leads and the cells of attempt 38 it reads 1.62 GHz with 68.74 dBOhm and 0.07 dB of TIA peaking (signoff sim crossings/samlux.toml, ac, fast_hot_low). Node a still sits at 0.456 V there, and the cascode stays 217 mV under its V_dsat (operating point of the core's schematic, dark), because the load's drop at that corner's current and resistance leaves no room for two saturated devices. A shorter load would lift node a at every corner and cost loop gain where the bandwidth row is judged.
+At the crossing fast_hot_low (ff, 1.14 V, 85 C, wcs) the chain read 1.30 GHz before the DAC leads. With the leads and the cells of attempt 38 it reads 1.62 GHz with 68.74 dBOhm and 0.07 dB of TIA peaking (signoff sim crossings/samlux.toml, ac, fast_hot_low). Node a still sits at 0.456 V there, and the cascode stays 217 mV under its V_dsat (operating point of the core's schematic, dark), because the load's drop at that corner's current and resistance leaves no room for two saturated devices. A shorter load would lift node a at every corner and cost loop gain where the bandwidth row is judged. On this revision, with the constant-gm resistors 5% shorter, make crossings reads 1.59 GHz, 69.46 dBOhm and 0.07 dB of TIA peaking at fast_hot_low, and the floors bench there prints xmc1 217 mV under its V_dsat in the dark. The crossing stays under the worst locked corner and is listed in signoff/pending. The same run gives the two other misses at the crossings: at fast_hot_low the trim step reaches 7.82 mV and its residual bound 4.08 mV, and at slow_cold_bcs the transimpedance reads 65.68 dBOhm, both from the gain stage's spread (9.44 and 7.72 dB there); doc/crossings.rst gives every row.
 
 Attempts on the gain stage and the follower
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -121,7 +121,7 @@ Attempts on the gain stage and the follower
 2. Two random searches over pair, follower, sink and load sizes (100 points each, fixed seeds, five corners). No point with every floor at 20 mV or more and S22 at -11 dB or better reached 9 dB at 5 GHz. The stage's gain-bandwidth stayed near 6 GHz at slow_hot, set by the follower's 33 fF of C_gd and its bootstrapped C_gs. PMOS bleeds had no V_sd left on a '1' (102 mV under the supply at slow_hot, 23 mV at slow_cold) and were dropped, and with them the negative-capacitance cell, whose current the output common mode had no room for.
 3. Pair, tail and loads scaled 1.5, 2 and 3 times. The stage's pole rose to 4.35, 4.67 and 5.68 GHz at typ, but the wider pair loads tia_out, and the TIA's peaking at slow_hot_bcs rose to 0.76 and 1.23 dB at 1.5 and 2 times while the margin fell to 55.0 degrees. 1.25 times (97.5 um) is kept.
 4. The follower at 120 um and l = 0.13 um in place of 80 um at l = 0.2 um, on the stage and core of that time. The follower's loss into the line fell from 8.27 to 7.09 dB at slow_hot_bcs and the chain rose to 68.40, 67.92, 67.31, 68.88 and 65.91 dBOhm with the bandwidth held within 0.02 GHz (1.69 GHz at slow_hot), the sink's floor at slow_hot_bcs stayed thin (12.7 mV against 9.2 mV), and S22 was -12.4 dB at worst, at fast_cold near DC (ngspice on the ac bench's deck with the blocks replaced, and signoff sim, s22). At l = 0.2 um the same width kept 47.5 mV of floor but lost 0.07 GHz at slow_hot, since its C_gd and C_gs load the gain stage's output. 140 um at l = 0.13 um gave 66.14 dBOhm at slow_hot_bcs and 1.67 GHz at slow_hot.
-5. The RC degeneration of the scratch study on the stage of that time: each source into the shared tail through 26 ohm of rppd (20 by 1.7 um), about 51 ohm between the sources, with 2.41 pF of cap_cmim (40 by 40 um) across them, and the 120 um follower at l = 0.13 um. The stage fell to 7.28, 6.61, 6.41, 8.03 and 6.53 dB with its pole at 3.4 to 4.4 GHz, and the chain gave 2.07, 1.83, 1.98, 2.22 and 2.05 GHz at 66.61, 66.29, 65.75, 66.89 and 64.24 dBOhm. The eye rose to 68.1, 64.5 and 66.2 mV at slow_hot, slow_cold and slow_hot_bcs, the floors were at least 30.5 mV, and the step 4.37 to 6.33 mV with a span of 68.3 mV at slow_hot_bcs (signoff sim, ac, eye, floors and dac, extracted core). Against the follower alone (attempt 4) the zero buys 0.14 GHz at slow_hot for 1.8 dB of the stage's DC gain, which the sinks' floor does not let R_L win back.
+5. An RC source degeneration on the stage of that time: each source into the shared tail through 26 ohm of rppd (20 by 1.7 um), about 51 ohm between the sources, with 2.41 pF of cap_cmim (40 by 40 um) across them, and the 120 um follower at l = 0.13 um. The stage fell to 7.28, 6.61, 6.41, 8.03 and 6.53 dB with its pole at 3.4 to 4.4 GHz, and the chain gave 2.07, 1.83, 1.98, 2.22 and 2.05 GHz at 66.61, 66.29, 65.75, 66.89 and 64.24 dBOhm. The eye rose to 68.1, 64.5 and 66.2 mV at slow_hot, slow_cold and slow_hot_bcs, the floors were at least 30.5 mV, and the step 4.37 to 6.33 mV with a span of 68.3 mV at slow_hot_bcs (signoff sim, ac, eye, floors and dac, extracted core). Against the follower alone (attempt 4) the zero buys 0.14 GHz at slow_hot for 1.8 dB of the stage's DC gain, which the sinks' floor does not let R_L win back.
 6. The same RC degeneration on the present core and follower. The chain gave 2.03, 1.80, 1.93, 2.17 and 2.03 GHz at 66.61, 66.34, 65.45, 66.87 and 64.55 dBOhm, with the stage at 6.06 to 7.87 dB. The eye was 66.6, 59.7 and 67.3 mV at slow_hot, slow_cold and slow_hot_bcs, the floors at least 38.0 mV, and the step 4.43 to 6.25 mV with a span of 69.2 mV at slow_hot_bcs (signoff sim, ac, eye, floors and dac, extracted core). The eye at slow_cold misses 60 mV, and the transimpedance misses 66 dBOhm at slow_cold and slow_hot_bcs.
 7. The tail at 80 fingers with R_L at 5.5 um, with 0.64 of R_S in rhigh and the 140 um follower: 1.75 GHz at slow_hot for 65.47 and 65.63 dBOhm at slow_cold and slow_hot_bcs (ngspice on the ac bench's deck with the blocks replaced). Like the RC zero, it trades the DC gain for the stage's pole at 0.08 to 0.11 GHz per dB.
 8. The pair at l = 0.15 um on the present core and follower. At 39 fingers the TIA's peaking at slow_hot_bcs fell from 0.80 to 0.71 dB and the stage's spread from 2.27 to 2.11 dB, with the chain at 68.25, 68.16, 66.65, 68.37 and 66.41 dBOhm and 1.67 GHz at slow_hot. At 48 fingers the chain rose to 66.90 dBOhm at slow_hot_bcs with the peaking back at 0.81 dB, but fell to 1.62 GHz at slow_hot (ngspice on the ac bench's deck with the blocks replaced). The pair then leaves the core's length, which the copy of gm R_S assumes, for no gain on the same trade.
@@ -197,7 +197,7 @@ With 1 nF coupling capacitors and a 1 kOhm bias resistor on the termination's ce
 Third cell out of saturation on a '1'
 -------------------------------------
 
-With 50 uA drawn out of iin, tia_out rises about 0.1 V, and the third cell's PMOS, xmp3, comes 86 mV into triode at slow_hot, 100 mV at slow_cold and 84 mV at slow_hot_bcs, while it keeps 59 to 255 mV of V_ds above V_dsat in the dark. The cascode xmc1, whose gate is on vdd, sits 87 mV under its V_dsat at typ and 168 mV at fast_cold in the dark, and 30 and 119 mV under it with 50 uA drawn. The floors bench prints both beside the sources and sinks that its row judges (signal_third_cell_mv and signal_cascode_mv, dark and lit, signoff run, floors), but the row does not judge them, because they compress the large signal rather than break the bias. The eye row judges the '1' level at every corner in transient and holds. A wider xmp3 was tried on the inverter TIA (attempts 11 and 13) and cost phase margin, a divider-biased cascode gate cost bandwidth (attempt 21), and a lift lowered to keep xmp3 saturated costs bandwidth too. The compression's cost in eye is given in Eye margin at slow_cold.
+With 50 uA drawn out of iin, tia_out rises about 0.1 V, and the third cell's PMOS, xmp3, comes 86 mV into triode at slow_hot, 100 mV at slow_cold and 84 mV at slow_hot_bcs, while it keeps 59 to 255 mV of V_ds above V_dsat in the dark. The cascode xmc1, whose gate is on vdd, sits 87 mV under its V_dsat at typ and 168 mV at fast_cold in the dark, and 30 and 119 mV under it with 50 uA drawn. The floors bench prints both beside the sources and sinks that its row judges (signal_third_cell_mv and signal_cascode_mv, dark and lit, signoff run, floors), but the row does not judge them, because they compress the large signal rather than break the bias. The eye row judges the '1' level at every corner in transient and holds. A wider xmp3 was tried on the inverter TIA (attempts 11 and 13) and cost phase margin, a divider-biased cascode gate cost bandwidth (attempt 21), and a lower lift, which keeps more of xmp3's V_ds, costs peaking margin and, with C_F raised to hold the peaking, bandwidth. The compression's cost in eye and the run with a lower lift are given in Eye margin at slow_cold.
 
 Transimpedance at slow_hot_bcs
 ------------------------------
@@ -340,7 +340,7 @@ A second circuit fault, tests/faults/one_finger_sink_diode.patch, draws the low-
 Start-up judged on a far end that no receiver has
 --------------------------------------------------
 
-The first startup bench settled in 172 to 329 ns only because the termination's centre tap went to ground through about 30 ohm, which charged the coupling capacitors quickly. The far end now biases its centre tap at half the supply through about 1 kOhm, as a receiver input would, and the bench judges settling on the front end's own nodes (ncgm, nbias, tia_out, ref_out) and on the differential output, in both orders of supply and bias current, so the common-mode charging of the coupling capacitors through the tap no longer counts. The slowest node is nbias, which settled within 268 ns of the ramps at slow_hot with the mirror chain (signoff run, startup) and within 171 ns with the bench current straight into the reference fingers (signoff run, startup).
+The first startup bench settled in 172 to 329 ns only because the termination's centre tap went to ground through about 30 ohm, which charged the coupling capacitors quickly. The far end then biased its centre tap at half the supply through about 1 kOhm, as a receiver input would (the off-die far end of this revision has 50 ohm to ground behind each DC block), and the bench judges settling on the front end's own nodes (ncgm, nbias, tia_out, ref_out) and on the differential output, in both orders of supply and bias current, so the common-mode charging of the coupling capacitors through the tap no longer counts. The slowest node is nbias, which settled within 268 ns of the ramps at slow_hot with the mirror chain (signoff run, startup) and within 171 ns with the bench current straight into the reference fingers (signoff run, startup).
 
 Operating point of the eye bench
 --------------------------------
@@ -501,7 +501,7 @@ With these four the model met the model_agreement row at 2.3 to 5.4% over the fi
 Long eyes above the transistors at the slow corners
 ---------------------------------------------------
 
-The model's PRBS7 eye without noise is 99.8 mV at typ and 119.1 mV at fast_cold, within 7% of the eye bench (93.6 and 114.1 mV), but 73.8, 90.4 and 70.8 mV at slow_hot, slow_cold and slow_hot_bcs, where the eye bench reads 62.6, 62.4 and 62.4 mV (make long-eyes and signoff run, eye). The eye bench's slow_cold deck, run with ngspice outside CI with the pattern scaled to 10 uA, gave 16.4 mV, which is 82.0 mV at 50 uA, so at slow_cold a quarter of the eye is lost to compression of a full-scale '1'. The rest of the difference, 82.0 against 90.4 mV, lies between model and transistors at small signal, where the model reads the bandwidth 6.6% high at slow_cold. The model is linear and is not changed. The datasheet gives both eyes, and the eye row stays judged on the transistors.
+On an earlier revision, the model's PRBS7 eye without noise was 99.8 mV at typ and 119.1 mV at fast_cold, within 7% of the eye bench (93.6 and 114.1 mV), but 73.8, 90.4 and 70.8 mV at slow_hot, slow_cold and slow_hot_bcs, where the eye bench read 62.6, 62.4 and 62.4 mV (make long-eyes and signoff run, eye), and the eye bench's slow_cold deck with the pattern scaled to 10 uA gave 16.4 mV, which is 82.0 mV at 50 uA. On this revision the model's PRBS7 eye without noise is 122.1, 96.8, 92.9, 128.9 and 98.9 mV at typ, slow_hot, slow_cold, fast_cold and slow_hot_bcs (make long-eyes), where the eye bench reads 114.8, 77.5, 63.6, 130.7 and 88.1 mV (signoff run, eye). The eye bench with the pattern scaled to 10 uA gives 120.8, 90.7 and 86.0 mV at 50 uA at typ, slow_hot and slow_cold (see Eye margin at slow_cold), so at slow_cold about a quarter of the eye is lost to compression of a full-scale '1', and the rest of the difference, 86.0 against 92.9 mV, lies between model and transistors at small signal (8%). The model is linear and is not changed. The datasheet gives both eyes, and the eye row stays judged on the transistors.
 
 rppd noise in .noise
 --------------------
@@ -511,9 +511,11 @@ A lone rppd resistor (w = 1 um, l = 4 um, 1.098 kOhm at typical) gives 4.27 nV/s
 Eye margin at slow_cold
 -----------------------
 
-With the switched start-up, the ideal far end and the gain stage of this revision, the eye at slow_cold read 60.4 mV against its 60 mV limit (signoff sim, eye, every corner). The '1' level is compressed there. The eye bench with the pattern scaled to 10 uA, on a scratch copy, gave 17.2 mV at slow_cold, 18.1 mV at slow_hot and 24.2 mV at typ, which is 86.0, 90.7 and 120.8 mV at 50 uA against the 63.6, 77.5 and 114.8 mV that the full pattern gives on this revision (signoff sim, eye, both). At slow_cold 26% of the eye is lost to compression, mostly in xmp3 (see Third cell out of saturation on a '1') and in the gain stage, whose tail runs at its lowest current there.
+With the switched start-up, the ideal far end and the gain stage of this revision, the eye at slow_cold read 60.4 mV against its 60 mV limit (signoff sim, eye, every corner). The '1' level is compressed there. The eye bench with the pattern scaled to 10 uA, on a scratch copy, gave 17.2 mV at slow_cold, 18.1 mV at slow_hot and 24.2 mV at typ, which is 86.0, 90.7 and 120.8 mV at 50 uA against the 63.6, 77.5 and 114.8 mV that the full pattern gives on this revision (signoff sim, eye, both). At slow_cold 26% of the eye is lost to compression of the '1', where the floors bench shows the third cell's xmp3 100 mV into triode with 50 uA drawn (see Third cell out of saturation on a '1'). How the loss splits between the TIA and the gain stage was not measured.
 
 The constant-gm resistors were shortened by 5% (rppd 2 by 13.0 um, rhigh 1 by 1.31 um), which raises the core current, and with it the tail and the follower sinks, by about 10%. The eye at slow_cold rose from 60.4 to 63.6 mV and the transimpedance there from 66.15 to 66.52 dBOhm, while the follower sink's floor at slow_hot_bcs fell from 30.1 to 13.3 mV and the trim step grew, so the trim reference went from 124 to 128 fingers to hold the residual bound (3.79 mV at fast_cold before, 3.76 mV after) (signoff sim, ac, eye, floors and dac, every corner, before and after). The eye stays short of the project's 10% aim (66 mV), which is listed with the other aims in signoff/pending.
+
+A lower lift was run on a scratch copy. R_lift at 70 um instead of 56 um takes tia_out from 0.789 to 0.772 V at slow_hot, and with 50 uA drawn at slow_cold xmp3 comes 66.2 mV into triode instead of 100.3 mV (floors). The eye at slow_cold rose from 63.6 to 68.8 mV and the bandwidth at slow_hot read 1.824 GHz against 1.827 GHz, but the input node's lighter load raised the TIA peaking at slow_hot_bcs to 1.08 dB, over its 1 dB limit, and the margin at fast_cold fell from 56.9 to 56.2 degrees. With C_F at 2.75 um as well, the peaking at slow_hot_bcs came back to 0.97 dB and the margin at fast_cold to 56.9 degrees, the eye at slow_cold read 67.7 mV, and the bandwidth fell to 1.805 GHz at slow_hot and 2.084 GHz at slow_hot_bcs (signoff sim on the copy: ac at slow_hot and slow_hot_bcs, eye at slow_cold, loop at fast_cold, floors at slow_cold). That would meet the eye's 10% aim for 1.2% of bandwidth at slow_hot, where the bandwidth row is already missed, and would leave the peaking 3% from its limit, so it is not taken, and the aim stays listed.
 
 Floors at the ends of the trim range
 ------------------------------------
