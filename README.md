@@ -1,17 +1,19 @@
 # Samlux
 
-Samlux is a trimmed, pseudo-differential shunt-feedback transimpedance front end for a short-reach optical receiver on IHP SG13G2. Photocurrent from a 150 fF photodiode enters a shunt-feedback TIA, and an identical replica TIA, loaded with a matching 150 fF capacitor, gives the reference. One resistively loaded differential stage amplifies the difference, and two NMOS source followers drive two on-die 50 ohm lines into an AC-coupled 100 ohm termination. A 5-bit current-steering DAC between the two TIA inputs trims the output offset. The circuit runs from one 1.2 V supply (1.14 to 1.26 V, -40 to 85 C) and takes a 100 uA bias current from the bench.
+Samlux is a trimmed, pseudo-differential shunt-feedback transimpedance front end for a short-reach optical receiver on IHP SG13G2. Photocurrent from a 150 fF photodiode enters a shunt-feedback TIA, and an identical replica TIA, loaded with a capacitor that matches the photodiode and the drawn input's wiring, gives the reference. One resistively loaded differential stage amplifies the difference, and two NMOS source followers drive two on-die 50 ohm lines. A 5-bit current-steering DAC between the two TIA inputs trims the output offset. The circuit runs from one 1.2 V supply (1.14 to 1.26 V, -40 to 85 C) and takes a 100 uA bias current from the bench.
 
 ```
  iin --+--> tia (main) ----------- tia_out --+
        |       ^                             +--> gain_stage --> buffer --> outp --> line --+
-    trim_dac (trim4..trim0, nbias)           |                                              +--> AC coupling, 2 x 50 ohm, receiver
+    trim_dac (trim4..trim0, nbias)           |                                              +--> off-die: 1 nF DC blocks, 2 x 50 ohm
        |       v                             +--> gain_stage --> buffer --> outn --> line --+
-       +--> tia (replica, 150 fF) -- ref_out-+
+       +--> tia (replica, matched cap) - ref_out
  ibias --> bias: nbias for the DAC, constant-gm core and low-V_dsat diode (ncgm) for the gain stage and followers
 ```
 
-Each TIA is a three-stage amplifier inside one feedback loop: a cascoded NMOS common-source input stage into an rppd load, then two inverter cells loaded by diode-connected inverters. The rppd feedback resistor R_F and the cap_cmim feedback capacitor C_F are placed together with the amplifier's gain and poles against the photodiode's capacitance, and a second rppd from the input to ground lifts the output to a ratio of the two resistors above the input, where the gain stage's pair and saturated tail need it. The input stage departs from an inverter, because at ss, 1.14 V and -40 C an inverter's two thresholds leave it about 0.1 V of overdrive and a quarter of its typical current, while an NMOS stage needs one threshold. doc/design_notes.rst gives the figures of both. circuits/tia.spice states the pole placement.
+Each TIA is a three-stage amplifier inside one feedback loop: a cascoded NMOS common-source input stage into an rppd load, then two NMOS common-source cells into diode-connected PMOS loads. The rppd feedback resistor R_F and the cap_cmim feedback capacitor C_F are placed together with the amplifier's gain and poles against the photodiode's capacitance, and a second rppd from the input to ground lifts the output to a ratio of the two resistors above the input, where the gain stage's pair and saturated tail need it. The specification asks for an inverter-based TIA. Samlux departs from it, because at ss, 1.14 V and -40 C an inverter's two thresholds leave it about 0.1 V of overdrive and a quarter of its typical current, while an NMOS stage needs one threshold; the best inverter-input chain reached 1.16 to 1.55 GHz over the corners. The departure is listed in signoff/pending, and doc/design_notes.rst gives the figures of both. circuits/tia.spice states the pole placement. Each DAC line reaches its TIA input through an rppd lead, which keeps the DAC's switches and tails off the input node.
+
+Samlux is specified into an off-die AC-coupled 100 ohm load at the far end of its lines: a 1 nF DC block on each line ahead of a 50 ohm input to ground with 50 fF of input capacitance, as a receiver or an instrument with DC blocks presents it. The benches model these parts as ideal off-die elements (benches/lib/far_end.spice). A smaller coupling droops more over a PRBS7 run and closes the eye; doc/datasheet.rst gives the eye at slow_cold against the coupling.
 
 samlux_core, the two TIAs and the trim DAC, is drawn by layout/samlux_core.py (klayout.db with the kit's PCells, sizes read from circuits/), checked by the kit's DRC deck and by Magic and netgen, and its extracted netlist stands in every whole-circuit bench.
 
@@ -19,40 +21,43 @@ samlux_core, the two TIAs and the trim DAC, is drawn by layout/samlux_core.py (k
 
 ## Results
 
-Figures are from `signoff run` on this revision, on each configuration in signoff/. In the whole-circuit benches the core is its extracted netlist and the blocks outside it (gain stage, buffers, bias) are schematics, which is the netlist that signoff judges. The loop and floors benches probe inside the core, which its flat extracted netlist does not allow, so they run on the core's schematic, the loop with the drawn wiring added. The worst corner of each row is given. A pending row is listed, with its reason, in signoff/pending.
+Figures are from `signoff run` on this revision (make signoff), on each configuration in signoff/. In the whole-circuit benches the core is its extracted netlist and the blocks outside it (gain stage, buffers, bias) are schematics, which is the netlist that signoff judges. The loop and floors benches probe inside the core, which its flat extracted netlist does not allow, so they run on the core's schematic with the drawn wiring taken from the extraction. The worst corner of each row is given, and the margin is the distance of the worst figure from the limit, as a share of the limit. A pending row is listed, with its reason, in signoff/pending.
 
-| Row | Limit | Worst | At | Source | Status |
-|---|---|---|---|---|---|
-| function_typ, bit errors | 0 | 0 | typ | extracted core | met |
-| function, bit errors | 0 | 0 | every corner | extracted core | met |
-| eye height | at least 60 mV | 62.4 mV | slow_cold | extracted core | met |
-| transimpedance | at least 66 dBOhm | 64.7 dBOhm | slow_hot_bcs | extracted core | pending, met at the other four corners |
-| bandwidth | at least 2 GHz | 1.69 GHz | slow_hot | extracted core | pending, met at fast_cold only |
-| TIA peaking | at most 1 dB | 0.81 dB | slow_hot_bcs | extracted core | met |
-| loop phase margin | at least 55 deg | 57.8 deg | fast_cold | core schematic, drawn wiring | met |
-| input-referred noise to 2 GHz | at most 0.6 uA | 0.334 uA | slow_hot_bcs | extracted core | met |
-| offset after trim, 20 samples | at most 4 mV | 3.97 mV | fast_cold | extracted core | met |
-| offset before trim, 20 samples | printed | 15.0 mV | fast_cold | extracted core | stretch, no limit |
-| trim span | at least 80 mV | 79.3 mV | slow_hot_bcs | extracted core | pending, met at the other four corners |
-| S22, 1 MHz to 2 GHz | at most -10 dB | -13.6 dB | slow_cold | extracted core | met |
-| supply power | at most 35 mW | 15.6 mW | typ | extracted core | met |
-| start-up settling | at most 500 ns | 268 ns | slow_hot | extracted core | met |
-| floors, V_ds minus V_dsat (the project's own row) | at least 0 mV | 9.1 mV | slow_hot_bcs, 50 uA drawn | core schematic | met |
-| model against transistors, TZ x BW | at most 10% | 5.44% | fast_cold | model against extracted core | met |
-| bandwidth stretch | at least 3 GHz | 1.69 GHz | slow_hot | extracted core | stretch, missed |
-| noise stretch | at most 0.35 uA | 0.334 uA | slow_hot_bcs | extracted core | stretch, met |
+| Row | Limit | Worst | At | Source | Margin | Status |
+|---|---|---|---|---|---|---|
+| function_typ, bit errors | 0 | 0 | typ | extracted core | - | met |
+| function, bit errors | 0 | 0 | every corner | extracted core | - | met |
+| eye height | at least 60 mV | 63.6 mV | slow_cold | extracted core | 6.1% | met; the project's aim of 10% is listed |
+| transimpedance | at least 66 dBOhm | 66.52 dBOhm | slow_cold | extracted core | 0.52 dB | met |
+| bandwidth | at least 2 GHz | 1.83 GHz | slow_hot | extracted core | -8.6% | pending, met at typ (2.11), fast_cold and slow_hot_bcs (2.10) |
+| TIA peaking | at most 1 dB | 0.87 dB | slow_hot_bcs | extracted core | 0.13 dB | met |
+| loop phase margin | at least 55 deg | 56.9 deg | fast_cold | core schematic, drawn wiring | 3.5% | met; the project's aim of 10% is listed |
+| input-referred noise to 2 GHz | at most 0.6 uA | 0.315 uA | slow_hot_bcs | extracted core | 47% | met |
+| offset after trim, 20 samples | at most 4 mV | 3.67 mV | fast_cold | extracted core | 8.2% | met; the project's aim of 10% is listed |
+| offset before trim, 20 samples | printed | 14.5 mV | fast_cold | extracted core | - | stretch, no limit |
+| trim span | at least 80 mV | 86.4 mV | slow_hot_bcs | extracted core | 8.1% | met |
+| trim residual bound, half the largest step plus the DNL (the project's own row) | at most 4 mV | 3.76 mV | fast_cold | extracted core | 5.9% | met |
+| S22, 1 MHz to 2 GHz | at most -10 dB | -11.95 dB | fast_cold | extracted core | 1.95 dB | met |
+| supply power | at most 35 mW | 16.8 mW | typ | extracted core | 52% | met |
+| start-up settling | at most 500 ns | 170.9 ns | slow_hot | extracted core | 66% | met |
+| floors, V_ds minus V_dsat (the project's own row) | at least 0 mV | 13.3 mV | slow_hot_bcs, 50 uA drawn | core schematic | 13.3 mV | met |
+| model against transistors, TZ x BW | at most 10% | 6.20% | fast_cold | model against extracted core | 38% | met |
+| bandwidth stretch | at least 3 GHz | 1.83 GHz | slow_hot | extracted core | - | stretch, missed |
+| noise stretch | at most 0.35 uA | 0.315 uA | slow_hot_bcs | extracted core | 9.9% | stretch, met |
 
-The core alone (signoff/samlux_core.toml, extracted) passes DRC in the kit's deck and LVS, and its TIA gives 64.8 to 66.7 dBOhm and 2.09 to 2.57 GHz at tia_out against 134 fF of gain stage input. The core's bandwidth row, the project's own 2.45 GHz share of the chain budget, is pending and met at fast_cold only. layout/rules.py finds no LU.b or wide-metal spacing violation on the drawn core.
+The core alone (signoff/samlux_core.toml, extracted) passes DRC in the kit's deck and LVS (178 devices, 11 ports), and its TIA gives 64.78 to 66.65 dBOhm and 2.26 to 3.00 GHz at tia_out against the gain stage's input. The core's bandwidth row, the project's own 2.45 GHz share of the chain budget, is pending, missed at slow_hot only. layout/rules.py finds no LU.b or wide-metal spacing violation on the drawn core (make layout-rules).
 
-Four planted faults are run by signoff: swapped gain stage drains (caught by function_typ), a one-finger low-V_dsat diode in the bias block (caught by floors), the feedback capacitor drawn at half its length (caught by peaking, and read by the model as a C_F of about half) and swapped steering drains in the DAC layout (caught by LVS). A fifth, the constant-gm reference without its start-up device, is not caught, because the revised reference leaves its zero-current state on its own leakage at every corner, and it stays as a listed miss.
+Five planted faults are run by signoff, and each is caught: swapped gain stage drains (by function_typ), a one-finger low-V_dsat diode in the bias block (by floors), the feedback capacitor drawn at half its length (by peaking), the constant-gm reference without its start-up (by startup, whose held-zero case holds the core at zero current and then releases it) and swapped steering drains in the DAC layout (by LVS).
+
+At the crossings that no locked corner covers, doc/crossings.rst gives every row (make crossings, outside CI). The chain is slowest at fast_hot_low (ff, 1.14 V, 85 C, wcs passives), under the worst locked corner, which signoff/pending lists with its figures.
 
 ## Error model and datasheet
 
-samlux/model.py is the chain as equations: the TIA's closed loop from its open-loop gain, poles and right-half-plane zero, R_F, C_F and C_T, the replica's output pulled by the gain stage's tail, the gain stage's gain and poles, the buffers' gain and output impedance, the line as a distributed RLC and the far end's coupling and termination, the noise of each source with both TIAs counted, and the trim step, span and residual. The model bench (samlux/blocks.py) simulates each block on its own at the corner through the sign-off netlist, fits the parameters, and simulates the whole chain to compare the transimpedance-bandwidth product, which the model_agreement row holds to 10%. It meets it at 2.3 to 5.4% over the five corners, with the midband transimpedance within 0.11 dB and the input noise within 3.1% (signoff run, model).
+samlux/model.py is the chain as equations: the TIA's closed loop from its open-loop gain, poles and right-half-plane zero, R_F, C_F and C_T, with the trim DAC's side of the input behind its rppd lead, the replica's output pulled by the gain stage's tail, the gain stage's gain and poles, the buffers' gain and output impedance, the line as a distributed RLC and the far end's coupling and termination, the noise of each source with both TIAs counted, and the trim step, span and residual. The model bench (samlux/blocks.py) simulates each block on its own at the corner through the sign-off netlist, fits the parameters, and simulates the whole chain to compare the transimpedance-bandwidth product, which the model_agreement row holds to 10%. It meets it at 3.7 to 6.2% over the five corners, with the midband transimpedance within 0.11 dB and the input noise within 1.7% (signoff run, model).
 
-doc/datasheet.rst is the reference manual: every row of the specification at each corner with its source and run, the model's parameters, the error budget (offset before and after trim, noise by source, ISI and noise closure of the eye, gain error), the long PRBS7 and PRBS15 eyes, and the curves. It is written by `make datasheet` from the last `signoff run` and `make long-eyes`.
+doc/datasheet.rst is the reference manual: every row of the specification at each corner with its source and run, the model's parameters, the error budget (offset before and after trim, noise by source, ISI and noise closure of the eye, gain error), the long PRBS7 and PRBS15 eyes, the supply rejection, the eye against the far end's coupling, and the curves. It is written by `make datasheet` from the last `make signoff`, `make long-eyes`, `make supply` and `make coupling`.
 
-doc/design_notes.rst records every attempt at the missed rows with its figures and the analysis of the bandwidth limit. doc/crossings.rst gives every row at the two crossings outside the locked corners (make crossings, outside CI). The pytest suite carries one listed miss, a strict xfail of the trim search on a synthetic DAC with a weak MSB, listed in signoff/pending.
+doc/design_review.rst keeps each fault found in review, the fix taken and the run or test that covers it. doc/design_notes.rst records every attempt at the missed rows with its figures and the analysis of the bandwidth limit. The pytest suite carries one listed miss, a strict xfail of the trim search on a synthetic DAC with a weak MSB, listed in signoff/pending.
 
 ![eye at typical](doc/eye_typ.png)
 
@@ -60,23 +65,31 @@ doc/design_notes.rst records every attempt at the missed rows with its figures a
 
 ```
 make          # the eye at the typical corner, and doc/eye_typ.png
-make test     # pytest, the layout rules, then signoff run on every configuration in signoff/
+make test     # pytest, the layout rules, the wiring check, then signoff run on every configuration in signoff/
 ```
+
+Every target first builds what it needs: a virtual environment in build/venv from requirements.txt, and the drawn core's GDS where a bench simulates it.
 
 | Target | What it makes |
 |---|---|
+| `make venv` | build/venv with the packages pinned in requirements.txt |
 | `make gds` | build/gds/samlux_core.gds from layout/samlux_core.py (never committed) |
+| `make signoff` | `signoff run` on every configuration in signoff/, reports under build/signoff |
 | `make layout-rules` | LU.b and the wide-metal spacing rules measured on the drawn core by layout/rules.py |
 | `make layout-png` | doc/layout.png |
-| `make crossings` | every row at the two crossings that no locked corner covers, into doc/crossings.rst (outside CI) |
+| `make schematic` | benches/lib/samlux_schematic.spice and benches/lib/tia_open.spice, the schematic top and the opened TIAs that the floors and loop benches take, with each TIA's wiring and couplings from the drawn core's extraction |
+| `make wiring-check` | fails when a node's wiring in the committed benches/lib/tia_open.spice is more than 5% off the drawn core's extraction |
+| `make crossings` | every row, the eye and the function bench at the two crossings that no locked corner covers, into doc/crossings.rst (outside CI) |
 | `make long-eyes` | the model bench at the five corners, then PRBS7 and PRBS15 eyes of at least 32,768 bits with seeded noise, into build/long_eyes/long_eyes.json (outside CI) |
-| `make datasheet` | doc/datasheet.rst and its curves, from build/signoff and build/long_eyes (run `make signoff` and `make long-eyes` first) |
+| `make supply` | the supply bench at the five corners, the differential output per volt on vdd, into build/supply (outside CI) |
+| `make coupling` | the eye at slow_cold with 100 pF, 300 pF and 1 nF of far-end coupling, into build/coupling/coupling.json (outside CI) |
+| `make datasheet` | doc/datasheet.rst and its curves, from build/signoff, build/long_eyes, build/supply and build/coupling |
 | `make devices` | the sg13_lv sweep behind doc/devices.csv and doc/devices.png |
 | `make line`, `make prbs` | the generated benches/lib/line.spice and benches/lib/prbs7.spice |
 
-`python3 -m samlux.schematic` writes benches/lib/samlux_schematic.spice and benches/lib/tia_open.spice, the schematic top and the opened TIA that the floors and loop benches take, because the extracted core is flat. While a block is being changed, `signoff sim signoff/samlux.toml BENCH --corner typ` runs one bench at one corner.
+While a block is being changed, `signoff sim signoff/samlux.toml BENCH --corner typ` runs one bench at one corner.
 
-The project needs ngspice 45, KLayout, Magic and netgen with the IHP SG13G2 PDK under `$PDK_ROOT` (ihp-sg13g2), the sign-off command `signoff`, and the Python packages pinned in requirements.txt. Every package that the specification names is served, so none is replaced. `signoff run` ends in one verdict line, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The trim code is set on pins and nothing digital acts during a run, so the project has no logic, and no RTL, reset test or place-and-route flow is built.
+The project needs ngspice 45, KLayout, Magic and netgen with the IHP SG13G2 PDK under `$PDK_ROOT` (ihp-sg13g2), Python 3 with its venv module, the sign-off command `signoff`, and the Python packages pinned in requirements.txt, which make installs into build/venv. Every package that the specification names is served, so none is replaced. `signoff run` ends in one verdict line, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The trim code is set on pins and nothing digital acts during a run, so the project has no logic, and no RTL, reset test or place-and-route flow is built.
 
 ## Contents
 
@@ -84,9 +97,9 @@ The project needs ngspice 45, KLayout, Magic and netgen with the IHP SG13G2 PDK 
 |---|---|
 | circuits/ | one hand-written subcircuit a file: tia (with tia_amplifier and tia_feedback), trim_dac (with trim_unit), samlux_core, gain_stage, buffer, bias, samlux |
 | layout/ | samlux_core.py (the drawn core), rules.py (LU.b and wide-metal spacing), picture.py |
-| benches/ | ngspice decks: function, eye, ac, loop, noise, floors, s22, startup, and core_ac for the core alone; the model bench writes its own block decks |
-| benches/lib/ | the shared fixture, photodiode, line (generated), far end, output load, PRBS7 source (generated), the schematic top and opened TIA (generated), trim pins for core_ac |
-| samlux/ | the error model (model.py) and its block runs (blocks.py), the long eyes, the datasheet generator, line, PRBS and schematic generators, eye measurement, trim search and DAC figures (the dac and trim benches), the crossings run, device sweep, plots |
+| benches/ | ngspice decks: function, eye, ac, loop, noise, floors, s22, startup, supply, and core_ac for the core alone; the model bench writes its own block decks |
+| benches/lib/ | the shared fixture, photodiode, line (generated), off-die far end, output load, supply source, PRBS7 source (generated), the schematic top and opened TIAs (generated), trim pins for core_ac |
+| samlux/ | the error model (model.py) and its block runs (blocks.py), the long eyes, the datasheet generator, line, PRBS and schematic generators, eye measurement, trim search and DAC figures (the dac and trim benches), the crossings and coupling runs, device sweep, plots |
 | signoff/ | the locked limits, the whole circuit's configuration, the drawn core's configuration and the pending list |
 | crossings/ | the configuration of the crossings run |
 | tests/ | pytest tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
