@@ -7,7 +7,7 @@
 * the cascode takes xmn1's c_gd off node a, which follows the output through the low-gain
 * cells and would otherwise add to c_f
 xmn1 ca in vss vss sg13_lv_nmos w=48u l=0.13u ng=24
-* the gate on vdd leaves xmc1 in triode at typ and fast_cold (v_ds 87 and 167 mV under v_dsat,
+* the gate on vdd leaves xmc1 in triode at typ and fast_cold (v_ds 87 and 168 mV under v_dsat,
 * core schematic, dark), where it still shields node a; a divider-biased gate kept it saturated
 * but took xmn1 to within 30 mV of triode and lost 0.03 to 0.09 GHz at slow_hot
 xmc1 a vdd ca vss sg13_lv_nmos w=18u l=0.13u ng=9
@@ -19,7 +19,7 @@ xmn2 b a vss vss sg13_lv_nmos w=37.5u l=0.13u ng=18
 xmpd2 b b vdd vdd sg13_lv_pmos w=22.5u l=0.13u ng=9
 
 * third cell, common-source pmos into an nmos diode, about unity gain into the gain stage pair
-* with 50 uA drawn, tia_out rises about 0.1 V and xmp3 comes 83 to 99 mV into triode at
+* with 50 uA drawn, tia_out rises about 0.1 V and xmp3 comes 84 to 100 mV into triode at
 * slow_hot, slow_cold and slow_hot_bcs, which compresses the '1' level that the eye row judges
 xmp3 out b vdd vdd sg13_lv_pmos w=66u l=0.13u ng=33
 xmnd3 out out vss vss sg13_lv_nmos w=15u l=0.13u ng=6

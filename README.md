@@ -11,7 +11,7 @@ Samlux is a trimmed, pseudo-differential shunt-feedback transimpedance front end
  ibias --> bias: nbias for the DAC, constant-gm core and low-V_dsat diode (ncgm) for the gain stage and followers
 ```
 
-Each TIA is a three-stage amplifier inside one feedback loop: a cascoded NMOS common-source input stage into an rppd load, then two NMOS common-source cells into diode-connected PMOS loads. The rppd feedback resistor R_F and the cap_cmim feedback capacitor C_F are placed together with the amplifier's gain and poles against the photodiode's capacitance, and a second rppd from the input to ground lifts the output to a ratio of the two resistors above the input, where the gain stage's pair and saturated tail need it. The specification asks for an inverter-based TIA. Samlux departs from it, because at ss, 1.14 V and -40 C an inverter's two thresholds leave it about 0.1 V of overdrive and a quarter of its typical current, while an NMOS stage needs one threshold; the best inverter-input chain reached 1.16 to 1.55 GHz over the corners. The departure is listed in signoff/pending, and doc/design_notes.rst gives the figures of both. circuits/tia.spice states the pole placement. Each DAC line reaches its TIA input through an rppd lead, which keeps the DAC's switches and tails off the input node.
+Each TIA is a three-stage amplifier inside one feedback loop: a cascoded NMOS common-source input stage into an rppd load, then two common-source cells into diode loads, an NMOS into a PMOS diode and a PMOS into an NMOS diode. The rppd feedback resistor R_F and the cap_cmim feedback capacitor C_F are placed together with the amplifier's gain and poles against the photodiode's capacitance, and a second rppd from the input to ground lifts the output to a ratio of the two resistors above the input, where the gain stage's pair and saturated tail need it. The specification asks for an inverter-based TIA. Samlux departs from it, because at ss, 1.14 V and -40 C an inverter's two thresholds leave it about 0.1 V of overdrive and a quarter of its typical current, while an NMOS stage needs one threshold; the best inverter-input chain reached 1.16 to 1.55 GHz over the corners. The departure is listed in signoff/pending, and doc/design_notes.rst gives the figures of both. circuits/tia.spice states the pole placement. Each DAC line reaches its TIA input through an rppd lead, which keeps the DAC's switches and tails off the input node.
 
 Samlux is specified into an off-die AC-coupled 100 ohm load at the far end of its lines: a 1 nF DC block on each line ahead of a 50 ohm input to ground with 50 fF of input capacitance, as a receiver or an instrument with DC blocks presents it. The benches model these parts as ideal off-die elements (benches/lib/far_end.spice). A smaller coupling droops more over a PRBS7 run and closes the eye; doc/datasheet.rst gives the eye at slow_cold against the coupling.
 
