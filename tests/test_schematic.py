@@ -180,3 +180,15 @@ def test_opened_core_needs_both_tias(core, message):
 def test_opened_tia_needs_the_amplifier():
     with pytest.raises(schematic.SchematicError, match="no subcircuit tia_amplifier"):
         schematic.opened_tia(AMPLIFIER.replace("tia_amplifier", "other"), OPEN_CORE, wiring_with({}))
+
+
+@pytest.mark.parametrize("text, expected", [
+    ("26.1f", 26.1e-15), ("1.5p", 1.5e-12), ("2e-15", 2e-15), ("3n", 3e-9), ("1meg", 1e6), ("2m", 2e-3),
+])
+def test_capacitor_values_read_with_their_suffix(text, expected):
+    assert schematic.farads(text) == pytest.approx(expected)
+
+
+def test_capacitor_value_without_a_number_is_refused():
+    with pytest.raises(ValueError):
+        schematic.farads("f26")
