@@ -18,11 +18,11 @@ xm2c pcgm ncore src vss sg13_lv_nmos w=12.5u l=0.2u ng=5
 xm2d pcgm ncore src vss sg13_lv_nmos w=12.5u l=0.2u ng=5
 * 0.45 of the conductance of r_s in rhigh, whose negative temperature coefficient and wider
 * corner spread raise the gain at slow_hot_bcs, where r_f is lowest, and lower it at fast_cold;
-* 0.64 lost the eye at slow_cold, where the tail falls to 0.6 mA and the pair compresses a '1'
+* 0.64 left 52.9 mV of eye at slow_cold, where the tail falls to about 0.6 mA
 * the two sit in parallel, because in series they left a singular matrix in some mismatch
 * samples of the trim bench at slow_hot and slow_cold
-* both 5% shorter than at 13.7 and 1.38 um, for more core current and 3.3 mV more eye at
-* slow_cold, where the '1' level compresses; the follower sink keeps 13 mV at slow_hot_bcs
+* both 5% shorter than at 13.7 and 1.38 um, for more core current: the eye at slow_cold rose
+* from 60.4 to 63.6 mV, and the follower sink keeps 13 mV at slow_hot_bcs
 xrs src vss vss rppd w=2u l=13.0u b=0
 xrh src vss vss rhigh w=1u l=1.31u b=0
 xmp1 ncore pcgm vdd vdd sg13_lv_pmos w=16u l=0.5u

@@ -4,7 +4,7 @@
 * long channel for unit matching
 xmcell tail nbias vss vss sg13_lv_nmos w=1u l=20u
 
-* steering pair, minimum size because it only has to pass 0.79 to 0.80 uA (dac bench, unit_current_na)
+* steering pair, minimum size because it only has to pass 0.785 to 0.803 uA (dac bench, unit_current_na)
 xmon main bit tail vss sg13_lv_nmos w=0.5u l=0.13u
 xmoff replica bitb tail vss sg13_lv_nmos w=0.5u l=0.13u
 

@@ -209,7 +209,7 @@ The transimpedance row held at four corners and missed at slow_hot_bcs (64.72 dB
 3. R_F 15% longer on the cascoded TIA (attempt 24 above). 65.9 dBOhm at slow_hot_bcs, and the eye at the slow corners fell from 57 to 50 mV.
 4. R_S all rppd (2 by 6.9 um), so that R_L / R_S holds. The gain stage gave 9.21, 8.35, 8.43, 10.13 and 7.91 dB, a spread of 2.22 dB against 2.05 dB before, since what is left is the core's own gm R_S (0.96 to 1.20). The chain gave 67.76, 66.97, 67.30, 68.42 and 64.33 dBOhm at 1.91, 1.69, 1.83, 2.04 and 1.93 GHz, the eye 63.4, 67.5 and 59.9 mV at slow_hot, slow_cold and slow_hot_bcs, the floors 97.9, 28.1, 144.8, 183.2 and 31.4 mV, and the step 4.90 to 7.91 mV with a span of 77.0 mV at slow_hot_bcs. A core of two fingers a device and one of ten, each with an rppd R_S, left the stage's spread at 2.17 and 2.29 dB (ngspice on the ac bench's deck with the blocks replaced).
 5. Source degeneration by a ratio: each source into the shared tail through 51 ohm of rppd (10 by 1.7 um), about 100 ohm between the sources, which for the differential signal is the split tail joined by R_S and keeps the one tail that the floors bench reads, with R_L raised to 10.5 um to win the gain back. The stage held within 1.38 dB (8.51, 7.89, 7.95, 9.19 and 7.81 dB), but the chain fell to 66.80, 66.21, 66.47, 67.27 and 63.96 dBOhm at 1.68, 1.52, 1.59, 1.79 and 1.77 GHz, the eye to 49.2, 52.6 and 48.5 mV and the floors to 34.2, -35.2, 114.4, 119.6 and -60.9 mV. The step was 4.70 to 7.07 mV with a span of 73.8 mV at slow_hot_bcs. The pair's gm/I is about 11.5 per volt at slow_hot_bcs and R_L may drop about 0.25 V there, so gm R_L cannot pass about 3, and each unit of gm R_S / 2 is paid for in gain or in the sinks' floor.
-6. 0.64 of R_S's conductance in rhigh (rppd 2 by 22.9 um, rhigh 1 by 0.99 um), which trades the stage's spread against R_F's. rhigh's negative temperature coefficient and wider corner spread raise the gain at slow_hot_bcs and lower it at the cold corners. The stage gave 8.64, 7.89, 7.02, 9.52 and 8.25 dB, the chain 67.02, 66.36, 65.32, 67.64 and 64.77 dBOhm at 1.91, 1.69, 1.82, 2.04 and 1.93 GHz, and the eye 59.4, 52.9 and 62.7 mV, because at slow_cold the tail falls to about 0.6 mA and the pair compresses a full-scale '1'. The floors were 140.8, 62.5, 220.9, 212.1 and 6.2 mV, and the step 5.07 to 7.42 mV with a span of 79.6 mV at slow_hot_bcs.
+6. 0.64 of R_S's conductance in rhigh (rppd 2 by 22.9 um, rhigh 1 by 0.99 um), which trades the stage's spread against R_F's. rhigh's negative temperature coefficient and wider corner spread raise the gain at slow_hot_bcs and lower it at the cold corners. The stage gave 8.64, 7.89, 7.02, 9.52 and 8.25 dB, the chain 67.02, 66.36, 65.32, 67.64 and 64.77 dBOhm at 1.91, 1.69, 1.82, 2.04 and 1.93 GHz, and the eye 59.4, 52.9 and 62.7 mV, with the tail at about 0.6 mA at slow_cold; how much of that eye was lost to compression was not measured. The floors were 140.8, 62.5, 220.9, 212.1 and 6.2 mV, and the step 5.07 to 7.42 mV with a span of 79.6 mV at slow_hot_bcs.
 
 No attempt held the stage's gain over the corners within the headroom that the follower sinks have at slow_hot_bcs. The design now puts 0.45 of R_S's conductance in rhigh (rppd 2 by 13.7 um, rhigh 1 by 1.38 um) and takes a 140 um follower at l = 0.13 um (see Attempts on the gain stage and the follower), whose lower output resistance recovers about 1.4 dB of the line's loss at slow_hot_bcs.
 
@@ -520,5 +520,5 @@ A lower lift was run on a scratch copy. R_lift at 70 um instead of 56 um takes t
 Floors at the ends of the trim range
 ------------------------------------
 
-The floors row is judged at the mid-scale code, dark and with 50 uA drawn. With every trim pin high and 50 uA drawn, the low side's follower sink, xbufn.xms, falls 22.0 mV under its V_dsat at slow_hot_bcs and keeps 13.6 mV at slow_hot and 84 mV or more at the other corners. With every pin low it keeps at least 55 mV (signoff sim, floors, every corner, on copies of the fixture with the pins set). At code 11111 with no mismatch, the output carries half the trim span of offset, about 43 mV at slow_hot_bcs, and the '1' adds its own swing on top. A trimmed part does not sit there, because the code that cancels an input offset leaves the gain stage's outputs balanced, and the offsets before trim over the mismatch run stay under 14.5 mV (signoff run, trim). The case is listed in signoff/pending rather than judged by the row.
+The floors row is judged at the mid-scale code, dark and with 50 uA drawn. With every trim pin high and 50 uA drawn, the low side's follower sink, xbufn.xms, falls 22.0 mV under its V_dsat at slow_hot_bcs and keeps 13.6 mV at slow_hot and 84 mV or more at the other corners. With every pin low it keeps at least 55 mV (signoff sim, floors, every corner, on copies of the fixture with the pins set). At the crossing fast_hot_low the same sink falls 11.3 mV under its V_dsat with every pin high and keeps 43.6 mV with every pin low, and the unit cells of the fuller side keep 27.0 mV over theirs (signoff sim crossings/samlux.toml, floors, fast_hot_low, on the same copies). At code 11111 with no mismatch, the output carries half the trim span of offset, about 43 mV at slow_hot_bcs, and the '1' adds its own swing on top. A trimmed part does not sit there, because the code that cancels an input offset leaves the gain stage's outputs balanced, and the offsets before trim over the mismatch run stay under 14.5 mV (signoff run, trim). The case is listed in signoff/pending rather than judged by the row.
 
