@@ -1,73 +1,23 @@
 import math
 import os
-import re
+import sys
 from pathlib import Path
 
 import pya
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from drawing import (CUT, END, GRID, WIRE, WIRE_M1, Canvas, Transistor, new_layout, number, place,  # noqa: E402
+                     read_subcircuits, snap, tie, um, write)
+
 ROOT = Path(os.environ.get("SAMLUX_ROOT", os.getcwd()))
 OUTPUT = ROOT / os.environ.get("SAMLUX_GDS", "build/gds/samlux_core.gds")
-GRID = 0.005
 MIM_AREA = 1.3
 NOTES = set()
-
-LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
-    "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0),
-    "v3": (49, 0), "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0),
-}
-TEXT = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25)}
-METALS = ["m1", "m2", "m3", "m4", "m5"]
-VIAS = ["v1", "v2", "v3", "v4"]
-
-# routing widths; every wire stays under the wide-metal thresholds
-WIRE = 0.3
-WIRE_M1 = 0.28
 # minimum width on the long input runs, which are mostly fringe capacitance (0.5 fF less on iin in signoff extract)
 INPUT_WIRE = 0.2
-END = 0.15
-CUT = 0.19
 
 
 # netlists
-
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-def number(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.lower())
-    if not match:
-        raise ValueError(f"not a number: {text}")
-    return float(match[1]) * SCALE.get(match[2] or "", 1.0)
-
-
-def read_subcircuits(*paths):
-    found = {}
-    for path in paths:
-        lines = []
-        for raw in path.read_text().splitlines():
-            line = raw.strip()
-            if not line or line.startswith("*"):
-                continue
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            else:
-                lines.append(line)
-        current = None
-        for line in lines:
-            words = line.split()
-            head = words[0].lower()
-            if head == ".subckt":
-                current = {"ports": [w.lower() for w in words[2:] if "=" not in w], "elements": []}
-                found[words[1].lower()] = current
-            elif head == ".ends":
-                current = None
-            elif current is not None and head.startswith("x"):
-                nodes = [w.lower() for w in words[1:] if "=" not in w]
-                params = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
-                current["elements"].append({"name": head, "nodes": nodes[:-1], "model": nodes[-1], "params": params})
-    return found
-
 
 def tia_devices():
     """The amplifier's devices and the feedback passives, on the TIA's own net names."""
@@ -160,124 +110,6 @@ def trim_units():
              for e in unit["elements"]}
     bits = [int(i["nodes"][2][-1]) for i in subcircuits["trim_dac"]["elements"] if i["model"] == "trim_unit"]
     return sizes, bits
-
-
-# geometry
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-class Canvas:
-    def __init__(self, layout, cell, trans=None):
-        self.layout, self.cell = layout, cell
-        self.trans = trans or pya.DTrans()
-        self.index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
-        self.text = {name: layout.layer(*spec) for name, spec in TEXT.items()}
-
-    def view(self, trans):
-        """The same cell, drawn through one more placement."""
-        return Canvas(self.layout, self.cell, self.trans * trans)
-
-    def box(self, layer, x1, y1, x2, y2, cell=None):
-        box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-        if cell is None:
-            self.cell.shapes(self.index[layer]).insert(box.transformed(self.trans))
-        else:
-            cell.shapes(self.index[layer]).insert(box)
-
-    def hwire(self, layer, x1, x2, y, width=None):
-        width = width or (WIRE_M1 if layer == "m1" else WIRE)
-        self.box(layer, min(x1, x2) - END, y - width / 2, max(x1, x2) + END, y + width / 2)
-
-    def vwire(self, layer, x, y1, y2, width=None):
-        width = width or (WIRE_M1 if layer == "m1" else WIRE)
-        self.box(layer, x - width / 2, min(y1, y2) - END, x + width / 2, max(y1, y2) + END)
-
-    def via(self, x, y, lower, upper, pad=0.4):
-        """Cuts from metal lower to metal upper (1 = Metal1), with pads on the metals between."""
-        x, y = snap(x), snap(y)
-        for level in range(lower, upper):
-            self.box(VIAS[level - 1], x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
-        for level in range(lower + 1, upper):
-            self.box(METALS[level - 1], x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
-
-    def label(self, layer, text, x, y):
-        self.cell.shapes(self.text[layer]).insert(pya.DText(text, pya.DTrans(pya.DVector(snap(x), snap(y)))))
-
-    def place(self, child, trans):
-        self.cell.insert(pya.DCellInstArray(child.cell_index(), self.trans * trans))
-
-    def pcell(self, name, params):
-        cell = self.layout.create_cell(name, "SG13_dev", params)
-        if cell is None:
-            raise SystemExit(f"SG13_dev has no PCell {name}; run under klayout with KLAYOUT_PATH set to the kit's klayout folder")
-        return cell
-
-    def boxes(self, cell, layer):
-        region = pya.Region(cell.begin_shapes_rec(self.index[layer])).merged()
-        return sorted((polygon.bbox().to_dtype(self.layout.dbu) for polygon in region.each()), key=lambda b: (b.left, b.bottom))
-
-
-def um(value):
-    return f"{value:.4g}u"
-
-
-class Transistor:
-    """A kit MOS with a poly gate strap on top, a Metal1 source bar below and a Metal2 drain strap across."""
-
-    def __init__(self, canvas, kind, w, l, ng, drain_y=None):
-        if w / ng < 0.3:
-            raise SystemExit(f"{kind} w={w:g}u ng={ng}: fingers under 0.3 um leave no room for the drain via")
-        key = f"{kind}_w{w:g}_l{l:g}_ng{ng}_d{drain_y}".replace(".", "p")
-        layout = canvas.layout
-        existing = layout.cell(key)
-        device = canvas.pcell(kind, {"w": um(w), "l": um(l), "ng": str(ng)})
-        columns = canvas.boxes(device, "m1")
-        fingers = canvas.boxes(device, "poly")
-        active = max(canvas.boxes(device, "activ"), key=lambda b: b.area())
-        self.wf = wf = active.height()
-        self.left, self.right = columns[0].left, columns[-1].right
-        self.finger_x = [f.center().x for f in fingers]
-        if existing is not None:
-            self.cell = existing
-        else:
-            self.cell = cell = layout.create_cell(key)
-            cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans()))
-            box = lambda layer, *xy: canvas.box(layer, *xy, cell=cell)
-
-            # gate strap
-            poly_left = min(fingers[0].left, self.finger_x[0] - 0.15)
-            poly_right = max(fingers[-1].right, self.finger_x[-1] + 0.15)
-            box("poly", poly_left, wf + 0.10, poly_right, wf + 0.48)
-            for x in self.finger_x:
-                box("cont", x - 0.08, wf + 0.25, x + 0.08, wf + 0.41)
-            box("m1", min(self.left, self.finger_x[0] - 0.13), wf + 0.20, max(self.right, self.finger_x[-1] + 0.13), wf + 0.46)
-
-            # source bar
-            for column in columns[0::2]:
-                box("m1", column.left, -0.40, column.right, 0.05)
-            box("m1", self.left, -0.70, self.right, -0.40)
-
-            # drain strap
-            dy = wf / 2 if drain_y is None else drain_y
-            drains = [c.center().x for c in columns[1::2]]
-            for x in drains:
-                # tall enough to meet M1.d on the narrowest fingers, yet 0.18 um clear of the gate strap
-                box("m1", x - 0.135, max(dy - 0.185, -0.1), x + 0.135, min(dy + 0.185, wf + 0.02))
-                box("v1", x - CUT / 2, dy - CUT / 2, x + CUT / 2, dy + CUT / 2)
-            # a lone drain keeps a bare pad, because every caller runs a wire out of it
-            box("m2", drains[0] - 0.15, dy - 0.15, drains[-1] + 0.15, dy + 0.15)
-        self.drain_y = wf / 2 if drain_y is None else drain_y
-        self.drain_x = [c.center().x for c in columns[1::2]]
-        self.gate_y = wf + 0.33
-
-
-def place(canvas, transistor, x, y, flip=False):
-    """Places a transistor; flip mirrors it about its own base line, so its gate strap faces down."""
-    canvas.place(transistor.cell, pya.DTrans(pya.DTrans.M0 if flip else pya.DTrans.R0, pya.DVector(snap(x), snap(y))))
-    sign = -1 if flip else 1
-    return lambda local_y: y + sign * local_y
 
 
 # tia
@@ -410,13 +242,11 @@ def draw_rails(canvas, rows, left, right):
         canvas.box("m1", left, top + RAIL_IN, right, top + RAIL_OUT)
         # ties stop 1 um short of the axis, so the mirrored ties' buried layers keep NBL.b apart
         tie_left, tie_right = row["left"] - 0.5, right - 1.0
-        tie = canvas.pcell("ptap1", {"w": um(tie_right - tie_left), "l": "0.8u"})
-        canvas.place(tie, pya.DTrans(pya.DVector(snap(tie_left), snap(bottom - 1.85))))
+        tie(canvas, "ptap1", tie_left, bottom - 1.85, tie_right - tie_left, 0.8)
         wells = [c["pmos"][0] for c in row["columns"] if "pmos" in c]
         if not wells:
             continue
-        tie = canvas.pcell("ntap1", {"w": um(tie_right - tie_left), "l": "1u"})
-        canvas.place(tie, pya.DTrans(pya.DVector(snap(tie_left), snap(top + 0.95))))
+        tie(canvas, "ntap1", tie_left, top + 0.95, tie_right - tie_left, 1.0)
         well_left = min([tie_left - 0.24] + wells)
         canvas.box("nwell", well_left, top - row["p_wf"] - 0.31, right, top + RAIL_OUT + 0.05)
 
@@ -672,14 +502,13 @@ def draw_dac(canvas, sizes, bits, x_left, risers):
             unit.draw(row.view(pya.DTrans(pya.DVector(snap(x_left + c * unit.width), 0))), plan.get(slot))
 
         # rails and their ties
-        rails = [("vss", 0.0, RAIL_OUT, "ptap1", 0.5, "0.8u"),
-                 ("vss", unit.inverter_y - RAIL_OUT, unit.inverter_y - RAIL_IN, "ptap1", unit.inverter_y - 1.85, "0.8u"),
-                 ("vdd", unit.well_top + RAIL_IN, unit.well_top + RAIL_OUT, "ntap1", unit.well_top + 0.95, "1u")]
+        rails = [("vss", 0.0, RAIL_OUT, "ptap1", 0.5, 0.8),
+                 ("vss", unit.inverter_y - RAIL_OUT, unit.inverter_y - RAIL_IN, "ptap1", unit.inverter_y - 1.85, 0.8),
+                 ("vdd", unit.well_top + RAIL_IN, unit.well_top + RAIL_OUT, "ntap1", unit.well_top + 0.95, 1.0)]
         for net, bottom, upper, tie_name, tie_y, tie_l in rails:
             row.box("m1", strap[net] - 0.3, bottom, x_right, upper)
             row.via(strap[net], (bottom + upper) / 2, 1, 2)
-            tie = row.pcell(tie_name, {"w": um(x_right - x_left - 1.0), "l": tie_l})
-            row.place(tie, pya.DTrans(pya.DVector(snap(x_left + 0.5), snap(tie_y))))
+            tie(row, tie_name, x_left + 0.5, tie_y, x_right - x_left - 1.0, tie_l)
         row.box("nwell", x_left + 0.2, unit.well_top - p.wf - 0.31, x_right - 0.2, unit.well_top + RAIL_OUT + 0.05)
 
         # bias and bit lines over the current cells, replica line under the switches
@@ -723,10 +552,7 @@ def dac_leads():
 
 
 def build():
-    layout = pya.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
-    top = layout.create_cell("samlux_core")
+    layout, top = new_layout("samlux_core")
     canvas = Canvas(layout, top)
 
     amplifier, passives = tia_devices()
@@ -787,13 +613,7 @@ def build():
     for net in ["trim4", "trim3", "trim2", "trim1", "trim0", "nbias"]:
         canvas.label("m2", net, dac["strap"][net], dac["top"] - 0.5)
 
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    options = pya.SaveLayoutOptions()
-    options.write_context_info = False
-    layout.write(str(OUTPUT), options)
-    for note in sorted(NOTES):
-        print(note)
-    print(f"wrote {OUTPUT} ({top.dbbox().width():.1f} x {top.dbbox().height():.1f} um)")
+    write(layout, top, OUTPUT, NOTES)
 
 
 build()
