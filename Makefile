@@ -12,7 +12,10 @@ CORNERS := typ slow_hot slow_cold fast_cold slow_hot_bcs
 KLAYOUT ?= klayout
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CORE_CIRCUITS := samlux_core tia tia_amplifier tia_feedback trim_dac trim_unit
+OUTPUT_CIRCUITS := samlux_output gain_stage buffer
+LEAVES := samlux_core samlux_output bias
 CORE_GDS := build/gds/samlux_core.gds
+LEAF_GDS := $(addprefix build/gds/,$(addsuffix .gds,$(LEAVES)))
 EXTRACTED := build/extracted/samlux_core.spice
 
 all: eye
@@ -74,10 +77,16 @@ crossings: $(VENV)/ready $(CORE_GDS)
 
 test: pytest layout-rules wiring-check signoff
 
-gds: $(CORE_GDS)
+gds: $(LEAF_GDS)
 
-$(CORE_GDS): layout/samlux_core.py $(addprefix circuits/,$(addsuffix .spice,$(CORE_CIRCUITS)))
+$(CORE_GDS): layout/samlux_core.py layout/drawing.py $(addprefix circuits/,$(addsuffix .spice,$(CORE_CIRCUITS)))
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/samlux_core.py
+
+build/gds/samlux_output.gds: layout/samlux_output.py layout/drawing.py $(addprefix circuits/,$(addsuffix .spice,$(OUTPUT_CIRCUITS)))
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/samlux_output.py
+
+build/gds/bias.gds: layout/bias.py layout/drawing.py circuits/bias.spice
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/bias.py
 
 $(EXTRACTED): $(CORE_GDS)
 	signoff extract signoff/samlux_core.toml

@@ -6,7 +6,7 @@ from pathlib import Path
 import pya
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from drawing import (CUT, END, GRID, WIRE, WIRE_M1, Canvas, Transistor, new_layout, number, place,  # noqa: E402
+from drawing import (END, GRID, WIRE, WIRE_M1, Canvas, Transistor, new_layout, number, place,  # noqa: E402
                      read_subcircuits, snap, tie, um, write)
 
 ROOT = Path(os.environ.get("SAMLUX_ROOT", os.getcwd()))
