@@ -11,7 +11,7 @@ CORNERS := typ slow_hot slow_cold fast_cold slow_hot_bcs
 
 KLAYOUT ?= klayout
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-CORE_CIRCUITS := samlux_core tia tia_amplifier tia_feedback trim_dac trim_unit
+CORE_CIRCUITS := samlux_core tia tia_amplifier tia_feedback trim_dac trim_unit trim_reference
 OUTPUT_CIRCUITS := samlux_output gain_stage buffer
 LEAVES := samlux_core samlux_output bias
 CORE_GDS := build/gds/samlux_core.gds

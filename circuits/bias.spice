@@ -1,13 +1,5 @@
-* trim reference and constant-gm reference with its start-up
+* constant-gm reference with its start-up and the low-vdsat diode
 .subckt bias nbias ncgm vdd vss
-
-* trim reference, the bench current into fingers of the trim unit's own 1 um x 20 um
-* with no mirror between them, so the bench pin is nbias itself; each unit carries 785 to
-* 803 nA over the corners
-* the count sets the trim step against the chain's dc gain; 128 leaves 86.4 mV of span at
-* slow_hot_bcs and a residual bound of 3.76 mV at fast_cold (signoff sim dac, every corner)
-.param trim_fingers = 128
-xmnb nbias nbias vss vss sg13_lv_nmos w={trim_fingers * 1u} l=20u ng={trim_fingers}
 
 * constant-gm core, k = 4 with r_s about 0.9 kohm
 * 2.5 um fingers at l = 0.2 um, the gain stage pair's own
@@ -35,9 +27,7 @@ xmdown pmir nbias vss vss sg13_lv_nmos w=1u l=20u
 xmpd pmir pmir vdd vdd sg13_lv_pmos w=1u l=2u
 xmpup kick pmir vdd vdd sg13_lv_pmos w=1u l=2u
 xmsense kick ncore vss vss sg13_lv_nmos w=2.5u l=0.2u
-xmstart pcgm kick startup vss sg13_lv_nmos w=0.2u l=1u
-* current monitor for the startup bench
-vstartup startup vss 0
+xmstart pcgm kick vss vss sg13_lv_nmos w=0.2u l=1u
 
 * low-vdsat diode for the tail and the follower sinks, one copy of the core current
 * into four 10 um fingers, about 2 uA/um, where v_dsat is near its weak-inversion floor

@@ -1,4 +1,4 @@
-* main tia, replica tia and trim dac
+* main tia, replica tia, trim dac and its reference
 .subckt samlux_core iin tia_out ref_out trim4 trim3 trim2 trim1 trim0 nbias vdd vss
 
 xmain iin tia_out vdd vss tia
@@ -14,4 +14,7 @@ xcpd rin vss cap_cmim w=9.825u l=9.825u
 xrdac_main iin dac_main vss rppd w=0.5u l=14u b=0
 xrdac_replica rin dac_replica vss rppd w=0.5u l=14u b=0
 xdac dac_main dac_replica trim4 trim3 trim2 trim1 trim0 nbias vdd vss trim_dac
+
+* the bench current enters here, beside the units that copy it
+xref nbias vss trim_reference
 .ends samlux_core
