@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 EYE_RUN := build/signoff/samlux.sim.eye/spec/eye/typ
 CORNERS := typ slow_hot slow_cold fast_cold slow_hot_bcs
 
-.PHONY: all venv eye devices line prbs crossings long-eyes supply coupling datasheet test pytest signoff gds schematic wiring-check layout-rules layout-png
+.PHONY: all venv bench eye devices line prbs crossings long-eyes supply coupling datasheet test pytest signoff gds schematic wiring-check layout-rules layout-png
 
 KLAYOUT ?= klayout
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -27,8 +27,15 @@ $(VENV)/ready: requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 	touch $@
 
+# one bench at one corner with the project's environment, for example make bench BENCH=model CORNER=slow_hot
+CONFIG ?= signoff/samlux.toml
+CORNER ?= typ
+bench: $(VENV)/ready gds
+	@test -n "$(BENCH)" || { echo "make bench: name the bench, for example make bench BENCH=eye" >&2; exit 2; }
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
 # a missed row makes signoff sim exit 1, so only the plot's own failure stops the target
-eye: $(VENV)/ready $(CORE_GDS)
+eye: $(VENV)/ready gds
 	-signoff sim signoff/samlux.toml eye --corner typ
 	$(PYTHON) -m samlux.plots $(EYE_RUN)/eye.txt doc/eye_typ.png --title "typical corner"
 
@@ -43,7 +50,7 @@ prbs: $(VENV)/ready
 
 # outside ci: the model's prbs7 and prbs15 eyes with noise at every corner
 # every corner is simulated and every eye recorded before a failed model run fails the target
-long-eyes: $(VENV)/ready $(CORE_GDS)
+long-eyes: $(VENV)/ready gds
 	@status=0; \
 	for corner in $(CORNERS); do \
 		echo "signoff sim signoff/samlux.toml model --corner $$corner --out build/long_eyes/$$corner"; \
@@ -54,7 +61,7 @@ long-eyes: $(VENV)/ready $(CORE_GDS)
 	exit $$status
 
 # outside ci: supply rejection at every corner for the datasheet, a bench that no row reads
-supply: $(VENV)/ready $(CORE_GDS)
+supply: $(VENV)/ready gds
 	@status=0; \
 	for corner in $(CORNERS); do \
 		rm -rf build/supply/$$corner; \
@@ -64,7 +71,7 @@ supply: $(VENV)/ready $(CORE_GDS)
 	exit $$status
 
 # outside ci: the eye at slow_cold against the far end's coupling, for the datasheet
-coupling: $(VENV)/ready $(CORE_GDS)
+coupling: $(VENV)/ready gds
 	$(PYTHON) -m samlux.coupling
 
 # from the last signoff run and long-eyes, which this target does not start
@@ -72,7 +79,7 @@ datasheet: $(VENV)/ready
 	$(PYTHON) -m samlux.datasheet
 
 # outside ci: every bench's rows at the crossings that no locked corner covers
-crossings: $(VENV)/ready $(CORE_GDS)
+crossings: $(VENV)/ready gds
 	$(PYTHON) -m samlux.crossings
 
 test: pytest layout-rules wiring-check signoff
@@ -99,10 +106,16 @@ schematic: $(VENV)/ready $(EXTRACTED)
 wiring-check: $(VENV)/ready $(EXTRACTED)
 	$(PYTHON) -m samlux.schematic --check $(EXTRACTED)
 
-layout-rules: $(VENV)/ready $(CORE_GDS)
-	$(PYTHON) -m layout.rules $(CORE_GDS)
+# every drawn leaf is measured, and any leaf with a violation fails the target
+layout-rules: $(VENV)/ready gds
+	@status=0; \
+	for gds in $(LEAF_GDS); do \
+		echo "$(PYTHON) -m layout.rules $$gds"; \
+		$(PYTHON) -m layout.rules $$gds || status=1; \
+	done; \
+	exit $$status
 
-layout-png: $(CORE_GDS)
+layout-png: gds
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/picture.py
 
 pytest: $(VENV)/ready

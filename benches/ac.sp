@@ -56,12 +56,12 @@ let tia_f0_ghz = tia_f0 / 1e9
 print tia_q tia_f0_ghz
 
 * each stage's gain and pole, as ratios of node voltages
-* inner nodes by their names in the drawn core's flat netlist
+* inner nodes by their names in the drawn leaves' flat netlists
 let input_ratio = db(v(xdut.xcore.xmain_xamplifier_a) / v(iin))
 let cell2_ratio = db(v(xdut.xcore.xmain_xamplifier_b) / v(xdut.xcore.xmain_xamplifier_a))
 let cell3_ratio = db(v(xdut.tia_out) / v(xdut.xcore.xmain_xamplifier_b))
-let gain_ratio = db((v(xdut.gp) - v(xdut.gn)) / (v(xdut.tia_out) - v(xdut.ref_out)))
-let buffer_ratio = db((v(termp) - v(termn)) / (v(xdut.gp) - v(xdut.gn)))
+let gain_ratio = db((v(xdut.xout.gp) - v(xdut.xout.gn)) / (v(xdut.tia_out) - v(xdut.ref_out)))
+let buffer_ratio = db((v(termp) - v(termn)) / (v(xdut.xout.gp) - v(xdut.xout.gn)))
 meas ac input_db find input_ratio at=100meg
 meas ac cell2_db find cell2_ratio at=100meg
 meas ac cell3_db find cell3_ratio at=100meg

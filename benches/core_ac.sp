@@ -1,14 +1,13 @@
 * samlux_core transimpedance and bandwidth at tia_out, extracted core alone
 .include $ROOT/benches/lib/photodiode.spice
 .include $ROOT/benches/lib/trim_pins.spice
-.include $ROOT/circuits/bias.spice
 
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 
-* the bias block's own trim reference on the bench current
-ibench vdd nbias dc 100u
-xbias nbias ncgm vdd vss bias
+* bench current straight into the trim reference, shunted as in benches/lib/supply.spice
+ibias vdd nbias dc 100u
+rshunt vdd nbias 1meg
 
 * mid-scale code 10000 through 100 ohm of pad resistance
 xpins t4 t3 t2 t1 t0 vss trim_pins

@@ -1,12 +1,13 @@
 * samlux floors, v_ds minus v_dsat of every current source and sink
-* the core's current cells are probed by name, which its flat extracted netlist does not keep,
-* so the floors run on the core's schematic; the schematic top comes first, so ngspice keeps it
+* devices are probed by name, which the drawn leaves' flat extracted netlists do not keep, so
+* the floors run on the leaves' schematics; the schematic top comes first, so ngspice keeps it
 .include $ROOT/benches/lib/samlux_schematic.spice
 .include $ROOT/circuits/tia.spice
 .include $ROOT/circuits/tia_amplifier.spice
 .include $ROOT/circuits/tia_feedback.spice
 .include $ROOT/circuits/trim_dac.spice
 .include $ROOT/circuits/trim_unit.spice
+.include $ROOT/circuits/trim_reference.spice
 .include $ROOT/benches/lib/fixture.spice
 
 xload outp outn termp termn vss output_load
@@ -24,7 +25,11 @@ set pmos_vdss = ".nsg13_lv_pmos[vdss]"
 set cell_vds = ".xmcell.nsg13_lv_nmos[vds]"
 set cell_vdss = ".xmcell.nsg13_lv_nmos[vdss]"
 set cell_name = ".xmcell"
+* each leaf's part of a name comes from a variable, because signoff reads a literal one as a
+* probe into the extracted leaf
 set core = xcore
+set out = xout
+set bias = xbias
 set amplifier = ".xmain.xamplifier."
 
 * running minima in mV, held in variables because each op starts a plot of its own
@@ -48,7 +53,7 @@ foreach drawn 0 50e-6
   let state_worst = 1e3
 
   * gain stage tail
-  let tail = (@n.xdut.xgain.xmt$nmos_vds - @n.xdut.xgain.xmt$nmos_vdss) * 1e3
+  let tail = (@n.xdut.$out.xgain.xmt$nmos_vds - @n.xdut.$out.xgain.xmt$nmos_vdss) * 1e3
   let group = $tail_mv
   if tail < group
     set tail_mv = "$&tail"
@@ -58,20 +63,20 @@ foreach drawn 0 50e-6
   end
   if tail < worst
     let worst = tail
-    set worst_device = xdut.xgain.xmt
+    set worst_device = xdut.$out.xgain.xmt
     set worst_state = $state
   end
 
   * follower sinks
   let group = $sink_mv
   foreach device xbufp.xms xbufn.xms
-    let margin = (@n.xdut.$device$nmos_vds - @n.xdut.$device$nmos_vdss) * 1e3
+    let margin = (@n.xdut.$out.$device$nmos_vds - @n.xdut.$out.$device$nmos_vdss) * 1e3
     if margin < group
       let group = margin
     end
     if margin < worst
       let worst = margin
-      set worst_device = xdut.$device
+      set worst_device = xdut.$out.$device
       set worst_state = $state
     end
   end
@@ -82,26 +87,26 @@ foreach drawn 0 50e-6
 
   * bias mirrors, constant-gm core and start-up device
   let group = $bias_mv
-  foreach device xbias.xm2a xbias.xm2b xbias.xm2c xbias.xm2d xbias.xmdown xbias.xmstart
-    let margin = (@n.xdut.$device$nmos_vds - @n.xdut.$device$nmos_vdss) * 1e3
+  foreach device xm2a xm2b xm2c xm2d xmdown xmstart
+    let margin = (@n.xdut.$bias.$device$nmos_vds - @n.xdut.$bias.$device$nmos_vdss) * 1e3
     if margin < group
       let group = margin
     end
     if margin < worst
       let worst = margin
-      set worst_device = xdut.$device
+      set worst_device = xdut.$bias.$device
       set worst_state = $state
     end
   end
   * the model gives the pmos vds and vdss as magnitudes
-  foreach device xbias.xmp1 xbias.xmsn xbias.xmpup
-    let margin = (@n.xdut.$device$pmos_vds - @n.xdut.$device$pmos_vdss) * 1e3
+  foreach device xmp1 xmsn xmpup
+    let margin = (@n.xdut.$bias.$device$pmos_vds - @n.xdut.$bias.$device$pmos_vdss) * 1e3
     if margin < group
       let group = margin
     end
     if margin < worst
       let worst = margin
-      set worst_device = xdut.$device
+      set worst_device = xdut.$bias.$device
       set worst_state = $state
     end
   end
@@ -141,10 +146,10 @@ foreach drawn 0 50e-6
     end
   end
   foreach device xgain.xmp xgain.xmn xbufp.xmf xbufn.xmf
-    let margin = (@n.xdut.$device$nmos_vds - @n.xdut.$device$nmos_vdss) * 1e3
+    let margin = (@n.xdut.$out.$device$nmos_vds - @n.xdut.$out.$device$nmos_vdss) * 1e3
     if margin < signal_worst
       let signal_worst = margin
-      set signal_device = xdut.$device
+      set signal_device = xdut.$out.$device
     end
   end
   set stage = xmp3

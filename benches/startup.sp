@@ -16,9 +16,7 @@ let live_nbias = v(ibias)
 let live_tia = v(xdut.tia_out)
 let live_ref = v(xdut.ref_out)
 let live_out = v(outp) - v(outn)
-let startup_current_na = i(v.xdut.xbias.vstartup) * 1e9
 print live_ncgm live_nbias live_tia live_ref live_out
-print startup_current_na
 
 save v(xdut.ncgm) v(ibias) v(xdut.tia_out) v(xdut.ref_out) v(outp) v(outn) v(xdut.xbias.ncore)
 

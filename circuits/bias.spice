@@ -34,8 +34,4 @@ xmstart pcgm kick vss vss sg13_lv_nmos w=0.2u l=1u
 xmsn ncgm pcgm vdd vdd sg13_lv_pmos w=16u l=0.5u
 xmsd ncgm ncgm vss vss sg13_lv_nmos w=40u l=0.3u ng=4
 
-* estimated wire loads
-cwncgm ncgm vss 20f
-cwpcgm pcgm vss 20f
-cwnbias nbias vss 10f
 .ends bias

@@ -48,85 +48,14 @@ The front end as now built holds the eye, the transimpedance, the peaking, the p
      - 0.87
      - 60.3
 
-The TIA's own response, loaded by the gain stage, reaches 2.20 GHz at slow_hot and 2.43 to 2.89 GHz at the other corners (signoff run, ac, tia_bw_ghz). The gain stage adds 7.5 to 9.8 dB with its pole at 2.47 to 3.35 GHz, and the follower into the line loses 5.9 to 7.6 dB with its pole at 7.5 to 10.5 GHz (signoff run, ac, gain_stage_db, buffer_line_db and their poles). The chain therefore keeps 0.79 to 0.86 of the TIA's bandwidth, and 2 GHz at slow_hot needs a TIA of about 2.4 GHz there. The wider follower that holds the transimpedance at slow_hot_bcs (see Attempts on the gain stage and the follower) lowers the gain stage's pole, so the chain at slow_hot reads 1.83 GHz where the core's attempt 38 alone gave 1.86 GHz.
+The TIA's own response, loaded by the gain stage, reaches 2.20 GHz at slow_hot and 2.43 to 2.89 GHz at the other corners (signoff run, ac, tia_bw_ghz). The gain stage adds 7.5 to 9.8 dB with its pole at 2.47 to 3.35 GHz, and the follower into the line loses 5.9 to 7.6 dB with its pole at 7.5 to 10.5 GHz (signoff run, ac, gain_stage_db, buffer_line_db and their poles). The chain therefore keeps 0.79 to 0.86 of the TIA's bandwidth, and 2 GHz at slow_hot needs a TIA of about 2.4 GHz there. The wider follower that holds the transimpedance at slow_hot_bcs (doc/attempts/bandwidth_gain_stage.rst) lowers the gain stage's pole, so the chain at slow_hot reads 1.83 GHz where the core's attempt 38 alone gave 1.86 GHz.
 
 Limit of the TIA
 ~~~~~~~~~~~~~~~~
 
 A shunt-feedback TIA of transimpedance R_T and flat bandwidth f against an input capacitance C_T needs an amplifier gain-bandwidth of about 2 pi R_T C_T f^2 (Saeckinger, The Transimpedance Limit, IEEE Transactions on Circuits and Systems I, 2010). With R_T near 2.2 kOhm and C_T near 250 fF (photodiode, the input device's gate and the wiring), 2.4 GHz asks for about 20 GHz, spread over the whole amplifier with its later poles well above the crossing.
 
-The first revision used an inverter for the input stage (attempts 1 to 13 below). With tia_out held at 0.72 to 0.80 V, one half of each inverter cell carries under 5 uA at every corner, so each cell runs as a common-source device into a diode at about unity gain, and the loop gain comes from the input inverter alone. Its gain-bandwidth, read as the gain into node a times the pole at a, was 22.4 GHz at typ, 14.8 GHz at slow_hot and slow_hot_bcs, 11.5 GHz at slow_cold and 33.4 GHz at fast_cold (signoff sim, ac, input_db and input_pole_ghz), because the inverter's current falls from 721 uA at typ to 199 uA at slow_cold, where its two thresholds leave about 0.1 V of overdrive. That capped the TIA near 2.0 GHz at slow_hot and 1.76 GHz at slow_cold before the later poles and the Miller effect of the inverter's 35 fF of C_gd were counted, and the chain reached 1.16 to 1.55 GHz with the drawn core (signoff run of that revision).
-
-The cascoded NMOS input stage needs one threshold of headroom, so its current holds at slow and cold (0.92 mA at slow_cold), and its gain-bandwidth is about 21.6 GHz there (attempt 14). Its gain, about gm1 R_L1, is bounded by the drop that R_L1 may take: node a is the gate of the second cell's NMOS, 0.59 V at slow_hot and 0.67 V at slow_cold, which leaves 0.47 to 0.55 V across the load, and with the measured gm/I of about 8 per volt the stage gives 4.3 to 4.7 (12.6 to 13.6 dB, signoff run, ac, input_db). A larger load raised the gain but lowered the pole at a, so C_F had to grow and the chain stayed at 1.78 to 1.81 GHz at slow_hot (attempt 20). The later cells cannot be made faster within the current budget: the second cell's pole is 4.1 GHz at slow_hot with a gain of 1.4 (signoff sim, ac, cell2_pole), and 30 to 40% more speed in every stage costs about as much more current, which would take fast_cold past 4 mA for each TIA. Three common-source stages with rppd loads, each about 9 GHz of gain-bandwidth, leave no margin at all (attempt 18). The gain stage's pole, 3.0 GHz at slow_hot, is the other half of the gap: with an ideal gain stage the TIA and the follower would reach only about 2.0 GHz there.
-
-Attempts on the TIA
-~~~~~~~~~~~~~~~~~~~
-
-Each attempt is a design change run through the ac and loop benches on a scratch copy (signoff sim, ac and loop), at the corners named.
-
-1. Balanced cells (input 12/24 um, cells 10/20 um and 15/30 um at 0.13 um, R_F 2.18 kOhm, R_lift 5.2 kOhm, C_F 2 fF). At typ 66.4 dBOhm with 16.8 dB of peaking, Q 6.9 and 7 degrees of margin. tia_out at 0.90 V pushed the cells off balance (cell 3 gain 1.03).
-2. C_F from 6 to 37 fF on the same cells. 6 to 20 degrees at typ, and 4 dB of peaking at 3.7 GHz with 37 fF.
-3. Lift for 0.78 V at slow_hot with complementary cells whose idle halves were full size. TIA 2.22 GHz with 3.6 dB of peaking and 34 degrees at slow_hot, 2.86 GHz and 43 degrees at typ, 28 degrees at slow_cold.
-4. Idle halves at one finger. The pole at a rose from 0.55 to 0.81 GHz at slow_hot. With C_F of 24 fF, 31.6 degrees at slow_cold and 55.6 at typ, and 38 degrees at slow_cold with 37.5 fF.
-5. A search over 270 sizings with an earlier gain stage. At 60 degrees or more, the TIA reached 1.50 GHz at typ, 1.77 GHz at slow_cold and 2.03 GHz at slow_hot_bcs.
-6. Balanced cells at a low lift (tia_out 0.64 to 0.68 V). Cell gains 1.4 to 1.8, but poles at 1.5 to 3.4 GHz at the slow corners and -11 to 18 degrees.
-7. A search over 280 sizings with the 77.5 um pair, which gave the sizes now in circuits/tia_amplifier.spice.
-8. Cells scaled 1.5 and 2 times. 3 degrees more margin and no bandwidth at equal margin.
-9. Forward body bias of the PMOS n-wells, 0.3 V below vdd from an ideal source (one of the two levers that the plan named). 6 to 7 degrees more at the slow corners and no bandwidth at equal C_F.
-10. A diode load at node a (two devices added). Loop gain 10 to 15 dB and TIA bandwidth 0.98 to 1.56 GHz.
-11. Floors held at 50 uA drawn (xmp3 100 um, R_lift 28 um). The slow_hot eye reached 60.5 mV, but with 39 to 50 degrees of margin, and 45.8 degrees at slow_hot_bcs with C_F of 35 fF because the pole at b fell to 2.2 GHz.
-12. A search with every cell device held 25 mV out of triode at 50 uA and 57.5 degrees of margin, over 110 sizings. TIA 1.19 GHz at typ and a slow_hot eye of 34.9 mV.
-13. xmp3 at 66 um. 55.2 degrees at slow_hot_bcs, but xmp3 31 mV into triode at slow_hot with 50 uA drawn.
-
-Attempts on the input stage
-~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The plan named NMOS common-source cells with rppd loads inside the loop as a lever not yet tried, because such a stage needs one threshold of headroom where an inverter needs two. These attempts were run on scratch copies of the chain with the inverter TIA above as the reference (signoff sim, ac, loop and noise, schematic with estimated wiring of 20 fF on the input unless stated). Attempts 27 to 39 were run on the drawn core itself, and attempt 38 is the TIA now in circuits/.
-
-14. An NMOS input stage (48 um at 0.13 um into a 4 by 6.7 um rppd) with the inverter cells, R_lift 50 um and C_F 25 fF. The stage gives 11.9 dB at 6.7 GHz (26 GHz of gain-bandwidth) at typ and 11.5 dB at 5.7 GHz (21.6 GHz) at slow_cold, twice the inverter's there, but the loop gain falls to about 10 dB and the chain to 0.87 and 0.77 GHz.
-15. The same without C_F. 1.23 and 1.12 GHz at typ and slow_cold, 91 and 94 degrees.
-16. A 32 um input into about 0.93 kOhm, no C_F. 1.58 and 1.51 GHz, 79 and 80 degrees.
-17. A cascode (32 um, gate on vdd) added to attempt 16. 1.96 and 1.86 GHz with 1.7 dB of peaking and 61 and 65 degrees. The cascode takes the input device's C_gd (about 0.6 fF per um) off node a, which follows the output through the unity-gain cells and so acts as feedback capacitance beside C_F.
-18. Three NMOS common-source stages with rppd loads and no inverter cells. 32.7 dB of loop gain but -10 to 6 degrees, because each stage's gain-bandwidth is about 9 GHz and three poles near 2 to 3 GHz leave no margin at a 1.5 GHz crossing.
-19. The input inverter kept and both cells as NMOS stages with rppd loads. 43 to 45 dB and -1 to -44 degrees for every C_F from 25 to 60 fF.
-20. Sweeps of the cascoded input's width, load, cascode width and C_F with the inverter cells, about 130 runs. Every point with at most 1 dB of peaking at every corner lay on one frontier, 1.70 to 1.81 GHz at slow_hot.
-21. The cascode gate from an rppd divider at 0.8 or 0.86 of the supply, to keep the cascode saturated. 1.68 and 1.74 GHz at slow_hot, with the input device only 30 to 130 mV out of triode.
-22. The best point (48 um input, 16 um cascode with its gate on vdd, 470 ohm load, cells resized, R_F 8.7 um, R_lift 56 um, C_F about 11 fF). Chain 2.02, 1.77, 1.92, 2.23 and 2.01 GHz at typ, slow_hot, slow_cold, fast_cold and slow_hot_bcs, TIA peaking 0.57 to 0.97 dB, margin 59.9 to 64.3 degrees, eye 64.8 to 112.6 mV. The trim span fell to 79.3 mV at slow_hot_bcs, because the DC loop gain is 16 dB where the inverter TIA had 23 dB.
-23. Attempt 22 with the drawn core's wiring in place of the estimates (40 fF on the input, 17 fF on a, 20 fF on b, 23 fF on the output). 1.95, 1.70, 1.86, 2.16 and 1.91 GHz, with 1.01 to 1.32 dB of peaking at four corners. C_F was raised to 3 by 3 um (13.5 fF), which gave 0.54 to 1.02 dB and 1.66 to 2.12 GHz.
-24. R_F raised 15% (10 um) with R_lift scaled alike. The transimpedance at slow_hot_bcs rose only to 65.9 dBOhm, the chain fell to 1.48 GHz at slow_hot and the eye there to 51.0 mV.
-25. The gain stage's pair, tail and loads 1.5 times wider on attempt 23 with C_F at 3.1 um. The stage's pole rose from 3.0 to 3.8 GHz at slow_hot, but the wider pair loads tia_out, the TIA's peaking rose to 1.14 and 1.36 dB at fast_cold and slow_hot_bcs, and the chain did not move (1.67 GHz at slow_hot).
-26. C_F at 3.1 um (14.4 fF) and 32 fF of input wiring. 1.92, 1.67, 1.81, 2.13 and 1.90 GHz, peaking at most 0.98 dB, margin 59.6 to 64.1 degrees, eye 58.4 to 58.8 mV at the three slow corners with the 300 pF coupling of the first far end.
-27. The complementary halves of the two cells removed (xmp2 and xmnd2 in cell 2, xmn3 and xmpd3 in cell 3, each 0.5 um and carrying under 8 uA at typ). The cells lost a little gain (cell 2 from 2.97 to 2.90 dB, cell 3 from 0.60 to 0.54 dB at typ) and the drawn wiring on b and out fell from 17.9 and 19.9 fF to 15.3 and 18.1 fF. The chain went from 67.60 dBOhm, 1.91 GHz and 0.34 dB of TIA peaking to 67.58 dBOhm, 1.89 GHz and 0.25 dB at typ, and from 66.65 dBOhm, 1.83 GHz and 0.42 dB to 66.65 dBOhm, 1.82 GHz and 0.34 dB at slow_cold. The eye went from 93.6 to 92.3 mV at typ and from 62.4 to 62.5 mV at slow_cold (signoff sim, ac and eye, extracted core, before and after). The lower peaking leaves room for a smaller C_F.
-28. An rppd lead of 0.5 by 14 um between each TIA input and its DAC line, drawn beside the DAC so that the DAC's lines, switches and tails lie behind it. The trim DAC's on-switches sit in triode and hang each unit's tail on the input. The extracted wiring on iin fell from 26.0 to 9.5 fF and on rin from 37.3 to 13.5 fF, with 17.5 and 24.9 fF left on the DAC's side. The chain reached 2.09, 1.79, 1.92, 2.37 and 2.03 GHz at typ, slow_hot, slow_cold, fast_cold and slow_hot_bcs with 0.22 to 0.67 dB of TIA peaking (signoff sim, ac, extracted core), against 1.89 and 1.82 GHz at typ and slow_cold before. A lead of 18 um gave 1.80 GHz at slow_hot, but at full code (31 units on one side) its drop took the unit cells 30 mV into triode at the crossing fast_hot_low, where 14 um leaves them 19 mV out of it (floors deck of signoff sim at that crossing, run with every trim pin high).
-29. The second and third cells 1.5 times wider (xmn2 37.5 um, xmpd2 22.5 um, xmp3 80 um, xmnd3 18 um), which keeps their operating points. Chain 2.13, 1.82, 1.94, 2.41 and 2.08 GHz, TIA peaking 0.35 to 0.72 dB, margin 57.4 to 64.8 degrees, against 56.6 to 64.3 degrees after attempt 28.
-30. C_F at 2.6 um on attempt 29. 2.17, 1.86, 1.99, 2.45 and 2.10 GHz, with 0.95 dB of peaking and 55.9 degrees at fast_cold.
-31. C_F at 2.65 um. 2.16, 1.85, 1.98, 2.44 and 2.10 GHz, peaking at most 0.89 dB, 56.2 degrees at fast_cold, and an eye of 72.6 mV at slow_hot (signoff sim, eye).
-32. Both cells twice as wide. The wider xmn2 loads node a, and the chain stayed at 1.85 GHz at slow_hot with 1.07 and 1.08 dB of peaking at fast_cold and slow_hot_bcs.
-33. The input device at 56 um, the cascode at 18 um and the load 4.65 um wide, for the same drop. At C_F of 2.65 um the loop was better damped (0.52 dB, 59.5 degrees) but slower (1.77 GHz at slow_hot), and with C_F at 2.4 um it gave 1.82 GHz with 0.78 dB and 57.8 degrees.
-34. The input device at 40 um, the cascode at 14 um and the load 3.35 um wide. 1.92 GHz at slow_hot with 1.39 dB of peaking and 52.4 degrees at fast_cold, and with C_F at 3.0 um 1.85 GHz with 0.92 dB and 55.1 degrees.
-35. The second cell back at its first width beside the wider third cell. 1.83 GHz, 1.01 dB and 54.5 degrees at fast_cold. The second cell at twice its width gave 1.84 GHz, 0.96 dB and 56.6 degrees.
-36. The third cell at 1.25 times its first width (xmp3 66 um, xmnd3 15 um) with the second at 1.5 times. 1.83 GHz with peaking at most 0.77 dB and 57.3 degrees, and with C_F at 2.55 um 2.16, 1.85, 1.98, 2.44 and 2.10 GHz with at most 0.89 dB and 56.6 degrees. The third cell at its first width with C_F at 2.45 um peaked 1.09 dB at fast_cold.
-37. The cascode width on attempt 36. At 12 um the input device loses headroom at the slow corners and the chain fell to 1.77 GHz at slow_hot. At 20 um it reached 1.89 GHz there but peaked 1.12 dB at slow_hot_bcs, and C_F at 2.7 and 2.75 um brought that to 0.95 and 0.90 dB with 1.86 and 1.85 GHz and 57.1 and 57.5 degrees.
-38. The cascode at 18 um with C_F at 2.65 um, the sizes now in circuits/. 2.15, 1.86, 1.97, 2.42 and 2.12 GHz, TIA peaking 0.50 to 0.89 dB, margin 56.9 to 63.8 degrees and eye 68.4 to 118.9 mV over the five corners (signoff sim, ac, loop and eye).
-39. R_L1 at 7.5 um on attempt 38. 1.89 GHz at slow_hot, but 1.27 dB of peaking at slow_hot_bcs and 55.1 degrees at fast_cold, which C_F can only buy back along the same frontier.
-
-Attempts 29 to 39 ran the ac bench on the extracted core and the loop bench on the core's schematic with wiring constants of the earlier drawing (26.1 fF on the input and 8.4, 17.9 and 20.0 fF on a, b and out, all to ground). The loop bench now takes each TIA's wiring and the couplings between its nodes from the extracted core (see Loop wiring from the extraction), and reads 56.9 to 63.0 degrees over the five corners (signoff run, loop).
-
-At the crossing fast_hot_low (ff, 1.14 V, 85 C, wcs) the chain read 1.30 GHz before the DAC leads. With the leads and the cells of attempt 38 it reads 1.62 GHz with 68.74 dBOhm and 0.07 dB of TIA peaking (signoff sim crossings/samlux.toml, ac, fast_hot_low). Node a still sits at 0.456 V there, and the cascode stays 217 mV under its V_dsat (operating point of the core's schematic, dark), because the load's drop at that corner's current and resistance leaves no room for two saturated devices. A shorter load would lift node a at every corner and cost loop gain where the bandwidth row is judged. On this revision, with the constant-gm resistors 5% shorter, make crossings reads 1.59 GHz, 69.46 dBOhm and 0.07 dB of TIA peaking at fast_hot_low, and the floors bench there prints xmc1 217 mV under its V_dsat in the dark. The crossing stays under the worst locked corner and is listed in signoff/pending. The same run gives the two other misses at the crossings: at fast_hot_low the trim step reaches 7.82 mV and its residual bound 4.08 mV, and at slow_cold_bcs the transimpedance reads 65.68 dBOhm, both from the gain stage's spread (9.44 and 7.72 dB there); doc/crossings.rst gives every row.
-
-Attempts on the gain stage and the follower
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-1. A scratch stand-in with the inputs driven at a 0.72 V common mode through 300 ohm, with the line and the far end. The pair at the constant-gm device's current density gave 7.8 dB at 2.6 GHz at typ and 6.4 to 8.7 dB over the corners. A tail mirror at l = 0.2 um lost 15 to 29% of its current to the difference in V_ds, so the diode and the sinks moved to l = 0.3 um. The sinks at l = 0.5 um took the follower's pole from 14.7 to 8.1 GHz.
-2. Two random searches over pair, follower, sink and load sizes (100 points each, fixed seeds, five corners). No point with every floor at 20 mV or more and S22 at -11 dB or better reached 9 dB at 5 GHz. The stage's gain-bandwidth stayed near 6 GHz at slow_hot, set by the follower's 33 fF of C_gd and its bootstrapped C_gs. PMOS bleeds had no V_sd left on a '1' (102 mV under the supply at slow_hot, 23 mV at slow_cold) and were dropped, and with them the negative-capacitance cell, whose current the output common mode had no room for.
-3. Pair, tail and loads scaled 1.5, 2 and 3 times. The stage's pole rose to 4.35, 4.67 and 5.68 GHz at typ, but the wider pair loads tia_out, and the TIA's peaking at slow_hot_bcs rose to 0.76 and 1.23 dB at 1.5 and 2 times while the margin fell to 55.0 degrees. 1.25 times (97.5 um) is kept.
-4. The follower at 120 um and l = 0.13 um in place of 80 um at l = 0.2 um, on the stage and core of that time. The follower's loss into the line fell from 8.27 to 7.09 dB at slow_hot_bcs and the chain rose to 68.40, 67.92, 67.31, 68.88 and 65.91 dBOhm with the bandwidth held within 0.02 GHz (1.69 GHz at slow_hot), the sink's floor at slow_hot_bcs stayed thin (12.7 mV against 9.2 mV), and S22 was -12.4 dB at worst, at fast_cold near DC (ngspice on the ac bench's deck with the blocks replaced, and signoff sim, s22). At l = 0.2 um the same width kept 47.5 mV of floor but lost 0.07 GHz at slow_hot, since its C_gd and C_gs load the gain stage's output. 140 um at l = 0.13 um gave 66.14 dBOhm at slow_hot_bcs and 1.67 GHz at slow_hot.
-5. An RC source degeneration on the stage of that time: each source into the shared tail through 26 ohm of rppd (20 by 1.7 um), about 51 ohm between the sources, with 2.41 pF of cap_cmim (40 by 40 um) across them, and the 120 um follower at l = 0.13 um. The stage fell to 7.28, 6.61, 6.41, 8.03 and 6.53 dB with its pole at 3.4 to 4.4 GHz, and the chain gave 2.07, 1.83, 1.98, 2.22 and 2.05 GHz at 66.61, 66.29, 65.75, 66.89 and 64.24 dBOhm. The eye rose to 68.1, 64.5 and 66.2 mV at slow_hot, slow_cold and slow_hot_bcs, the floors were at least 30.5 mV, and the step 4.37 to 6.33 mV with a span of 68.3 mV at slow_hot_bcs (signoff sim, ac, eye, floors and dac, extracted core). Against the follower alone (attempt 4) the zero buys 0.14 GHz at slow_hot for 1.8 dB of the stage's DC gain, which the sinks' floor does not let R_L win back.
-6. The same RC degeneration on the present core and follower. The chain gave 2.03, 1.80, 1.93, 2.17 and 2.03 GHz at 66.61, 66.34, 65.45, 66.87 and 64.55 dBOhm, with the stage at 6.06 to 7.87 dB. The eye was 66.6, 59.7 and 67.3 mV at slow_hot, slow_cold and slow_hot_bcs, the floors at least 38.0 mV, and the step 4.43 to 6.25 mV with a span of 69.2 mV at slow_hot_bcs (signoff sim, ac, eye, floors and dac, extracted core). The eye at slow_cold misses 60 mV, and the transimpedance misses 66 dBOhm at slow_cold and slow_hot_bcs.
-7. The tail at 80 fingers with R_L at 5.5 um, with 0.64 of R_S in rhigh and the 140 um follower: 1.75 GHz at slow_hot for 65.47 and 65.63 dBOhm at slow_cold and slow_hot_bcs (ngspice on the ac bench's deck with the blocks replaced). Like the RC zero, it trades the DC gain for the stage's pole at 0.08 to 0.11 GHz per dB.
-8. The pair at l = 0.15 um on the present core and follower. At 39 fingers the TIA's peaking at slow_hot_bcs fell from 0.80 to 0.71 dB and the stage's spread from 2.27 to 2.11 dB, with the chain at 68.25, 68.16, 66.65, 68.37 and 66.41 dBOhm and 1.67 GHz at slow_hot. At 48 fingers the chain rose to 66.90 dBOhm at slow_hot_bcs with the peaking back at 0.81 dB, but fell to 1.62 GHz at slow_hot (ngspice on the ac bench's deck with the blocks replaced). The pair then leaves the core's length, which the copy of gm R_S assumes, for no gain on the same trade.
-
-The follower of 140 um at l = 0.13 um is kept with 0.45 of R_S in rhigh, because the transimpedance and the trim span then hold at every corner (see Transimpedance at slow_hot_bcs). It lowers the gain stage's pole at slow_hot from 3.00 to 2.74 GHz and raises the follower's from 7.07 to 8.04 GHz, and the chain at slow_hot loses 0.02 GHz (1.67 GHz). S22 is -12.0 dB at worst, at fast_cold near DC, the input noise at most 0.331 uA at slow_hot_bcs and the power 15.4 mW at typ (signoff sim, ac, s22, noise and eye, extracted core). The RC zero is not kept, because every point of it that added bandwidth at slow_hot took the transimpedance at slow_cold or slow_hot_bcs under 66 dBOhm.
+The three attempt groups are kept as records of their own, each with its figures, its runs and the analysis of its limit: doc/attempts/bandwidth_inverter_input.rst (the inverter-input TIA, attempts 1 to 13), doc/attempts/bandwidth_cascoded_input.rst (the cascoded NMOS input stage, attempts 14 to 39) and doc/attempts/bandwidth_gain_stage.rst (the gain stage and the follower). The bandwidth row is locked out of reach on these three records, and signoff reports it measured, unmet and pending.
 
 First cut short of the specification
 ------------------------------------
@@ -211,7 +140,7 @@ The transimpedance row held at four corners and missed at slow_hot_bcs (64.72 dB
 5. Source degeneration by a ratio: each source into the shared tail through 51 ohm of rppd (10 by 1.7 um), about 100 ohm between the sources, which for the differential signal is the split tail joined by R_S and keeps the one tail that the floors bench reads, with R_L raised to 10.5 um to win the gain back. The stage held within 1.38 dB (8.51, 7.89, 7.95, 9.19 and 7.81 dB), but the chain fell to 66.80, 66.21, 66.47, 67.27 and 63.96 dBOhm at 1.68, 1.52, 1.59, 1.79 and 1.77 GHz, the eye to 49.2, 52.6 and 48.5 mV and the floors to 34.2, -35.2, 114.4, 119.6 and -60.9 mV. The step was 4.70 to 7.07 mV with a span of 73.8 mV at slow_hot_bcs. The pair's gm/I is about 11.5 per volt at slow_hot_bcs and R_L may drop about 0.25 V there, so gm R_L cannot pass about 3, and each unit of gm R_S / 2 is paid for in gain or in the sinks' floor.
 6. 0.64 of R_S's conductance in rhigh (rppd 2 by 22.9 um, rhigh 1 by 0.99 um), which trades the stage's spread against R_F's. rhigh's negative temperature coefficient and wider corner spread raise the gain at slow_hot_bcs and lower it at the cold corners. The stage gave 8.64, 7.89, 7.02, 9.52 and 8.25 dB, the chain 67.02, 66.36, 65.32, 67.64 and 64.77 dBOhm at 1.91, 1.69, 1.82, 2.04 and 1.93 GHz, and the eye 59.4, 52.9 and 62.7 mV, with the tail at about 0.6 mA at slow_cold; how much of that eye was lost to compression was not measured. The floors were 140.8, 62.5, 220.9, 212.1 and 6.2 mV, and the step 5.07 to 7.42 mV with a span of 79.6 mV at slow_hot_bcs.
 
-No attempt held the stage's gain over the corners within the headroom that the follower sinks have at slow_hot_bcs. The design now puts 0.45 of R_S's conductance in rhigh (rppd 2 by 13.7 um, rhigh 1 by 1.38 um) and takes a 140 um follower at l = 0.13 um (see Attempts on the gain stage and the follower), whose lower output resistance recovers about 1.4 dB of the line's loss at slow_hot_bcs.
+No attempt held the stage's gain over the corners within the headroom that the follower sinks have at slow_hot_bcs. The design now puts 0.45 of R_S's conductance in rhigh (rppd 2 by 13.7 um, rhigh 1 by 1.38 um) and takes a 140 um follower at l = 0.13 um (doc/attempts/bandwidth_gain_stage.rst), whose lower output resistance recovers about 1.4 dB of the line's loss at slow_hot_bcs.
 
 .. list-table:: The chosen stage on the core of that time, before the DAC leads and the wider cells (signoff sim, extracted core)
    :header-rows: 1

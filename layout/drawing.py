@@ -125,8 +125,6 @@ class Transistor:
     """A kit MOS with a poly gate strap on top, a Metal1 source bar below and a Metal2 drain strap across."""
 
     def __init__(self, canvas, kind, w, l, ng, drain_y=None):
-        if w / ng < 0.3:
-            raise SystemExit(f"{kind} w={w:g}u ng={ng}: fingers under 0.3 um leave no room for the drain via")
         key = f"{kind}_w{w:g}_l{l:g}_ng{ng}_d{drain_y}".replace(".", "p")
         layout = canvas.layout
         existing = layout.cell(key)
@@ -135,6 +133,9 @@ class Transistor:
         fingers = canvas.boxes(device, "poly")
         active = max(canvas.boxes(device, "activ"), key=lambda b: b.area())
         self.wf = wf = active.height()
+        # the kit widens a finger under 0.3 um to 0.3 um at its contacts, which leaves room for the drain via
+        if wf < 0.3:
+            raise SystemExit(f"{kind} w={w:g}u ng={ng}: fingers under 0.3 um leave no room for the drain via")
         self.left, self.right = columns[0].left, columns[-1].right
         self.finger_x = [f.center().x for f in fingers]
         if existing is not None:

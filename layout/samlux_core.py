@@ -112,6 +112,25 @@ def trim_units():
     return sizes, bits
 
 
+def trim_reference(sizes, fingers):
+    """Checks that the reference is a diode of the given count of the unit's own current fingers."""
+    subcircuits = read_subcircuits(ROOT / "circuits/samlux_core.spice", ROOT / "circuits/trim_reference.spice")
+    instances = [e for e in subcircuits["samlux_core"]["elements"] if e["model"] == "trim_reference"]
+    if len(instances) != 1 or instances[0]["nodes"] != ["nbias", "vss"]:
+        raise SystemExit("samlux_core needs one trim_reference from nbias to vss")
+    reference = subcircuits["trim_reference"]
+    wiring = [(e["nodes"], e["model"]) for e in reference["elements"]]
+    if reference["ports"] != ["nbias", "vss"] or wiring != [(["nbias", "nbias", "vss", "vss"], "sg13_lv_nmos")]:
+        raise SystemExit("trim_reference is not one sg13_lv_nmos diode from nbias to vss, as the layout draws it")
+    params = reference["elements"][0]["params"]
+    w, l = number(params["w"]) * 1e6, number(params["l"]) * 1e6
+    ng = int(number(params.get("ng", "1")))
+    unit_w, unit_l, unit_ng = sizes["xmcell"]
+    if ng != fingers or not math.isclose(w / ng, unit_w / unit_ng) or not math.isclose(l, unit_l):
+        raise SystemExit(f"trim_reference holds w={w:g}u l={l:g}u ng={ng}, but the layout draws {fingers} fingers "
+                         f"of {unit_w / unit_ng:g} x {unit_l:g} um, the unit's own current device")
+
+
 # tia
 
 GAP = 3.0
@@ -368,6 +387,7 @@ def draw_tia(canvas, amplifier, passives, extra=()):
 
 BITS = ["trim0", "trim1", "trim2", "trim3", "trim4"]
 CORE_ROWS, CORE_COLUMNS = 2, 16
+REFERENCE_TIERS = 2
 
 
 def centroid_plan(bits, rows, columns):
@@ -478,17 +498,57 @@ class Unit:
             canvas.via(stub, line, 2, 3)
 
 
-def draw_dac(canvas, sizes, bits, x_left, risers):
-    """Two facing rows of upright units with a dummy column at each end, from y = 0 up.
+class ReferencePair:
+    """Two reference fingers turned like the unit's current cell, mirrored about one gate strap mid-slot.
 
-    The input lines run on Metal3 over the real units only and leave on Metal5 at the x that risers gives.
+    Each finger ties its drain to the strap past the poly's end, and the sources keep to the slot's sides.
+    """
+
+    def __init__(self, canvas, sizes, unit):
+        w, l, ng = sizes["xmcell"]
+        self.finger = f = Transistor(canvas, "nmos", w / ng, l, 1)
+        self.cell = canvas.layout.cell("trim_reference_finger")
+        if self.cell is None:
+            self.cell = canvas.layout.create_cell("trim_reference_finger")
+            inner = Canvas(canvas.layout, self.cell)
+            inner.place(f.cell, pya.DTrans())
+            drain = f.drain_x[-1]
+            inner.box("m1", drain - 0.135, f.drain_y - 0.2, drain + 0.135, f.gate_y + 0.13)
+            # nothing leaves the drain via here, so its pad grows to M2.d's least area
+            inner.box("m2", drain - 0.15, f.drain_y - 0.25, drain + 0.15, f.drain_y + 0.25)
+        self.Y0, self.nbias_y = unit.Y0, unit.nbias_y
+        self.gate_x = unit.width / 2
+        self.left_x, self.right_x = self.gate_x - f.gate_y, self.gate_x + f.gate_y
+
+    def draw(self, canvas, real):
+        canvas.place(self.cell, pya.DTrans(pya.DTrans.M45, pya.DVector(snap(self.left_x), snap(self.Y0))))
+        canvas.place(self.cell, pya.DTrans(pya.DTrans.R90, pya.DVector(snap(self.right_x), snap(self.Y0))))
+        for x in (self.left_x - 0.7, self.right_x + 0.4):
+            canvas.box("m1", x, RAIL_OUT - 0.3, x + 0.3, self.Y0 + 0.2)
+        if real:
+            canvas.via(self.gate_x, self.nbias_y, 1, 3)
+        else:
+            canvas.box("m1", self.gate_x - 0.13, RAIL_OUT - 0.3, self.gate_x + 0.13, self.Y0 + 0.3)
+
+
+def draw_dac(canvas, sizes, bits, x_left, risers):
+    """Two facing rows of upright units with a dummy column at each end, and the reference's tiers outside them.
+
+    Every slot of the plan, the twin dummy too, has a pair of reference fingers in each tier under its current cell,
+    so the reference's centroid is the array's. The input lines run on Metal3 over the real units only and leave on
+    Metal5 at the x that risers gives. The bottom tier's rail is at y = 0.
     """
     unit = Unit(canvas, sizes)
+    pair = ReferencePair(canvas, sizes, unit)
     plan = centroid_plan(bits, CORE_ROWS, CORE_COLUMNS)
+    trim_reference(sizes, 2 * REFERENCE_TIERS * len(plan))
     columns = CORE_COLUMNS + 2
     x_right = x_left + columns * unit.width
     strap = {net: x_left - 1.5 - k * PITCH for k, net in enumerate(["nbias", *BITS, "vss", "vdd"])}
     top = 2 * unit.main_y
+    tier = snap(unit.inverter_y - RAIL_OUT)
+    low = REFERENCE_TIERS * tier
+    base = canvas.view(pya.DTrans(pya.DVector(0, snap(low))))
 
     def span(side, stub):
         first, last = x_left + unit.width + stub, x_left + CORE_COLUMNS * unit.width + stub
@@ -496,10 +556,21 @@ def draw_dac(canvas, sizes, bits, x_left, risers):
 
     p = unit.inverter_p
     for r in range(CORE_ROWS):
-        row = canvas.view(pya.DTrans(pya.DTrans.M0, pya.DVector(0, snap(top))) if r else pya.DTrans())
+        row = base.view(pya.DTrans(pya.DTrans.M0, pya.DVector(0, snap(top))) if r else pya.DTrans())
         for c in range(columns):
             slot = (r, c - 1)
             unit.draw(row.view(pya.DTrans(pya.DVector(snap(x_left + c * unit.width), 0))), plan.get(slot))
+
+        # reference tiers, each as tall as the current cells with its own rail
+        for k in range(1, REFERENCE_TIERS + 1):
+            level = row.view(pya.DTrans(pya.DVector(0, -k * tier)))
+            for c in range(columns):
+                pair.draw(level.view(pya.DTrans(pya.DVector(snap(x_left + c * unit.width), 0))), (r, c - 1) in plan)
+            level.box("m1", strap["vss"] - 0.3, 0.0, x_right, RAIL_OUT)
+            level.via(strap["vss"], RAIL_OUT / 2, 1, 2)
+            tie(level, "ptap1", x_left + 0.5, 0.5, x_right - x_left - 1.0, 0.8)
+            level.hwire("m3", strap["nbias"], x_right - 0.3, unit.nbias_y)
+            level.via(strap["nbias"], unit.nbias_y, 2, 3)
 
         # rails and their ties
         rails = [("vss", 0.0, RAIL_OUT, "ptap1", 0.5, 0.8),
@@ -517,11 +588,11 @@ def draw_dac(canvas, sizes, bits, x_left, risers):
             row.via(strap[net], y, 2, 3)
         row.hwire("m3", *span("replica", unit.off_x + unit.off.drain_x[-1]), unit.replica_y, INPUT_WIRE)
         row.via(risers["replica"], unit.replica_y, 3, 5)
-    canvas.hwire("m3", *span("main", unit.on_x + unit.on.drain_x[-1]), unit.main_y, INPUT_WIRE)
-    canvas.via(risers["main"], unit.main_y, 3, 5)
+    base.hwire("m3", *span("main", unit.on_x + unit.on.drain_x[-1]), unit.main_y, INPUT_WIRE)
+    base.via(risers["main"], unit.main_y, 3, 5)
     for net, x in strap.items():
-        canvas.vwire("m2", x, 0.5, top - 0.5)
-    return {"strap": strap, "top": top, "start": {"main": unit.main_y, "replica": unit.replica_y}}
+        base.vwire("m2", x, 0.5 - low, top + low - 0.5)
+    return {"strap": strap, "top": top + 2 * low, "start": {"main": low + unit.main_y, "replica": low + unit.replica_y}}
 
 # core
 

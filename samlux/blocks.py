@@ -56,6 +56,22 @@ def top_level(root):
     return "\n".join(text[starts[0] + 1:ends[-1]])
 
 
+def bias_lines(root):
+    # the bias block's start-up mirrors the bench current, which enters the core's trim
+    # reference in the whole circuit
+    return [f".include {Path(root).resolve() / 'circuits/trim_reference.spice'}",
+            "xref ibias vss trim_reference", "xbias ibias ncgm vdd vss bias"]
+
+
+def renamed_subcircuit(root, path, name, new_name):
+    text = project_file(root, path)
+    renamed = re.sub(rf"^\.subckt {name} ", f".subckt {new_name} ", text, flags=re.MULTILINE | re.IGNORECASE)
+    renamed = re.sub(rf"^\.ends {name}\b", f".ends {new_name}", renamed, flags=re.MULTILINE | re.IGNORECASE)
+    if renamed.lower().count(new_name) != 2:
+        raise BlockError(f"{path} holds no single {name} subcircuit")
+    return renamed
+
+
 def noise_lines(output, source, file_name):
     # the spectrum is in the plot before the integrated one that noise leaves current
     return [f"noise {output} {source} {NOISE_SWEEP}", "setplot previous", f"wrdata {file_name} onoise_spectrum"]
@@ -87,7 +103,7 @@ def chain_deck(header, netlist, root):
             "in": "v(iin)",
             "tia_out": "v(tia_out)",
             "ref_out": "v(ref_out)",
-            "gain_out": "v(gp) - v(gn)",
+            "gain_out": "v(xout.gp) - v(xout.gn)",
             "line_in": "v(outp) - v(outn)",
             "term": "v(termp) - v(termn)",
         }),
@@ -122,13 +138,12 @@ def feedback_deck(header, netlist, root):
 
 def gain_stage_deck(header, netlist, root, inp_v, inn_v):
     # inputs held at the tias' output levels, outputs loaded by both buffers and the lines
+    # the drawn output leaf holds both, so the stage's outputs are read inside it
     lines = prologue("samlux model, gain stage loaded by the buffers", header, netlist)
     lines += [
         project_file(root, SUPPLY),
-        "xbias ibias ncgm vdd vss bias",
-        "xgain inp inn gp gn ncgm vdd vss gain_stage",
-        "xbufp gp outp ncgm vdd vss buffer",
-        "xbufn gn outn ncgm vdd vss buffer",
+        *bias_lines(root),
+        "xout inp inn outp outn ncgm vdd vss samlux_output",
         *(project_file(root, name) for name in OUTPUT_LOAD),
         LOAD,
         f"vinp inp vss dc {inp_v:.6f} ac 0.5",
@@ -136,12 +151,12 @@ def gain_stage_deck(header, netlist, root, inp_v, inn_v):
     ]
     lines += control([
         "op",
-        "let gain_gp_v = v(gp)",
-        "let gain_gn_v = v(gn)",
+        "let gain_gp_v = v(xout.gp)",
+        "let gain_gn_v = v(xout.gn)",
         "print gain_gp_v gain_gn_v",
         f"ac {AC_SWEEP}",
-        write_table("gain_ac.txt", {"out": "v(gp) - v(gn)"}),
-        *noise_lines("v(gp, gn)", "vinp", "gain_noise.txt"),
+        write_table("gain_ac.txt", {"out": "v(xout.gp) - v(xout.gn)"}),
+        *noise_lines("v(xout.gp, xout.gn)", "vinp", "gain_noise.txt"),
         "alter vinn ac = 0",
         "alter vinp ac = 1",
         f"ac {AC_SWEEP}",
@@ -154,12 +169,15 @@ def buffer_deck(header, netlist, root, in_v):
     # both followers, driven differentially as in the chain so that their sinks' shared gate
     # stays still, with the outputs open since the lines are coupled at their far end and draw
     # no dc; gain first, then the output impedance with the inputs held
+    # the followers are drawn inside the output leaf and cannot be reached alone there, so
+    # these are the buffer's schematic under a name of its own
     lines = prologue("samlux model, output buffers open", header, netlist)
     lines += [
         project_file(root, SUPPLY),
-        "xbias ibias ncgm vdd vss bias",
-        "xbufp inp outp ncgm vdd vss buffer",
-        "xbufn inn outn ncgm vdd vss buffer",
+        *bias_lines(root),
+        renamed_subcircuit(root, "circuits/buffer.spice", "buffer", "buffer_alone"),
+        "xbufp inp outp ncgm vdd vss buffer_alone",
+        "xbufn inn outn ncgm vdd vss buffer_alone",
         f"vinp inp vss dc {in_v:.6f} ac 0.5",
         f"vinn inn vss dc {in_v:.6f} ac 0.5 180",
         "ioutp vss outp dc 0 ac 0",
@@ -217,8 +235,9 @@ def dac_deck(header, netlist, root, input_v):
     lines += [
         f".include {circuits / 'trim_dac.spice'}",
         f".include {circuits / 'trim_unit.spice'}",
+        f".include {circuits / 'trim_reference.spice'}",
         project_file(root, SUPPLY),
-        "xbias ibias ncgm vdd vss bias",
+        "xref ibias vss trim_reference",
         "xdac main replica t4 t3 t2 t1 t0 ibias vdd vss trim_dac",
         f"vmain main vss dc {input_v:.6f}",
         f"vreplica replica vss dc {input_v:.6f}",

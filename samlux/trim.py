@@ -14,8 +14,9 @@ FIXTURE = "benches/lib/fixture.spice"
 UNIT = "circuits/trim_unit.spice"
 LOAD = "xload outp outn termp termn vss output_load"
 PROBE_CODE = CODES // 2
+# ends of the bench current's tolerance for the static trim, 100 uA +-5%, in uA
+TOLERANCE_CURRENTS = (95, 105)
 
-RESULT_LINE = re.compile(r"^\s*offset_code_(\d+)\s*=\s*(\S+)\s*$")
 UNIT_LINE = re.compile(r"^\s*unit_current\s*=\s*(\S+)\s*$")
 FAILURE_MARKS = ("timestep too small", "simulation(s) aborted", "singular matrix")
 
@@ -48,7 +49,13 @@ def offset_before(offset_at):
     return (offset_at(CODES // 2 - 1) + offset_at(CODES // 2)) / 2
 
 
-def parse_session(text):
+def result_name(current=None):
+    """the vector of a code's offset, at the nominal bench current or at current uA"""
+    return "offset_code_" if current is None else f"offset_{current}ua_code_"
+
+
+def parse_session(text, current=None):
+    pattern = re.compile(rf"^\s*{result_name(current)}(\d+)\s*=\s*(\S+)\s*$")
     offsets = {}
     for number, line in enumerate(text.splitlines(), start=1):
         if line.lstrip().lower().startswith("error") or any(
@@ -56,7 +63,7 @@ def parse_session(text):
         ):
             raise TrimError(f"ngspice failed, line {number}: {line.strip()}")
 
-        match = RESULT_LINE.match(line)
+        match = pattern.match(line)
         if not match:
             continue
         code = int(match.group(1))
@@ -75,7 +82,8 @@ def parse_session(text):
 
     missing = [code for code in range(CODES) if code not in offsets]
     if missing:
-        raise TrimError(f"no offset for codes {', '.join(map(str, missing))}")
+        where = "" if current is None else f" at {current} uA"
+        raise TrimError(f"no offset{where} for codes {', '.join(map(str, missing))}")
     return offsets
 
 
@@ -129,11 +137,10 @@ def code_bits(code):
 def unit_probe(root):
     # one unit cell outside the core, whose flat extracted netlist keeps no device currents;
     # it sits on the core's own nbias with both outputs at the main tia input's level
-    text = blocks.project_file(root, UNIT)
-    renamed = re.sub(r"^\.subckt trim_unit ", ".subckt trim_unit_probe ", text, flags=re.MULTILINE | re.IGNORECASE)
-    renamed = re.sub(r"^\.ends trim_unit\b", ".ends trim_unit_probe", renamed, flags=re.MULTILINE | re.IGNORECASE)
-    if renamed.lower().count("trim_unit_probe") != 2:
-        raise TrimError(f"{UNIT} holds no single trim_unit subcircuit")
+    try:
+        renamed = blocks.renamed_subcircuit(root, UNIT, "trim_unit", "trim_unit_probe")
+    except blocks.BlockError as error:
+        raise TrimError(str(error)) from None
     return [renamed, "xprobe probe probe vdd ibias vdd vss trim_unit_probe", "eprobe probe vss iin vss 1"]
 
 
@@ -147,16 +154,21 @@ def deck(header, netlist, root, probe=False):
     lines.append(".csparam trim_high = {vdd}")
 
     lines += ["", ".control"]
-    for code in range(CODES):
-        lines.append("")
-        for bit, level in zip(reversed(range(CODE_BITS)), code_bits(code)):
-            lines.append(f"alter vt{bit} dc = {'trim_high' if level else '0'}")
-        lines.append("op")
-        lines.append(f"let offset_code_{code} = v(outp) - v(outn)")
-        lines.append(f"print offset_code_{code}")
-        if probe and code == PROBE_CODE:
-            lines.append("let unit_current = -i(eprobe)")
-            lines.append("print unit_current")
+    # the dac bench reads every code again at both ends of the bench current's tolerance
+    for current in [None, *(TOLERANCE_CURRENTS if probe else ())]:
+        if current is not None:
+            lines += ["", f"alter ibias dc = {current}u"]
+        name = result_name(current)
+        for code in range(CODES):
+            lines.append("")
+            for bit, level in zip(reversed(range(CODE_BITS)), code_bits(code)):
+                lines.append(f"alter vt{bit} dc = {'trim_high' if level else '0'}")
+            lines.append("op")
+            lines.append(f"let {name}{code} = v(outp) - v(outn)")
+            lines.append(f"print {name}{code}")
+            if probe and current is None and code == PROBE_CODE:
+                lines.append("let unit_current = -i(eprobe)")
+                lines.append("print unit_current")
     lines += ["", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -192,6 +204,7 @@ def main(argv=None):
         if dac:
             figures = dac_figures(offsets)
             unit_current = parse_unit_current(log)
+            tolerance = {current: dac_figures(parse_session(log, current)) for current in TOLERANCE_CURRENTS}
     except (TrimError, OSError) as error:
         print(f"samlux.trim: {error}", file=sys.stderr)
         return 1
@@ -200,6 +213,9 @@ def main(argv=None):
         for name, value in figures.items():
             print(f"{name} = {value + 0.0:.4f}")
         print(f"unit_current_na = {unit_current:.2f}")
+        for current, found in tolerance.items():
+            print(f"span_{current}ua_mv = {found['span_mv'] + 0.0:.4f}")
+            print(f"residual_bound_{current}ua_mv = {found['residual_bound_mv'] + 0.0:.4f}")
         return 0
 
     code, after, _ = search(offsets.__getitem__)

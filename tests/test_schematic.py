@@ -17,7 +17,7 @@ xmain a n vdd vss tia
 
 def test_committed_netlist_is_fresh():
     committed = schematic.OUTPUT.read_text()
-    assert committed == schematic.netlist(schematic.TOP.read_text(), schematic.CORE.read_text())
+    assert committed == schematic.netlist(schematic.TOP.read_text(), schematic.CORE.read_text(), schematic.block_texts())
 
 
 def test_only_the_core_is_renamed():
@@ -38,6 +38,31 @@ def test_every_other_line_is_kept():
     expected = expected.replace(".subckt samlux_core ", ".subckt samlux_core_schematic ")
     assert [line for line in body if line] == [
         line for line in expected.splitlines() if line and not line.startswith("*")]
+
+
+BLOCK = """* block
+.subckt samlux_core_helper n b vdd vss
+xinner n b vdd vss inner
+.ends samlux_core_helper
+.subckt inner n b vdd vss
+r1 n b 1k
+.ends inner
+"""
+
+
+def test_every_drawn_block_is_renamed_where_it_is_used():
+    text = schematic.netlist(TOP, CORE, {"samlux_core_helper": BLOCK, "inner": BLOCK})
+    assert "xother n b vdd vss samlux_core_helper_schematic" in text
+    assert ".subckt samlux_core_helper_schematic n b vdd vss" in text
+    assert "xinner n b vdd vss inner_schematic" in text
+    assert ".subckt inner_schematic n b vdd vss" in text
+    assert ".ends inner_schematic" in text
+    assert "\n.subckt inner " not in text
+
+
+def test_a_missing_block_fails():
+    with pytest.raises(schematic.SchematicError, match="no subcircuit inner"):
+        schematic.netlist(TOP, CORE, {"inner": BLOCK.replace("inner", "other")})
 
 
 @pytest.mark.parametrize("top, core, message", [

@@ -611,9 +611,19 @@ def test_probe_needs_the_unit_subcircuit(tmp_path):
         trim.unit_probe(tmp_path)
 
 
+def tolerance_log(nominal, scale):
+    """the nominal session's offsets again at each end of the tolerance, scaled by scale[current]"""
+    lines = []
+    for current in trim.TOLERANCE_CURRENTS:
+        for code, millivolts in sorted(trim.parse_session(nominal).items()):
+            lines.append(f"offset_{current}ua_code_{code} = {millivolts * scale[current] / 1e3:.6e}")
+    return "\n".join(lines) + "\n"
+
+
 def test_main_prints_dac_figures(monkeypatch, tmp_path, capsys):
     set_environment(monkeypatch, tmp_path)
-    log = (CASES / "trim_session.log").read_text() + "unit_current = 8.1234e-07\n"
+    nominal = (CASES / "trim_session.log").read_text()
+    log = nominal + "unit_current = 8.1234e-07\n" + tolerance_log(nominal, {95: 0.95, 105: 1.05})
     monkeypatch.setattr(trim, "run", lambda run_dir: log)
 
     assert trim.main(["--dac"]) == 0
@@ -625,8 +635,46 @@ def test_main_prints_dac_figures(monkeypatch, tmp_path, capsys):
         "dnl_mv = 0.0000",
         "residual_bound_mv = 1.2500",
         "unit_current_na = 812.34",
+        "span_95ua_mv = 36.8125",
+        "residual_bound_95ua_mv = 1.1875",
+        "span_105ua_mv = 40.6875",
+        "residual_bound_105ua_mv = 1.3125",
     ]
     assert "trim_unit_probe" in (tmp_path / "trim.sp").read_text()
+
+
+def test_main_fails_when_a_tolerance_end_lacks_a_code(monkeypatch, tmp_path, capsys):
+    set_environment(monkeypatch, tmp_path)
+    nominal = (CASES / "trim_session.log").read_text()
+    extra = "\n".join(line for line in tolerance_log(nominal, {95: 1.0, 105: 1.0}).splitlines()
+                      if not line.startswith("offset_105ua_code_7 "))
+    monkeypatch.setattr(trim, "run", lambda run_dir: nominal + "unit_current = 8.1e-07\n" + extra)
+
+    assert trim.main(["--dac"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.splitlines() == ["samlux.trim: no offset at 105 uA for codes 7"]
+
+
+def test_tolerance_offsets_are_not_read_as_nominal():
+    nominal = (CASES / "trim_session.log").read_text()
+    shifted = tolerance_log(nominal, {95: 2.0, 105: 3.0})
+    assert trim.parse_session(nominal + shifted) == trim.parse_session(nominal)
+    assert trim.parse_session(nominal + shifted, 95) == pytest.approx(
+        {code: 2.0 * value for code, value in trim.parse_session(nominal).items()})
+
+
+def test_dac_deck_steps_the_bench_current(tmp_path):
+    lines = trim.deck(tmp_path / "corner.spice", tmp_path / "samlux.spice", ROOT, probe=True).splitlines()
+    assert [line for line in lines if line.startswith("alter ibias")] == ["alter ibias dc = 95u", "alter ibias dc = 105u"]
+    assert lines.index("alter ibias dc = 95u") > lines.index(f"print offset_code_{CODES - 1}")
+    assert sum(line == "op" for line in lines) == 3 * CODES
+    assert "print offset_105ua_code_31" in lines
+
+
+def test_trim_deck_keeps_the_nominal_bench_current(tmp_path):
+    lines = trim.deck(tmp_path / "corner.spice", tmp_path / "samlux.spice", ROOT).splitlines()
+    assert not any(line.startswith("alter ibias") for line in lines)
 
 
 def test_main_fails_without_unit_current(monkeypatch, tmp_path, capsys):
