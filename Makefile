@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 EYE_RUN := build/signoff/samlux.sim.eye/spec/eye/typ
 CORNERS := typ slow_hot slow_cold fast_cold slow_hot_bcs
 
-.PHONY: all venv bench eye devices line prbs crossings long-eyes supply coupling datasheet test pytest signoff gds schematic wiring-check layout-rules layout-png
+.PHONY: all venv bench eye devices line prbs crossings long-eyes coupling datasheet test pytest signoff gds schematic wiring-check layout-rules layout-png
 
 KLAYOUT ?= klayout
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -60,21 +60,11 @@ long-eyes: $(VENV)/ready gds
 	$(PYTHON) -m samlux.longeye build/long_eyes $(CORNERS) || status=1; \
 	exit $$status
 
-# outside ci: supply rejection at every corner for the datasheet, a bench that no row reads
-supply: $(VENV)/ready gds
-	@status=0; \
-	for corner in $(CORNERS); do \
-		rm -rf build/supply/$$corner; \
-		echo "signoff sim signoff/samlux.toml supply --corner $$corner --out build/supply/$$corner"; \
-		signoff sim signoff/samlux.toml supply --corner $$corner --out build/supply/$$corner || status=1; \
-	done; \
-	exit $$status
-
 # outside ci: the eye at slow_cold against the far end's coupling, for the datasheet
 coupling: $(VENV)/ready gds
 	$(PYTHON) -m samlux.coupling
 
-# from the last signoff run and long-eyes, which this target does not start
+# from the last signoff run, long-eyes and coupling, which this target does not start
 datasheet: $(VENV)/ready
 	$(PYTHON) -m samlux.datasheet
 

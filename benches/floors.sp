@@ -28,8 +28,9 @@ set cell_name = ".xmcell"
 * each leaf's part of a name comes from a variable, because signoff reads a literal one as a
 * probe into the extracted leaf
 set core = xcore
-set out = xout
-set bias = xbias
+set out = ".xout."
+set tail_name = xgain.xmt
+set bias = ".xbias."
 set amplifier = ".xmain.xamplifier."
 
 * running minima in mV, held in variables because each op starts a plot of its own
@@ -53,7 +54,7 @@ foreach drawn 0 50e-6
   let state_worst = 1e3
 
   * gain stage tail
-  let tail = (@n.xdut.$out.xgain.xmt$nmos_vds - @n.xdut.$out.xgain.xmt$nmos_vdss) * 1e3
+  let tail = (@n.xdut$out$tail_name$nmos_vds - @n.xdut$out$tail_name$nmos_vdss) * 1e3
   let group = $tail_mv
   if tail < group
     set tail_mv = "$&tail"
@@ -63,20 +64,20 @@ foreach drawn 0 50e-6
   end
   if tail < worst
     let worst = tail
-    set worst_device = xdut.$out.xgain.xmt
+    set worst_device = xdut$out$tail_name
     set worst_state = $state
   end
 
   * follower sinks
   let group = $sink_mv
   foreach device xbufp.xms xbufn.xms
-    let margin = (@n.xdut.$out.$device$nmos_vds - @n.xdut.$out.$device$nmos_vdss) * 1e3
+    let margin = (@n.xdut$out$device$nmos_vds - @n.xdut$out$device$nmos_vdss) * 1e3
     if margin < group
       let group = margin
     end
     if margin < worst
       let worst = margin
-      set worst_device = xdut.$out.$device
+      set worst_device = xdut$out$device
       set worst_state = $state
     end
   end
@@ -88,25 +89,25 @@ foreach drawn 0 50e-6
   * bias mirrors, constant-gm core and start-up device
   let group = $bias_mv
   foreach device xm2a xm2b xm2c xm2d xmdown xmstart
-    let margin = (@n.xdut.$bias.$device$nmos_vds - @n.xdut.$bias.$device$nmos_vdss) * 1e3
+    let margin = (@n.xdut$bias$device$nmos_vds - @n.xdut$bias$device$nmos_vdss) * 1e3
     if margin < group
       let group = margin
     end
     if margin < worst
       let worst = margin
-      set worst_device = xdut.$bias.$device
+      set worst_device = xdut$bias$device
       set worst_state = $state
     end
   end
   * the model gives the pmos vds and vdss as magnitudes
   foreach device xmp1 xmsn xmpup
-    let margin = (@n.xdut.$bias.$device$pmos_vds - @n.xdut.$bias.$device$pmos_vdss) * 1e3
+    let margin = (@n.xdut$bias$device$pmos_vds - @n.xdut$bias$device$pmos_vdss) * 1e3
     if margin < group
       let group = margin
     end
     if margin < worst
       let worst = margin
-      set worst_device = xdut.$bias.$device
+      set worst_device = xdut$bias$device
       set worst_state = $state
     end
   end
@@ -146,10 +147,10 @@ foreach drawn 0 50e-6
     end
   end
   foreach device xgain.xmp xgain.xmn xbufp.xmf xbufn.xmf
-    let margin = (@n.xdut.$out.$device$nmos_vds - @n.xdut.$out.$device$nmos_vdss) * 1e3
+    let margin = (@n.xdut$out$device$nmos_vds - @n.xdut$out$device$nmos_vdss) * 1e3
     if margin < signal_worst
       let signal_worst = margin
-      set signal_device = xdut.$out.$device
+      set signal_device = xdut$out$device
     end
   end
   set stage = xmp3

@@ -5,7 +5,9 @@ Samlux converts the photocurrent of a 150 fF photodiode into a differential volt
 
 Note that the TIA is not inverter-based. An inverter input needs two thresholds of headroom, and at ss, 1.14 V and -40 C its current falls to about a quarter of typical, so the inverter-input TIA missed the bandwidth at every corner. The departure is listed among the open items, with the inverter attempts' figures in the design notes.
 
-The circuit runs from a single 1.2 V supply and takes a 100 uA bias current from the bench. The trim code is set on pins and nothing digital acts during operation, so the IP contains no logic, and no RTL, reset test or place-and-route flow belongs to it.
+The circuit runs from a single 1.2 V supply and takes a 100 uA bias current from the bench, which enters the trim DAC's reference in the core and starts the bias block. The static trim is specified for a bench current of 100 uA +-5%, because every unit of the DAC copies that current exactly, so the trim step follows it. The trim code is set on pins and nothing digital acts during operation, so the IP contains no logic, and no RTL, reset test or place-and-route flow belongs to it.
+
+The front end is drawn as three leaves: samlux_core (both TIAs, the replica's input capacitor, the DAC with its reference and the DAC leads), samlux_output (the gain stage and both followers) and bias (the constant-gm reference with its start-up and the low-V_dsat diode). Each is checked by the kit's DRC deck and by Magic and netgen, and every whole-circuit figure below simulates the three extracted netlists. The wiring between the leaves (tia_out, ref_out, ncgm, outp and outn) is an estimate from their floorplan until the top level is drawn.
 
 Ports
 -----
@@ -21,12 +23,12 @@ trim3  input     trim code
 trim2  input     trim code
 trim1  input     trim code
 trim0  input     trim code LSB
-ibias  input     100 uA bias current, sourced into the pin by the bench
+ibias  input     100 uA +-5% bias current, sourced into the pin by the bench
 vdd    supply    1.2 V, 1.14 to 1.26 V
 vss    supply    ground
 ====== ========= ==============================================================================
 
-A photocurrent drawn out of iin raises outp against outn, and so does a higher trim code. The offset before trim is the mean of the offsets at the mid-scale codes 01111 and 10000, and each code step moves the output offset by the trim step given under Error model.
+A photocurrent drawn out of iin raises outp against outn, and so does a higher trim code. The offset before trim is the mean of the offsets at the mid-scale codes 01111 and 10000, and each code step moves the output offset by the trim step given under Error model. The step follows the bench current, so the dac bench reads every code again at 95 and 105 uA: the span must hold 80 mV at 95 uA, and half the largest step plus the DNL must stay under 4 mV at 105 uA (the rows trim_span_95ua and trim_residual_bound_105ua).
 
 Output load
 -----------
@@ -45,20 +47,20 @@ Every figure is given at the five corners below, which span the supply and tempe
 Runs behind the figures
 -----------------------
 
-Every figure in the tables below was printed by one of these runs and copied into the tables by ``python3 -m samlux.datasheet``. The whole-circuit benches simulate the drawn core's extracted netlist, with the gain stage, the buffers and the bias block as schematics. The loop and floors benches probe inside the core and run on its schematic, the loop with the drawn wiring added.
+Every figure in the tables below was printed by one of these runs and copied into the tables by ``python3 -m samlux.datasheet``. The whole-circuit benches simulate the three leaves' extracted netlists. The loop and floors benches probe devices by name, which the flat extracted netlists do not keep, so they run on the leaves' schematics, the loop with the core's drawn wiring added.
 
 @runs@
 
 Figures of the specification
 ----------------------------
 
-Each row gives its value at every corner and the netlist that produced it. The rows of the specification come first, then the project's own row on the DC floors of every current source and sink. A mismatch row (offset before and after trim) gives the worst of its 20 fixed-seed samples at each corner. A row that is missed at any corner is listed with its analysis in the project's open items (signoff/pending) and in the design notes.
+Each row gives its value at every corner and the netlist that produced it. The rows of the specification come first, then the project's own rows: the trim residual bound, the DC floors of every current source and sink, the eye under supply ripple, the trim span and residual bound at both ends of the bench current's tolerance, and the supply rejection dark and lit. A mismatch row (offset before and after trim) gives the worst of its 20 fixed-seed samples at each corner. A row that is missed at any corner is listed with its analysis in the project's open items (signoff/pending) and in the design notes.
 
 @specification@
 
-The drawn core alone, extracted, at tia_out against the gain stage's input capacitance:
+Each drawn leaf alone, extracted, with its own row: the core's TIA at tia_out against the gain stage's input capacitance, the output leaf's bandwidth into the lines with its gain beside it, and the bias block's start-up from zero current.
 
-@core@
+@leaves@
 
 Error model
 -----------
@@ -90,7 +92,7 @@ The model runs PRBS7 and PRBS15 at 4 Gb/s, 0 to 50 uA with 25 ps edges, for at l
 Supply rejection
 ----------------
 
-The supply bench drives vdd with an AC source and reads the differential output across the termination, dark and at the mid-scale code. No row of the specification holds it, and the figures come from ``make supply``.
+The supply bench drives vdd with an AC source and reads the differential output across the termination at the mid-scale code, dark and with 50 uA drawn out of iin, which is a '1' at full swing. On a '1' the gain stage's pair is nearly fully steered, so supply ripple that reaches the tail's current, and the difference between the lit main TIA's supply gain and the dark replica's, appear as a differential signal. The project's rows hold both cases at -10.5 dB or better, so that 20 mV peak to peak on vdd moves the differential output by at most 6 mV peak to peak, the 10% of eye margin that the project aims to keep. The eye_ripple row holds the eye at 60 mV with 20 mV peak to peak of 150 MHz ripple on vdd at every corner.
 
 @supply@
 

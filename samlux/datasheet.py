@@ -15,11 +15,10 @@ TEMPLATE = ROOT / "doc/datasheet.in.rst"
 OUTPUT = ROOT / "doc/datasheet.rst"
 LIMITS = ROOT / "signoff/samlux.limits.toml"
 CONFIG = ROOT / "signoff/samlux.toml"
-CORE_CONFIG = ROOT / "signoff/samlux_core.toml"
 RUN = ROOT / "build/signoff/samlux"
-CORE_RUN = ROOT / "build/signoff/samlux_core"
+# each drawn leaf's own configuration, in the order of the datasheet's tables
+LEAVES = ["samlux_core", "samlux_output", "bias"]
 LONG_EYES = ROOT / "build/long_eyes/long_eyes.json"
-SUPPLY_RUNS = ROOT / "build/supply"
 COUPLING = ROOT / "build/coupling/coupling.json"
 REVISION = "build/signoff/revision.txt"
 
@@ -85,11 +84,12 @@ def source_of(limits_row):
     cells = folder / "cells.spice"
     deck = (folder / "run.sp").read_text() if (folder / "run.sp").is_file() else ""
     if "tia_amplifier_main_wired" in deck:
-        return "core schematic with drawn wiring"
+        return "leaf schematics, core's drawn wiring"
     if "samlux_core_schematic" in deck:
-        return "core schematic"
-    if "samlux_core, extracted by Magic" in cells.read_text():
-        return "extracted core"
+        return "leaf schematics"
+    text = cells.read_text()
+    if all(f"{leaf}, extracted by Magic" in text for leaf in LEAVES):
+        return "extracted leaves"
     return "schematic"
 
 
@@ -265,40 +265,50 @@ def corner_table(limits):
     return table(["Corner", "Transistors", "Supply (V)", "Temperature (C)", "Passives"], rows)
 
 
-def core_table(corners):
-    config = tomllib.loads(CORE_CONFIG.read_text())
-    values = read_values(CORE_RUN / "spec/values.csv")
+def leaf_table(corners):
     rows = []
-    for row in config.get("spec", []):
-        entries = values.get(row["name"], [])
-        found = per_corner(entries, corners, "max" in row)
-        rows.append([row["name"], limit_text(row), row.get("unit", ""),
-                     *(number(found.get(corner)) if corner in found else "n/a" for corner in corners),
-                     "extracted core"])
+    for leaf in LEAVES:
+        config = tomllib.loads((ROOT / f"signoff/{leaf}.toml").read_text())
+        values = read_values(ROOT / f"build/signoff/{leaf}/spec/values.csv")
+        for row in config.get("spec", []):
+            entries = values.get(row["name"], [])
+            found = per_corner(entries, corners, "max" in row)
+            rows.append([row["name"], limit_text(row), row.get("unit", ""),
+                         *(number(found.get(corner)) if corner in found else "n/a" for corner in corners),
+                         f"extracted {leaf}"])
     return table(["Row", "Limit", "Unit", *corners, "Source"], rows)
 
 
+SUPPLY_STATES = ("dark", "lit")
 SUPPLY_ROWS = [
-    ("10 MHz", "supply_10meg_db"),
-    ("150 MHz", "supply_150meg_db"),
-    ("1 GHz", "supply_1g_db"),
-    ("2 GHz", "supply_2g_db"),
-    ("worst, 10 MHz to 2 GHz", "supply_db"),
+    (f"{label}, {state}", key.format(state=state))
+    for state in SUPPLY_STATES
+    for label, key in [("10 MHz", "supply_{state}_10meg_db"), ("150 MHz", "supply_{state}_150meg_db"),
+                       ("1 GHz", "supply_{state}_1g_db"), ("2 GHz", "supply_{state}_2g_db"),
+                       ("worst, 10 MHz to 2 GHz", "supply_{state}_db")]
 ]
 
 
 def supply_runs(corners):
     runs = {}
     for corner in corners:
-        folder = SUPPLY_RUNS / corner / "spec/supply" / corner
+        folder = RUN / "spec/supply" / corner
         if not (folder / "run.log").is_file():
-            raise DatasheetError(f"{folder / 'run.log'} is missing; run make supply first")
+            raise DatasheetError(f"{folder / 'run.log'} is missing; run make signoff first")
         found = printed(folder / "run.log")
         missing = [key for _, key in SUPPLY_ROWS if key not in found]
         if missing:
             raise DatasheetError(f"{folder / 'run.log'}: no {', '.join(missing)}")
-        runs[corner] = {"printed": found, "curve": folder / "supply.txt"}
+        runs[corner] = {"printed": found, "curves": {state: folder / f"supply_{state}.txt" for state in SUPPLY_STATES}}
     return runs
+
+
+def supply_limit():
+    rows = {row["name"]: row for row in tomllib.loads(CONFIG.read_text()).get("spec", [])}
+    try:
+        return rows["supply_rejection_lit"]["max"]
+    except KeyError:
+        raise DatasheetError(f"{CONFIG}: no supply_rejection_lit row with a max") from None
 
 
 def supply_table(runs, corners):
@@ -342,14 +352,13 @@ def revision():
     return path.read_text().strip()
 
 
-def runs_text(eyes, supply, coupling):
+def runs_text(eyes, coupling):
     lines = [
         f"- ``signoff run signoff/samlux.toml -j 8`` at revision {revision()}, "
-        + run_text(RUN / "report.json", "whole circuit with the extracted core").split(": ", 1)[1],
-        f"- ``signoff run signoff/samlux_core.toml -j 8`` at the same revision, "
-        + run_text(CORE_RUN / "report.json", "drawn core").split(": ", 1)[1],
+        + run_text(RUN / "report.json", "whole circuit with the extracted leaves").split(": ", 1)[1],
+        *(f"- ``signoff run signoff/{leaf}.toml -j 8`` at the same revision, "
+          + run_text(ROOT / f"build/signoff/{leaf}/report.json", leaf).split(": ", 1)[1] for leaf in LEAVES),
         f"- ``make long-eyes``, {len(eyes['runs'])} records, from the model bench run again at each corner",
-        f"- ``make supply``, the supply bench at the {len(supply)} corners",
         f"- ``make coupling``, the eye bench at {coupling[0]} with {len(coupling[1])} far-end couplings",
     ]
     return "\n".join(lines)
@@ -363,11 +372,11 @@ def build(corners):
     supply = supply_runs(corners)
     coupling = coupling_result()
     sections = {
-        "runs": runs_text(eyes, supply, coupling),
+        "runs": runs_text(eyes, coupling),
         "corners": corner_table(limits),
         "specification": specification_table(limits, tomllib.loads(CONFIG.read_text()).get("spec", []), values,
                                              corners),
-        "core": core_table(corners),
+        "leaves": leaf_table(corners),
         "model": model_table(runs, corners),
         "budget": budget_table(runs, corners, eyes, values),
         "long_eyes": long_eye_table(eyes),
@@ -381,7 +390,8 @@ def build(corners):
     plots.trim_curves({c: trim.parse_session((RUN / "spec/dac" / c / "trim.log").read_text()) for c in corners},
                       ROOT / "doc/datasheet_trim.png")
     plots.s22_curves({c: RUN / "spec/s22" / c / "s22.txt" for c in corners}, ROOT / "doc/datasheet_s22.png")
-    plots.supply_curves({c: supply[c]["curve"] for c in corners}, ROOT / "doc/datasheet_supply.png")
+    plots.supply_curves({f"{c}, {state}": supply[c]["curves"][state] for c in corners for state in SUPPLY_STATES},
+                        ROOT / "doc/datasheet_supply.png", limit=supply_limit())
     plots.eye_diagram(RUN / "spec/eye/slow_cold/eye.txt", ROOT / "doc/datasheet_eye.png",
                       "slow_cold, the worst corner of the eye row")
 

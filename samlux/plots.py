@@ -105,9 +105,9 @@ def s22_curves(files, png):
     db_curves(files, png, "s22_mag_db", "S22 (dB)", "differential, against 50 ohm a side", limit=-10)
 
 
-def supply_curves(files, png):
+def supply_curves(files, png, limit=None):
     db_curves(files, png, "supply_gain", "differential output per volt (dB)",
-              "supply rejection, dark, mid-scale code")
+              "supply rejection, dark and with 50 uA drawn, mid-scale code", limit=limit)
 
 
 def main(argv=None):
