@@ -13,7 +13,4 @@ xms src ncgm vss vss sg13_lv_nmos w=1200u l=0.3u ng=120
 * series rppd, wide so that the follower sets most of the output resistance
 * s22 -11.95 dB or better up to 2 GHz, worst at fast_cold at 1 MHz
 xrs src out vss rppd w=48u l=0.5u b=0
-
-* estimated wire load, source strap
-cwsrc src vss 15f
 .ends buffer

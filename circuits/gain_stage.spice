@@ -15,9 +15,4 @@ xmt tail ncgm vss vss sg13_lv_nmos w=620u l=0.3u ng=62
 * at slow_hot and 29 mV at slow_cold, below a bleed's own v_dsat
 xrlp vdd outp vss rppd w=5u l=7.1u b=0
 xrln vdd outn vss rppd w=5u l=7.1u b=0
-
-* estimated wire loads
-cwtail tail vss 10f
-cwoutp outp vss 8f
-cwoutn outn vss 8f
 .ends gain_stage
