@@ -10,7 +10,9 @@ CORNERS := typ slow_hot slow_cold fast_cold slow_hot_bcs
 .PHONY: all venv bench eye devices line prbs crossings long-eyes coupling datasheet test pytest signoff gds schematic wiring-check layout-rules layout-png
 
 KLAYOUT ?= klayout
-KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+# the kit's pcell library writes a fixed file name into the temporary folder as it loads, so two
+# klayout runs at once (fault copies, parallel makes) each get a folder of their own
+KLAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$$(mktemp -d)
 CORE_CIRCUITS := samlux_core tia tia_amplifier tia_feedback trim_dac trim_unit trim_reference
 OUTPUT_CIRCUITS := samlux_output gain_stage buffer
 LEAVES := samlux_core samlux_output bias

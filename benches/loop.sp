@@ -10,6 +10,7 @@
 .include $ROOT/circuits/tia_feedback.spice
 .include $ROOT/circuits/trim_dac.spice
 .include $ROOT/circuits/trim_unit.spice
+.include $ROOT/circuits/trim_reference.spice
 .include $ROOT/benches/lib/fixture.spice
 
 xload outp outn termp termn vss output_load

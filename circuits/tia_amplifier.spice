@@ -19,8 +19,8 @@ xmn2 b a vss vss sg13_lv_nmos w=37.5u l=0.13u ng=18
 xmpd2 b b vdd vdd sg13_lv_pmos w=22.5u l=0.13u ng=9
 
 * third cell, common-source pmos into an nmos diode, about unity gain into the gain stage pair
-* with 50 uA drawn, tia_out rises about 0.1 V and xmp3 comes 84 to 100 mV into triode at
-* slow_hot, slow_cold and slow_hot_bcs, which compresses the '1' level that the eye row judges
+* with 50 uA drawn, tia_out rises about 0.1 V and xmp3 comes 28 mV into triode at slow_hot_bcs and
+* 37 mV at slow_cold, which still compresses the '1' level that the eye row judges
 xmp3 out b vdd vdd sg13_lv_pmos w=66u l=0.13u ng=33
 xmnd3 out out vss vss sg13_lv_nmos w=15u l=0.13u ng=6
 

@@ -15,9 +15,30 @@ Each TIA is a three-stage amplifier inside one feedback loop: a cascoded NMOS co
 
 Samlux is specified into an off-die AC-coupled 100 ohm load at the far end of its lines: a 1 nF DC block on each line ahead of a 50 ohm input to ground with 50 fF of input capacitance, as a receiver or an instrument with DC blocks presents it. The benches model these parts as ideal off-die elements (benches/lib/far_end.spice). A smaller coupling droops more over a PRBS7 run and closes the eye; doc/datasheet.rst gives the eye at slow_cold against the coupling.
 
-samlux_core, the two TIAs and the trim DAC, is drawn by layout/samlux_core.py (klayout.db with the kit's PCells, sizes read from circuits/), checked by the kit's DRC deck and by Magic and netgen, and its extracted netlist stands in every whole-circuit bench.
+The front end is drawn as three leaves, each by a short klayout.db script under layout/ with the kit's PCells and its sizes read from circuits/, and each checked by the kit's DRC deck and by Magic and netgen with a configuration of its own in signoff/:
 
-![samlux_core as drawn](doc/layout.png)
+| Leaf | Contents | Size | Row on the leaf alone |
+|---|---|---|---|
+| samlux_core | main and replica TIA, the replica's input capacitor, the DAC leads, the trim DAC and its reference, whose 128 fingers lie in tiers beside the unit array and share its nbias line and ground | 96.7 x 234.3 um | the TIA's transimpedance and bandwidth at tia_out |
+| samlux_output | gain stage (pair interdigitated with dummies, loads split and interleaved), both followers beside their sinks with their series rppd, the two sides mirrored | 92.0 x 53.3 um | bandwidth from its input into the lines, gain printed beside it |
+| bias | constant-gm core (xm1 among the four xm2 in one row with dummies), PMOS mirror, start-up and low-V_dsat diode | 36.0 x 38.2 um | held-zero start-up |
+
+Every whole-circuit bench simulates the three extracted netlists. The wiring between the leaves is not drawn yet, so circuits/samlux.spice carries it as estimated capacitors sized from this floorplan, at about 0.15 fF per um of route:
+
+```
+            +--------------------+  +------+
+            | samlux_output      |  | bias |      the output leaf turned over, its inputs
+            | (turned over)      |  |      |      facing the core: tia_out and ref_out 64 um,
+            +---inp--------inn---+  +------+      10 fF each; ncgm 75 um, 12 fF; outp and
+ outp line <-|                  |-> outn line     outn 10 um to the lines, 2 fF each
+            +--------------------+
+            |  TIAs  tia_out ref_out
+            |  samlux_core       |
+            |  DAC, reference    |
+            +--------------------+
+```
+
+![the three drawn leaves, samlux_core, samlux_output and bias](doc/layout.png)
 
 ## Results
 
@@ -64,30 +85,28 @@ doc/design_review.rst keeps each fault found in review, the fix taken and the ru
 ## Use
 
 ```
-make          # the eye at the typical corner, and doc/eye_typ.png
-make test     # pytest, the layout rules, the wiring check, then signoff run on every configuration in signoff/
+make                         # the eye at the typical corner, and doc/eye_typ.png
+make bench BENCH=eye         # one bench at one corner (CORNER=typ unless given, CONFIG=signoff/samlux.toml)
+make test                    # pytest, the layout rules, the wiring check, then signoff run on every configuration in signoff/
 ```
 
-Every target first builds what it needs: a virtual environment in build/venv from requirements.txt, and the drawn core's GDS where a bench simulates it.
+Every target first builds what it needs: a virtual environment in build/venv from requirements.txt, and the drawn leaves' GDS where a bench simulates them. `make bench` runs `signoff sim` with build/venv/bin first on PATH, so the Python benches (model, trim, dac, eye, function) find their packages on a fresh clone; `make bench BENCH=model CORNER=slow_hot` is one example, and `make bench CONFIG=signoff/bias.toml BENCH=bias_startup` runs a leaf's own bench.
 
 | Target | What it makes |
 |---|---|
 | `make venv` | build/venv with the packages pinned in requirements.txt |
-| `make gds` | build/gds/samlux_core.gds from layout/samlux_core.py (never committed) |
+| `make gds` | build/gds/samlux_core.gds, samlux_output.gds and bias.gds from their scripts in layout/ (never committed) |
 | `make signoff` | `signoff run` on every configuration in signoff/, reports under build/signoff |
-| `make layout-rules` | LU.b and the wide-metal spacing rules measured on the drawn core by layout/rules.py |
-| `make layout-png` | doc/layout.png |
-| `make schematic` | benches/lib/samlux_schematic.spice and benches/lib/tia_open.spice, the schematic top and the opened TIAs that the floors and loop benches take, with each TIA's wiring and couplings from the drawn core's extraction |
+| `make layout-rules` | LU.b and the wide-metal spacing rules measured on every drawn leaf by layout/rules.py |
+| `make layout-png` | doc/layout.png, the three leaves side by side |
+| `make schematic` | benches/lib/samlux_schematic.spice and benches/lib/tia_open.spice, the schematic top with every leaf's schematic under a name of its own and the opened TIAs that the floors and loop benches take, with each TIA's wiring and couplings from the drawn core's extraction |
 | `make wiring-check` | fails when a node's wiring in the committed benches/lib/tia_open.spice is more than 5% off the drawn core's extraction |
 | `make crossings` | every row, the eye and the function bench at the two crossings that no locked corner covers, into doc/crossings.rst (outside CI) |
 | `make long-eyes` | the model bench at the five corners, then PRBS7 and PRBS15 eyes of at least 32,768 bits with seeded noise, into build/long_eyes/long_eyes.json (outside CI) |
-| `make supply` | the supply bench at the five corners, the differential output per volt on vdd, into build/supply (outside CI) |
 | `make coupling` | the eye at slow_cold with 100 pF, 300 pF and 1 nF of far-end coupling, into build/coupling/coupling.json (outside CI) |
-| `make datasheet` | doc/datasheet.rst and its curves, from build/signoff, build/long_eyes, build/supply and build/coupling |
+| `make datasheet` | doc/datasheet.rst and its curves, from build/signoff, build/long_eyes and build/coupling |
 | `make devices` | the sg13_lv sweep behind doc/devices.csv and doc/devices.png |
 | `make line`, `make prbs` | the generated benches/lib/line.spice and benches/lib/prbs7.spice |
-
-While a block is being changed, `signoff sim signoff/samlux.toml BENCH --corner typ` runs one bench at one corner.
 
 The project needs ngspice 45, KLayout, Magic and netgen with the IHP SG13G2 PDK under `$PDK_ROOT` (ihp-sg13g2), Python 3 with its venv module, the sign-off command `signoff`, and the Python packages pinned in requirements.txt, which make installs into build/venv. Every package that the specification names is served, so none is replaced. `signoff run` ends in one verdict line, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The trim code is set on pins and nothing digital acts during a run, so the project has no logic, and no RTL, reset test or place-and-route flow is built.
 
@@ -112,5 +131,5 @@ The project needs ngspice 45, KLayout, Magic and netgen with the IHP SG13G2 PDK 
 | iin | input | main TIA input, photocurrent drawn out of the pin (photodiode cathode on iin) |
 | outp, outn | output | follower outputs to the lines |
 | trim4 ... trim0 | input | trim code, CMOS levels, trim4 is the MSB; a higher code raises outp - outn |
-| ibias | input | 100 uA into the pin from the bench |
+| ibias | input | 100 uA +-5% into the pin from the bench; the static trim's span and residual bound are held at 95 and 105 uA |
 | vdd, vss | supply | 1.2 V and ground |
