@@ -3,7 +3,7 @@
 
 * r_f, 2.31 kohm at typical with its contacts
 xrf in out vss rppd w=1u l=8.7u b=0
-* c_f, about 14.5 fF, placed for 0.92 dB of peaking at slow_hot_bcs, the least damped corner, with
+* c_f, about 14.5 fF, placed for 0.95 dB of peaking at slow_hot_bcs, the least damped corner, with
 * the drawn output leaf's input on out
 xcf in out cap_cmim w=3.05u l=3.05u
 

@@ -1,10 +1,16 @@
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 CONFIG = "crossings/samlux.toml"
 CORNERS = ("fast_hot_low", "slow_cold_bcs")
-BENCHES = ("function", "eye", "ac", "loop", "noise", "s22", "floors", "dac", "startup")
+BENCHES = ("function", "eye", "eye_ripple", "ac", "loop", "noise", "s22", "supply", "floors", "dac", "startup")
+# each drawn leaf's own bench, under a crossings configuration that includes the leaf's
+LEAF_BENCHES = (("crossings/samlux_core.toml", "core_ac"), ("crossings/samlux_output.toml", "output_ac"),
+                ("crossings/bias.toml", "bias_startup"))
+# every run has its own folder and ngspice keeps one thread, so runs go side by side
+WORKERS = 6
 RUNS = Path("build/crossings")
 REPORT = Path("doc/crossings.rst")
 TIMEOUT_SECONDS = 20 * 60
@@ -32,7 +38,7 @@ def table_rows(path):
 
 
 def run_bench(bench, corner, config=CONFIG, runs=RUNS):
-    out = runs / corner / bench
+    out = runs / corner / (bench if config == CONFIG else f"{Path(config).stem}_{bench}")
     if out.exists():
         subprocess.run(["rm", "-rf", str(out)], check=True)
     command = ["signoff", "sim", str(config), bench, "--corner", corner, "--out", str(out)]
@@ -59,29 +65,31 @@ def main():
     rows = [["Corner", "Bench", "Row", "Limit", "Figure", "Status"]]
     commands = []
     failures = 0
-    for corner in CORNERS:
-        for bench in BENCHES:
-            command, table, error = run_bench(bench, corner)
-            commands.append(command)
-            if error:
-                rows.append([corner, bench, "", "", "", f"did not run: {error}"])
+    jobs = [(corner, config, bench) for corner in CORNERS
+            for config, bench in [*((CONFIG, bench) for bench in BENCHES), *LEAF_BENCHES]]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(lambda job: run_bench(job[2], job[0], job[1]), jobs))
+    for (corner, config, bench), (command, table, error) in zip(jobs, results):
+        commands.append(command)
+        if error:
+            rows.append([corner, bench, "", "", "", f"did not run: {error}"])
+            failures += 1
+            continue
+        header, body = table
+        for row in body:
+            cells = dict(zip(header, row))
+            status = cells["Status"]
+            if not status.startswith("met") and "stretch" not in status:
                 failures += 1
-                continue
-            header, body = table
-            for row in body:
-                cells = dict(zip(header, row))
-                status = cells["Status"]
-                if not status.startswith("met") and "stretch" not in status:
-                    failures += 1
-                rows.append([corner, bench, cells["Row"], cells["Limit"],
-                             f"{cells['Worst']} {cells['Unit']}", status])
-            print(f"{corner} {bench}: {len(body)} rows")
+            rows.append([corner, bench, cells["Row"], cells["Limit"],
+                         f"{cells['Worst']} {cells['Unit']}", status])
+        print(f"{corner} {bench}: {len(body)} rows")
 
     text = [
         "Crossings",
         "=========",
         "",
-        "Each block's short benches, and the function and eye benches of the whole chain, are run at the two crossings of the specification's ranges that",
+        "Each block's short benches, each drawn leaf's own bench, and the function and eye benches of the whole chain, are run at the two crossings of the specification's ranges that",
         "no locked corner covers: fast transistors at 1.14 V and 85 C against wcs passives",
         "(fast_hot_low), and slow transistors at 1.14 V and -40 C against bcs passives",
         "(slow_cold_bcs). Every row of the sign-off configuration is judged there with its own limit.",
