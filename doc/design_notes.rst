@@ -6,9 +6,9 @@ Each note records a design failure met while the front end was built, with its c
 Bandwidth of the three-stage chain
 ----------------------------------
 
-The front end as now built holds the eye, the transimpedance, the peaking, the phase margin, the noise, the residual offset, the trim span, the output match, the power, the start-up and every DC floor at the five corners, but its bandwidth misses 2 GHz at slow_hot and slow_cold. The figures below are from the signoff run of this revision (``signoff run signoff/samlux.toml -j 8``), with the extracted core in the ac and eye benches and the core's schematic with the extracted wiring in the loop bench.
+The front end as now built holds the eye, the transimpedance, the peaking, the phase margin, the noise, the residual offset, the trim span, the output match, the power, the start-up and every DC floor at the five corners, but its bandwidth misses 2 GHz at every corner but fast_cold. The figures below are from the signoff run of this revision (``signoff run signoff/samlux.toml -j 8``), with the three leaves extracted in the ac and eye benches and the leaves' schematics with the core's extracted wiring in the loop bench.
 
-.. list-table:: Chain figures at the five corners (signoff run, extracted core)
+.. list-table:: Chain figures at the five corners (signoff run, extracted leaves)
    :header-rows: 1
 
    * - Corner
@@ -18,37 +18,37 @@ The front end as now built holds the eye, the transimpedance, the peaking, the p
      - TIA peaking (dB)
      - margin (deg)
    * - typ
-     - 68.35
-     - 2.11
-     - 114.8
-     - 0.73
-     - 59.4
-   * - slow_hot
-     - 67.65
-     - 1.83
-     - 77.5
+     - 68.29
+     - 1.86
+     - 100.2
      - 0.57
+     - 60.5
+   * - slow_hot
+     - 67.64
+     - 1.63
+     - 69.1
+     - 0.49
      - 63.0
    * - slow_cold
-     - 66.52
-     - 1.91
-     - 63.6
-     - 0.46
-     - 61.7
+     - 66.50
+     - 1.74
+     - 62.9
+     - 0.50
+     - 60.0
    * - fast_cold
-     - 69.05
-     - 2.37
-     - 130.7
-     - 0.77
-     - 56.9
+     - 68.96
+     - 2.09
+     - 125.1
+     - 0.61
+     - 58.2
    * - slow_hot_bcs
-     - 66.65
-     - 2.10
-     - 88.1
-     - 0.87
-     - 60.3
+     - 66.66
+     - 1.92
+     - 82.6
+     - 0.95
+     - 59.1
 
-The TIA's own response, loaded by the gain stage, reaches 2.20 GHz at slow_hot and 2.43 to 2.89 GHz at the other corners (signoff run, ac, tia_bw_ghz). The gain stage adds 7.5 to 9.8 dB with its pole at 2.47 to 3.35 GHz, and the follower into the line loses 5.9 to 7.6 dB with its pole at 7.5 to 10.5 GHz (signoff run, ac, gain_stage_db, buffer_line_db and their poles). The chain therefore keeps 0.79 to 0.86 of the TIA's bandwidth, and 2 GHz at slow_hot needs a TIA of about 2.4 GHz there. The wider follower that holds the transimpedance at slow_hot_bcs (doc/attempts/bandwidth_gain_stage.rst) lowers the gain stage's pole, so the chain at slow_hot reads 1.83 GHz where the core's attempt 38 alone gave 1.86 GHz.
+The TIA's own response, loaded by the drawn output leaf, reaches 2.08 GHz at slow_hot and 2.34 to 2.68 GHz at the other corners (signoff run, ac, tia_bw_ghz). The gain stage adds 7.3 to 9.7 dB with its pole at 2.06 to 2.75 GHz, and the follower into the line loses 5.8 to 7.6 dB with its pole at 5.9 to 8.3 GHz (signoff run, ac, gain_stage_db, buffer_line_db and their poles). The chain therefore keeps 0.73 to 0.82 of the TIA's bandwidth, and 2 GHz at slow_hot would need a TIA of about 2.6 GHz there. Drawing the output leaf lowered the gain stage's pole at slow_hot from 3.0 to 2.2 GHz, because its outputs carry 26.6 fF of wiring where 8 fF had been estimated, and the lower lift and larger C_F that won back the eye and the peaking cost the TIA about 5% at slow_hot (see Eye and peaking with the leaves extracted). Before the leaves were drawn the chain read 1.83 GHz at slow_hot.
 
 Limit of the TIA
 ~~~~~~~~~~~~~~~~
@@ -451,3 +451,158 @@ Floors at the ends of the trim range
 
 The floors row is judged at the mid-scale code, dark and with 50 uA drawn. With every trim pin high and 50 uA drawn, the low side's follower sink, xbufn.xms, falls 22.0 mV under its V_dsat at slow_hot_bcs and keeps 13.6 mV at slow_hot and 84 mV or more at the other corners. With every pin low it keeps at least 55 mV (signoff sim, floors, every corner, on copies of the fixture with the pins set). At the crossing fast_hot_low the same sink falls 11.3 mV under its V_dsat with every pin high and keeps 43.6 mV with every pin low, and the unit cells of the fuller side keep 27.0 mV over theirs (signoff sim crossings/samlux.toml, floors, fast_hot_low, on the same copies). At code 11111 with no mismatch, the output carries half the trim span of offset, about 43 mV at slow_hot_bcs, and the '1' adds its own swing on top. A trimmed part does not sit there, because the code that cancels an input offset leaves the gain stage's outputs balanced, and the offsets before trim over the mismatch run stay under 14.5 mV (signoff run, trim). The case is listed in signoff/pending rather than judged by the row.
 
+
+Eye and peaking with the leaves extracted
+-----------------------------------------
+
+Drawing the gain stage and the followers showed that the estimates inside them were low. The extracted output leaf carries 26.6 fF on each gain stage output (gp, gn) against the 8 fF that the schematic had assumed, 164 fF on each follower source and 95 fF on the tail (signoff extract signoff/samlux_output.toml). About 10 fF of each output's load is the coupling of the pair's drain columns to the source columns in the kit's finger layout, and moving the drain straps from Metal2 to Metal3 took 1.4 fF off. With the three leaves extracted and the TIA of the revision before (C_F 2.65 um, R_lift 56 um), the eye at slow_cold fell from 63.6 to 58.8 mV, the eye under supply ripple read 55.1 mV there, and the TIA's peaking at slow_hot_bcs rose from 0.87 to 1.003 dB, over its limit (signoff sim, eye, eye_ripple and ac, extracted leaves).
+
+The eye at slow_cold is set by the compression of the '1', where xmp3 sits 100 mV into triode, and the peaking at slow_hot_bcs by the damping of the loop, so the attempts below trade one against the other. Each is a design change on a scratch copy of the tree with its leaves drawn again and extracted, run through the eye and eye_ripple benches at slow_cold, the ac bench at slow_hot_bcs, fast_cold and slow_hot, and the loop bench at fast_cold (signoff sim on the copy). The columns give the eye and the eye under ripple at slow_cold, the TIA's peaking at slow_hot_bcs, the loop's margin at fast_cold and the chain's bandwidth at slow_hot.
+
+.. list-table:: Attempts at the eye and the peaking with the leaves extracted
+   :header-rows: 1
+
+   * - Change
+     - eye (mV)
+     - under ripple (mV)
+     - peaking (dB)
+     - margin (deg)
+     - bw (GHz)
+   * - none (C_F 2.65 um, R_lift 56 um)
+     - 58.8
+     - 55.1
+     - 1.003
+     - 56.9
+     - 1.719
+   * - C_F 2.7 um
+     - 58.4
+     - 54.8
+     - 0.95
+     - 57.2
+     - 1.708
+   * - xmp3 80 um, C_F 2.75 um
+     - 66.5
+     - 62.6
+     - 1.60
+     - 52.7
+     - 1.787
+   * - xmp3 90 um, C_F 2.9 um
+     - 69.9
+     - 65.9
+     - 1.88
+     - 50.7
+     - 1.800
+   * - xmp3 80 um, C_F 3.0 um
+     -
+     - 60.2
+     - 1.27
+     - 54.6
+     - 1.739
+   * - xmp3 80 um, R_lift 64 um, C_F 2.9 um
+     -
+     - 64.1
+     - 1.55
+     - 53.4
+     - 1.754
+   * - xmp3 72 um, R_lift 70 um, C_F 2.9 um
+     -
+     - 61.5
+     - 1.23
+     - 55.8
+     - 1.708
+   * - xmnd3 12 um, C_F 2.75 um
+     - 67.6
+     - 63.6
+     - 1.73
+     - 52.3
+     - 1.779
+   * - xmnd3 13 um, R_lift 70 um, C_F 3.05 um
+     - 65.5
+     - 62.0
+     - 1.26
+     - 55.7
+     - 1.689
+   * - xmnd3 13 um, R_lift 80 um, C_F 3.15 um
+     - 65.9
+     - 62.5
+     - 1.22
+     - 56.1
+     - 1.662
+   * - xmnd3 14 um, R_lift 80 um, C_F 3.05 um
+     - 64.4
+     - 61.0
+     - 1.09
+     - 57.1
+     - 1.659
+   * - xmnd3 14 um, R_lift 90 um, C_F 3.1 um
+     - 64.8
+     - 61.5
+     - 1.10
+     - 57.2
+     - not run
+   * - R_lift 70 um, C_F 2.75 um
+     - 62.9
+     - 59.3
+     - 1.11
+     - 56.9
+     - 1.699
+   * - R_lift 70 um, C_F 2.85 um
+     -
+     - 58.4
+     - 0.996
+     - 57.6
+     - 1.679
+   * - R_lift 70 um, C_F 2.9 um
+     - 61.5
+     - 58.0
+     - 0.94
+     - 58.0
+     - 1.668
+   * - R_lift 80 um, C_F 2.95 um
+     - 62.8
+     - 59.4
+     - 0.97
+     - 58.0
+     - 1.655
+   * - R_lift 90 um, C_F 3.05 um (taken)
+     - 62.9
+     - 59.6
+     - 0.92
+     - 58.4
+     - 1.630
+
+A wider xmp3 or a narrower xmnd3 keeps xmp3 out of triode on a '1' and wins the most eye, but each slows a node of the loop (b or out), and no C_F up to 3.15 um brought the peaking at slow_hot_bcs back under 1 dB with them. A lower lift keeps xmp3 out of triode as well, with less cost in damping, but its gain stops near R_lift of 80 um. Every point with the eye under ripple at 60 mV or more peaks over 1 dB at slow_hot_bcs, so the eye under ripple is listed in signoff/pending with its best figure on the taken point. The design takes R_lift at 90 um and C_F at 3.05 um, which costs about 5% of bandwidth at slow_hot, where that row was already locked out of reach. The scratch runs above had 10 fF of wiring on tia_out and ref_out, and the floorplan then gave 15 fF; with it this revision's signoff run reads an eye of 62.9 mV and an eye under ripple of 59.6 mV at slow_cold, 0.95 dB of peaking at slow_hot_bcs and 58.2 degrees at fast_cold. xmp3 now comes 28 mV into triode at slow_hot_bcs and 37 mV at slow_cold with 50 uA drawn (signoff sim floors on the copy), against 84 and 100 mV before.
+
+Supply ripple on a '1'
+----------------------
+
+With 50 uA drawn out of iin the gain stage's pair is nearly fully steered, and supply ripple then reaches the differential output through two paths that cancel in the dark: the lit main TIA's supply gain differs from the dark replica's, and ripple on ncgm moves the tail current, which goes almost wholly to one side. On the schematic at slow_cold the differential output per volt on vdd was -11.8 dB lit at worst against -18.3 dB dark, and -13.3 dB lit at 150 MHz (signoff sim supply --schematic, slow_cold). Two diagnostics on scratch copies split it: with ncgm held by an ideal 1 uF capacitor, the lit figure at 10 and 150 MHz fell to -19.2 dB, and with the core alone on an ideal quiet supply it fell to -18.4 and -16.6 dB, its worst to -16.4 dB (the same bench, each copy). Both paths carry a share, and neither alone sets the worst, which lies between 1 and 2 GHz.
+
+The supply bench now has the lit case, and the rows supply_rejection_dark and supply_rejection_lit hold both at -10.5 dB or better, so that 20 mV peak to peak on vdd moves the differential output by at most 6 mV peak to peak, the eye margin that the project aims to keep. The eye under 20 mV peak to peak of 150 MHz ripple is the project's row eye_ripple. Each attempt below is a design change on a scratch copy, run on the schematic at slow_cold (signoff sim supply, eye_ripple and the ac bench's transimpedance part at slow_hot, --schematic).
+
+1. The lift lowered (R_lift 70 um, C_F 2.75 um), to keep xmp3 out of triode on a '1' and bring the lit main TIA's supply gain nearer the replica's. The lit worst moved from -11.79 to -11.64 dB and 150 MHz from -13.32 to -14.01 dB, the eye under ripple rose from 64.0 to 68.1 mV, and the chain fell from 1.897 to 1.873 GHz at slow_hot.
+2. xmp3 at 90 um instead of 66 um, for the same reason. The lit worst read -11.24 dB, the eye under ripple 77.9 mV, but the TIA peaked 1.57 and 1.89 dB at slow_hot and fast_cold.
+3. The tail's gate fed from ncgm through a 10 kOhm rppd (0.5 by 20 um), so that the followers' sinks, whose drains follow the supply through the loads, cannot kick the tail's gate through their C_gd. 150 MHz improved from -13.3 to -15.2 dB and the eye under ripple rose to 69.0 mV, but the worst rose to -9.55 dB at 1.4 GHz, where the filtered gate no longer holds the tail still.
+4. The constant-gm mirror and the low-V_dsat source (xmp1, xmp2 and xmsn) at l = 1 um and twice the width, for more output resistance. On the extracted leaves the lit worst moved from -10.78 to -11.37 dB and 150 MHz from -13.72 to -14.58 dB, but the longer devices lowered the core current, and the eye at slow_cold fell from 58.8 to 53.3 mV (signoff sim supply and eye, slow_cold).
+5. A cap_cmim of 5 pF and of 10 pF from ncgm to vss in the output leaf. 150 MHz improved to -15.4 and -16.4 dB, the worst stayed near -11.8 dB, and the eye under ripple moved only from 65.3 to 65.6 and 65.7 mV (schematic of this revision).
+
+None lowered the worst conversion by more than 0.6 dB, and the eye under ripple moved with the eye itself rather than with the conversion, so the circuit keeps its paths as they are. The rows hold the conversion and the eye, and the lit conversion's figures at each corner are in the datasheet.
+
+On this revision the conversion reads -10.90 dB lit at worst (slow_hot_bcs) and -18.40 dB dark (slow_cold), and the eye under ripple 59.6 mV at slow_cold, 0.4 mV under its row, with 66.9 mV or more at the other corners (signoff run, supply and eye_ripple). The eye under ripple is listed in signoff/pending with the attempts above and those of Eye and peaking with the leaves extracted.
+
+Bench current tolerance of the static trim
+------------------------------------------
+
+Every unit of the trim DAC copies the bench current exactly, so the trim step follows it, and the 5-bit window held only for about -7% to +6% of 100 uA: the span fell under 80 mV at slow_hot_bcs near 93 uA and the residual bound passed 4 mV at fast_cold near 107 uA. The static trim is therefore specified for 100 uA +-5%, and the dac bench reads all 32 codes again at 95 and 105 uA in the same session, after ``alter ibias``. On this revision the span at 95 uA is 82.3 mV at worst (slow_hot_bcs) and half the largest step plus the DNL at 105 uA is 3.95 mV at worst (slow_cold), against 86.5 mV and 3.73 mV at 100 uA (signoff run, dac). The residual bound at 105 uA keeps 1.2% of margin, so the tolerance cannot grow without a finer step, which the automatic mode's half and quarter cells give.
+
+Drawing the output leaf and the bias block
+------------------------------------------
+
+The kit's DRC deck found five faults in the first drawings, each mended in the scripts. Metal1 gate pads of 0.3 by 0.26 um and lone 0.3 by 0.3 um Metal2 and Metal3 pads under risers broke the minimum areas (M1.d, M2.d, M3.d), so the pads grew to 0.32 um and 0.4 um. PMOS placed 0.6 um apart left their pSD 0.24 um apart against 0.31 um (pSD.b), so their actives sit 0.75 um apart. Drain vias 0.2 um from the shared transistor's own via broke V1.b and now step at 0.5 um. A one-finger diode's drain via at the end of its gate strap lacked its Metal1 end cap (V1.c1), which showed only in the planted one-finger fault's drawing. The shared Transistor refused xmstart (w = 0.2 um), because it checked the finger width before the kit widens a finger under 0.3 um to 0.3 um at its contacts; it now checks the drawn height, and the core draws the same GDS as before.
+
+The drawn reference's 128 fingers add 96 gate straps to nbias, which carries 866 fF in the extraction against 248 fF before, and each DAC line carries 3 fF more from its longer Metal5 riser. The input nodes keep 9.50 and 13.10 fF, so the TIAs' loops did not move (signoff extract signoff/samlux_core.toml). The bias block's extraction gives 9.9 fF on ncgm, 21.3 fF on pcgm and 7.2 fF on nbias against the 20, 20 and 10 fF that had been estimated.
+
+Two layout runs at once
+-----------------------
+
+Two ``make gds`` runs started together, on scratch copies, stopped with a missing file in /tmp: the kit's PCell library writes a preprocessed module under a fixed name into the temporary folder as it loads and deletes it afterwards, so a second klayout removes the first one's file. Every klayout run of the Makefile now has a temporary folder of its own (TMPDIR from mktemp), which fault copies and parallel makes need.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the front end was reviewed by reading and hand calculation against the specification, and a second set of cases was found later by reading the plan and the specification again. The first cut as built was then read and rerun (L rows), the plan revised after it was reviewed once more (P rows), and the chain as drawn and extracted was read and rerun again (Q and X rows). The table keeps each fault that held, the fix taken in the design, and the test or run that covers it. A row whose test does not run yet, or whose run shows a miss, says so.
+The plan of the front end was reviewed by reading and hand calculation against the specification, and a second set of cases was found later by reading the plan and the specification again. The first cut as built was then read and rerun (L rows), the plan revised after it was reviewed once more (P rows), and the chain as drawn and extracted was read and rerun again (Q and X rows), and once more after its repairs (the last section). The table keeps each fault that held, the fix taken in the design, and the test or run that covers it. A row whose test does not run yet, or whose run shows a miss, says so.
 
 Cases of the first review
 -------------------------
@@ -304,3 +304,61 @@ The landed chain, with its core drawn and extracted, was read again as netlists,
      - Every make target builds what it simulates first (the venv and the GDS).
      - ``make`` on a fresh clone with an empty HOME
      - yes
+
+Cases of the review of the chain after the third review's repairs
+------------------------------------------------------------------
+
+The chain with its core drawn was read again as netlists and waveforms, its benches were rerun at single corners on copies with one change each, and CI was run on a clean clone (R and X rows of this section; the R rows of the first review above are other cases). The figures in the last column are from this revision's signoff run unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 20 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+     - Runs
+   * - R1
+     - 20 mV peak to peak of 150 MHz ripple on vdd took the slow_cold eye from 63.6 to 59.6 mV. On a '1' the pair is nearly fully steered, so the TIAs' common-mode ripple and the ripple on the tail's bias become a differential signal, and the datasheet gave the rejection dark only.
+     - serious
+     - The supply bench has a lit case (50 uA drawn), the rows supply_rejection_dark and supply_rejection_lit hold both at -10.5 dB or better at every corner, and the eye under 20 mV peak to peak of 150 MHz ripple is the row eye_ripple. Five attempts at lowering the conversion are recorded in doc/design_notes.rst (Supply ripple on a '1'); none lowered the worst lit figure by more than 0.6 dB, so the paths stay, and the eye under ripple, 0.4 mV short at slow_cold on the extracted leaves, is listed with its attempts.
+     - supply bench dark and lit, and the eye_ripple bench, at the five corners; the datasheet's supply table and curves
+     - yes; lit -10.90 dB at worst (slow_hot_bcs), dark -18.40 dB (slow_cold); eye under ripple 59.6 mV at slow_cold and 66.9 mV or more elsewhere, listed
+   * - R2
+     - The unit current follows the bench current exactly, so the 5-bit window held only between about -7% and +6% of 100 uA, and no tolerance was stated.
+     - serious
+     - The static trim is specified for 100 uA +-5% in the ports tables of the README and the datasheet. The dac bench reads every code again at 95 and 105 uA, and the rows trim_span_95ua and trim_residual_bound_105ua hold the span at 80 mV and half the largest step plus the DNL at 4 mV there.
+     - dac bench at the five corners; tests/test_trim.py (the tolerance ends parsed apart from the nominal codes, a missing code at 105 uA fails)
+     - yes; span at 95 uA 82.3 mV at worst (slow_hot_bcs), bound at 105 uA 3.95 mV at worst (slow_cold)
+   * - R3
+     - circuits/bias.spice held an ideal 0 V source as a current monitor, which no IP block may hold and which LVS of the drawn bias would refuse.
+     - minor
+     - Removed. The startup bench judges the nodes, and the bias block's own bench judges its held-zero start on ncgm and nbias.
+     - LVS of the drawn bias (signoff/bias.toml); startup and bias_startup benches
+     - yes; bias LVS 16 devices and 4 ports; bias_startup 11.4 to 20.9 ns, startup 105.7 to 179.5 ns; the missing start-up caught by bias_startup
+   * - R4
+     - The gain stage's outputs carried an estimated 8 fF each. 20 fF took the slow_cold eye from 63.6 to 61.8 mV.
+     - serious
+     - The gain stage and both followers are drawn as the leaf samlux_output, whose extracted netlist stands in every whole-circuit bench. Its extraction gives 26.6 fF on each output, and the eye at slow_cold and the TIA's peaking at slow_hot_bcs were won back with a lower lift and a larger C_F (doc/design_notes.rst, Eye and peaking with the leaves extracted).
+     - eye and ac benches at the five corners with the extracted leaves; signoff/samlux_output.toml with DRC, LVS and the output_bandwidth row
+     - yes; gp and gn 26.6 fF each; eye 62.9 mV at slow_cold, peaking 0.95 dB at slow_hot_bcs; output_bandwidth 1.87 to 2.47 GHz against its 3.4 GHz share, listed
+   * - R5
+     - The 128-finger trim reference sat in the undrawn bias block, away from the DAC's unit array, so a ground difference between them moved the unit current.
+     - minor
+     - The reference is its own subcircuit inside samlux_core, drawn as 128 fingers in tiers beside the unit array, four under each unit slot, on the array's nbias line and ground.
+     - dac bench with the extracted core at the five corners; LVS of the core
+     - yes; core LVS 179 devices; unit current 785.4 to 803.3 nA, DNL 0.45 mV at worst (slow_cold)
+   * - X4
+     - The README's one-bench command failed on a fresh clone for the Python benches, because their commands call the first python3 on PATH while the pinned packages live in build/venv.
+     - serious
+     - ``make bench BENCH=NAME CORNER=CORNER`` builds the venv and the leaves' GDS and runs ``signoff sim`` with build/venv/bin first on PATH; the README names it.
+     - ``make bench BENCH=model`` on a fresh clone with only the system python3 on PATH
+     - yes, on a fresh clone (see the closing checks of this revision)
+   * - X5
+     - The bandwidth row's out_of_reach entries were prose, which signoff reads as names of record files, and the pending row called that a fault of signoff.
+     - minor
+     - The three attempt groups are kept as records of their own under doc/attempts/, which the locked row names, and the pending row is corrected.
+     - signoff run: the bandwidth row reads as out of reach
+     - yes; the row is reported unmet and recorded as out of reach
