@@ -1,7 +1,7 @@
 Crossings
 =========
 
-Each block's short benches, and the function and eye benches of the whole chain, are run at the two crossings of the specification's ranges that
+Each block's short benches, each drawn leaf's own bench, and the function and eye benches of the whole chain, are run at the two crossings of the specification's ranges that
 no locked corner covers: fast transistors at 1.14 V and 85 C against wcs passives
 (fast_hot_low), and slow transistors at 1.14 V and -40 C against bcs passives
 (slow_cold_bcs). Every row of the sign-off configuration is judged there with its own limit.
@@ -22,212 +22,330 @@ failures included.
      - PRBS7 bits decoded wrongly at the line termination, typical corner
      - at most 0
      - 0 bits
-     - met on the schematic
+     - met
    * - fast_hot_low
      - function
      - PRBS7 bits decoded wrongly at the line termination
      - at most 0
      - 0 bits
-     - met on the schematic
+     - met
    * - fast_hot_low
      - eye
      - vertical eye, 4 Gb/s PRBS7 of 50 uA peak-to-peak, differential at the line termination
      - at least 60
-     - 93.17 mV
-     - met on the schematic
+     - 75.371 mV
+     - met
    * - fast_hot_low
      - eye
      - supply power with the bias current, during the PRBS7 pattern
      - at most 35
-     - 16.245 mW
-     - met on the schematic
+     - 15.597 mW
+     - met
+   * - fast_hot_low
+     - eye_ripple
+     - vertical eye as eye_height, with 20 mV peak to peak of 150 MHz ripple on vdd; the project's own row
+     - at least 60
+     - 74.311 mV
+     - met
    * - fast_hot_low
      - ac
      - differential transimpedance at the line termination
      - at least 66
-     - 69.462 dBOhm
-     - met on the schematic
+     - 69.413 dBOhm
+     - met
    * - fast_hot_low
      - ac
      - -3 dB bandwidth of the transimpedance
      - at least 2
-     - 1.586 GHz
-     - missed on the schematic
+     - 1.3807 GHz
+     - missed
    * - fast_hot_low
      - ac
      - closed-loop peaking of the TIA
      - at most 1
-     - 0.06547 dB
-     - met on the schematic
+     - 0.0732 dB
+     - met
    * - fast_hot_low
      - ac
      - bandwidth_stretch
      - at least 3
-     - 1.586 GHz
-     - missed on the schematic (stretch)
+     - 1.3807 GHz
+     - missed (stretch)
    * - fast_hot_low
      - loop
      - TIA loop phase margin
      - at least 55
-     - 70.613 deg
-     - met on the schematic
+     - 72.225 deg
+     - met
    * - fast_hot_low
      - noise
      - input-referred noise, rms to 2 GHz, both TIAs counted
      - at most 0.6
-     - 0.24838 uA
-     - met on the schematic
+     - 0.23041 uA
+     - met
    * - fast_hot_low
      - noise
      - noise_stretch
      - at most 0.35
-     - 0.24838 uA
-     - met on the schematic (stretch)
+     - 0.23041 uA
+     - met (stretch)
    * - fast_hot_low
      - s22
      - differential output reflection, 1 MHz to 2 GHz
      - at most -10
-     - -14.182 dB
-     - met on the schematic
+     - -13.656 dB
+     - met
+   * - fast_hot_low
+     - supply
+     - differential output per volt on vdd, worst from 10 MHz to 2 GHz, dark, mid-scale code; the project's own row
+     - at most -10.5
+     - -25.827 dB
+     - met
+   * - fast_hot_low
+     - supply
+     - as supply_rejection_dark, with 50 uA drawn out of iin; the project's own row
+     - at most -10.5
+     - -12.452 dB
+     - met
    * - fast_hot_low
      - floors
      - worst V_ds minus V_dsat of every current source and sink, dark and with 50 uA drawn
      - at least 0
-     - 36.533 mV
-     - met on the schematic
+     - 41.805 mV
+     - met
    * - fast_hot_low
      - dac
      - smaller side of the output offset range of the trim DAC
      - at least 80
-     - 119.81 mV
-     - met on the schematic
+     - 119.18 mV
+     - met
    * - fast_hot_low
      - dac
      - half the largest trim step plus the DNL, the worst residual of a monotonic search; the project's own row
      - at most 4
-     - 4.0828 mV
-     - missed on the schematic
+     - 4.0582 mV
+     - missed
+   * - fast_hot_low
+     - dac
+     - trim span as trim_span, with a bench current of 95 uA; the project's own row
+     - at least 80
+     - 113.58 mV
+     - met
+   * - fast_hot_low
+     - dac
+     - trim residual bound as trim_residual_bound, with a bench current of 105 uA; the project's own row
+     - at most 4
+     - 4.29 mV
+     - missed
    * - fast_hot_low
      - startup
      - settling of the output after the supply ramp
      - at most 500
-     - 171.9 ns
-     - met on the schematic
+     - 179.9 ns
+     - met
+   * - fast_hot_low
+     - core_ac
+     - main TIA at tia_out at 100 MHz, extracted core with the photodiode and 134 fF of gain stage input on each output; the project's own limit, the TIA's share of the chain's 66 dBOhm with the gain stage and buffer budgeted at +1.5 dB
+     - at least 64.5
+     - 66.537 dBOhm
+     - met
+   * - fast_hot_low
+     - core_ac
+     - -3 dB bandwidth of the main TIA at tia_out, extracted core as above; the project's own limit, the TIA's share of the chain's 2 GHz against the later poles
+     - at least 2.45
+     - 1.7835 GHz
+     - missed
+   * - fast_hot_low
+     - output_ac
+     - -3 dB bandwidth from the leaf's differential input to the termination, extracted leaf into the lines and far end; the project's own limit, the gain stage and follower's share of the chain's 2 GHz budget, where a gain stage pole of 4.5 GHz and a buffer and line pole of 5.2 GHz at slow_hot combine to about 3.4 GHz
+     - at least 3.4
+     - 2.1375 GHz
+     - missed
+   * - fast_hot_low
+     - bias_startup
+     - held-zero start-up of the constant-gm reference on the bias alone; the project's own row
+     - at most 500
+     - 17.85 ns
+     - met
    * - slow_cold_bcs
      - function
      - PRBS7 bits decoded wrongly at the line termination, typical corner
      - at most 0
      - 0 bits
-     - met on the schematic
+     - met
    * - slow_cold_bcs
      - function
      - PRBS7 bits decoded wrongly at the line termination
      - at most 0
      - 0 bits
-     - met on the schematic
+     - met
    * - slow_cold_bcs
      - eye
      - vertical eye, 4 Gb/s PRBS7 of 50 uA peak-to-peak, differential at the line termination
      - at least 60
-     - 77.363 mV
-     - met on the schematic
+     - 78.239 mV
+     - met
    * - slow_cold_bcs
      - eye
      - supply power with the bias current, during the PRBS7 pattern
      - at most 35
-     - 13.327 mW
-     - met on the schematic
+     - 12.303 mW
+     - met
+   * - slow_cold_bcs
+     - eye_ripple
+     - vertical eye as eye_height, with 20 mV peak to peak of 150 MHz ripple on vdd; the project's own row
+     - at least 60
+     - 75.118 mV
+     - met
    * - slow_cold_bcs
      - ac
      - differential transimpedance at the line termination
      - at least 66
-     - 65.679 dBOhm
-     - missed on the schematic
+     - 65.685 dBOhm
+     - missed
    * - slow_cold_bcs
      - ac
      - -3 dB bandwidth of the transimpedance
      - at least 2
-     - 2.2372 GHz
-     - met on the schematic
+     - 2.0978 GHz
+     - met
    * - slow_cold_bcs
      - ac
      - closed-loop peaking of the TIA
      - at most 1
-     - 0.78486 dB
-     - met on the schematic
+     - 1.0665 dB
+     - missed
    * - slow_cold_bcs
      - ac
      - bandwidth_stretch
      - at least 3
-     - 2.2372 GHz
-     - missed on the schematic (stretch)
+     - 2.0978 GHz
+     - missed (stretch)
    * - slow_cold_bcs
      - loop
      - TIA loop phase margin
      - at least 55
-     - 58.671 deg
-     - met on the schematic
+     - 55.644 deg
+     - met
    * - slow_cold_bcs
      - noise
      - input-referred noise, rms to 2 GHz, both TIAs counted
      - at most 0.6
-     - 0.2479 uA
-     - met on the schematic
+     - 0.24086 uA
+     - met
    * - slow_cold_bcs
      - noise
      - noise_stretch
      - at most 0.35
-     - 0.2479 uA
-     - met on the schematic (stretch)
+     - 0.24086 uA
+     - met (stretch)
    * - slow_cold_bcs
      - s22
      - differential output reflection, 1 MHz to 2 GHz
      - at most -10
-     - -17.659 dB
-     - met on the schematic
+     - -13.787 dB
+     - met
+   * - slow_cold_bcs
+     - supply
+     - differential output per volt on vdd, worst from 10 MHz to 2 GHz, dark, mid-scale code; the project's own row
+     - at most -10.5
+     - -16.276 dB
+     - met
+   * - slow_cold_bcs
+     - supply
+     - as supply_rejection_dark, with 50 uA drawn out of iin; the project's own row
+     - at most -10.5
+     - -9.9211 dB
+     - missed
    * - slow_cold_bcs
      - floors
      - worst V_ds minus V_dsat of every current source and sink, dark and with 50 uA drawn
      - at least 0
-     - 154.07 mV
-     - met on the schematic
+     - 157.21 mV
+     - met
    * - slow_cold_bcs
      - dac
      - smaller side of the output offset range of the trim DAC
      - at least 80
-     - 82.462 mV
-     - met on the schematic
+     - 82.331 mV
+     - met
    * - slow_cold_bcs
      - dac
      - half the largest trim step plus the DNL, the worst residual of a monotonic search; the project's own row
      - at most 4
-     - 2.8718 mV
-     - met on the schematic
+     - 2.8768 mV
+     - met
+   * - slow_cold_bcs
+     - dac
+     - trim span as trim_span, with a bench current of 95 uA; the project's own row
+     - at least 80
+     - 78.429 mV
+     - missed
+   * - slow_cold_bcs
+     - dac
+     - trim residual bound as trim_residual_bound, with a bench current of 105 uA; the project's own row
+     - at most 4
+     - 3.0371 mV
+     - met
    * - slow_cold_bcs
      - startup
      - settling of the output after the supply ramp
      - at most 500
-     - 100.9 ns
-     - met on the schematic
+     - 107.3 ns
+     - met
+   * - slow_cold_bcs
+     - core_ac
+     - main TIA at tia_out at 100 MHz, extracted core with the photodiode and 134 fF of gain stage input on each output; the project's own limit, the TIA's share of the chain's 66 dBOhm with the gain stage and buffer budgeted at +1.5 dB
+     - at least 64.5
+     - 64.948 dBOhm
+     - met
+   * - slow_cold_bcs
+     - core_ac
+     - -3 dB bandwidth of the main TIA at tia_out, extracted core as above; the project's own limit, the TIA's share of the chain's 2 GHz against the later poles
+     - at least 2.45
+     - 2.7876 GHz
+     - met
+   * - slow_cold_bcs
+     - output_ac
+     - -3 dB bandwidth from the leaf's differential input to the termination, extracted leaf into the lines and far end; the project's own limit, the gain stage and follower's share of the chain's 2 GHz budget, where a gain stage pole of 4.5 GHz and a buffer and line pole of 5.2 GHz at slow_hot combine to about 3.4 GHz
+     - at least 3.4
+     - 2.2794 GHz
+     - missed
+   * - slow_cold_bcs
+     - bias_startup
+     - held-zero start-up of the constant-gm reference on the bias alone; the project's own row
+     - at most 500
+     - 15.456 ns
+     - met
 
 Runs
 ----
 
 - ``signoff sim crossings/samlux.toml function --corner fast_hot_low --out build/crossings/fast_hot_low/function``
 - ``signoff sim crossings/samlux.toml eye --corner fast_hot_low --out build/crossings/fast_hot_low/eye``
+- ``signoff sim crossings/samlux.toml eye_ripple --corner fast_hot_low --out build/crossings/fast_hot_low/eye_ripple``
 - ``signoff sim crossings/samlux.toml ac --corner fast_hot_low --out build/crossings/fast_hot_low/ac``
 - ``signoff sim crossings/samlux.toml loop --corner fast_hot_low --out build/crossings/fast_hot_low/loop``
 - ``signoff sim crossings/samlux.toml noise --corner fast_hot_low --out build/crossings/fast_hot_low/noise``
 - ``signoff sim crossings/samlux.toml s22 --corner fast_hot_low --out build/crossings/fast_hot_low/s22``
+- ``signoff sim crossings/samlux.toml supply --corner fast_hot_low --out build/crossings/fast_hot_low/supply``
 - ``signoff sim crossings/samlux.toml floors --corner fast_hot_low --out build/crossings/fast_hot_low/floors``
 - ``signoff sim crossings/samlux.toml dac --corner fast_hot_low --out build/crossings/fast_hot_low/dac``
 - ``signoff sim crossings/samlux.toml startup --corner fast_hot_low --out build/crossings/fast_hot_low/startup``
+- ``signoff sim crossings/samlux_core.toml core_ac --corner fast_hot_low --out build/crossings/fast_hot_low/samlux_core_core_ac``
+- ``signoff sim crossings/samlux_output.toml output_ac --corner fast_hot_low --out build/crossings/fast_hot_low/samlux_output_output_ac``
+- ``signoff sim crossings/bias.toml bias_startup --corner fast_hot_low --out build/crossings/fast_hot_low/bias_bias_startup``
 - ``signoff sim crossings/samlux.toml function --corner slow_cold_bcs --out build/crossings/slow_cold_bcs/function``
 - ``signoff sim crossings/samlux.toml eye --corner slow_cold_bcs --out build/crossings/slow_cold_bcs/eye``
+- ``signoff sim crossings/samlux.toml eye_ripple --corner slow_cold_bcs --out build/crossings/slow_cold_bcs/eye_ripple``
 - ``signoff sim crossings/samlux.toml ac --corner slow_cold_bcs --out build/crossings/slow_cold_bcs/ac``
 - ``signoff sim crossings/samlux.toml loop --corner slow_cold_bcs --out build/crossings/slow_cold_bcs/loop``
 - ``signoff sim crossings/samlux.toml noise --corner slow_cold_bcs --out build/crossings/slow_cold_bcs/noise``
 - ``signoff sim crossings/samlux.toml s22 --corner slow_cold_bcs --out build/crossings/slow_cold_bcs/s22``
+- ``signoff sim crossings/samlux.toml supply --corner slow_cold_bcs --out build/crossings/slow_cold_bcs/supply``
 - ``signoff sim crossings/samlux.toml floors --corner slow_cold_bcs --out build/crossings/slow_cold_bcs/floors``
 - ``signoff sim crossings/samlux.toml dac --corner slow_cold_bcs --out build/crossings/slow_cold_bcs/dac``
 - ``signoff sim crossings/samlux.toml startup --corner slow_cold_bcs --out build/crossings/slow_cold_bcs/startup``
+- ``signoff sim crossings/samlux_core.toml core_ac --corner slow_cold_bcs --out build/crossings/slow_cold_bcs/samlux_core_core_ac``
+- ``signoff sim crossings/samlux_output.toml output_ac --corner slow_cold_bcs --out build/crossings/slow_cold_bcs/samlux_output_output_ac``
+- ``signoff sim crossings/bias.toml bias_startup --corner slow_cold_bcs --out build/crossings/slow_cold_bcs/bias_bias_startup``

@@ -67,7 +67,7 @@ Error model
 
 The Python model (samlux/model.py) builds the chain from its blocks. The TIA is a three-pole amplifier with a right-half-plane zero, closed by R_F and C_F against the input node's capacitance C_T. The gain stage is a two-pole gain, and each buffer is a one-pole gain behind its output impedance, driving the line (a distributed RLC) into the far end's coupling capacitor and termination. The replica TIA does not hold ref_out perfectly still, because the gain stage's pair and tail couple the main output's swing into it through the replica's closed-loop output impedance, and the model carries that as well.
 
-Every parameter is read from simulations of the blocks at the same corner by the model bench (``model`` in signoff/samlux.toml), never from a typed figure or another bench. The TIA's open loop and input node come from the core in place, the feedback network from its own netlist alone, the gain stage from a deck of its own loaded by both buffers and the lines, the buffers from a deck of their own with their outputs open and their inputs driven in antiphase, the line and the far end from their own AC runs, and the trim step from the DAC held at the TIA input level. The same bench simulates the whole chain and compares the model's transimpedance-bandwidth product with the transistors' (the model_agreement row).
+Every parameter is read from simulations of the blocks at the same corner by the model bench (``model`` in signoff/samlux.toml), never from a typed figure or another bench. The TIA's open loop and input node come from the core in place, the feedback network from its own netlist alone, the gain stage from the extracted output leaf in a deck of its own, loaded by both followers and the lines, the buffers from their schematic in a deck of their own with their outputs open and their inputs driven in antiphase, because the drawn leaf does not let them be reached alone, the line and the far end from their own AC runs, and the trim step from the DAC held at the TIA input level. The same bench simulates the whole chain and compares the model's transimpedance-bandwidth product with the transistors' (the model_agreement row).
 
 @model@
 

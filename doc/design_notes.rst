@@ -451,6 +451,8 @@ Floors at the ends of the trim range
 
 The floors row is judged at the mid-scale code, dark and with 50 uA drawn. With every trim pin high and 50 uA drawn, the low side's follower sink, xbufn.xms, falls 22.0 mV under its V_dsat at slow_hot_bcs and keeps 13.6 mV at slow_hot and 84 mV or more at the other corners. With every pin low it keeps at least 55 mV (signoff sim, floors, every corner, on copies of the fixture with the pins set). At the crossing fast_hot_low the same sink falls 11.3 mV under its V_dsat with every pin high and keeps 43.6 mV with every pin low, and the unit cells of the fuller side keep 27.0 mV over theirs (signoff sim crossings/samlux.toml, floors, fast_hot_low, on the same copies). At code 11111 with no mismatch, the output carries half the trim span of offset, about 43 mV at slow_hot_bcs, and the '1' adds its own swing on top. A trimmed part does not sit there, because the code that cancels an input offset leaves the gain stage's outputs balanced, and the offsets before trim over the mismatch run stay under 14.5 mV (signoff run, trim). The case is listed in signoff/pending rather than judged by the row.
 
+With every leaf drawn and the lift of this revision, the same copies give 18.8 mV under V_dsat at slow_hot_bcs and 17.4 mV over it at slow_hot with every pin high, and 60.5 and 108.4 mV with every pin low (signoff sim at those two corners; the other corners and the crossing were not run again), and the offsets before trim stay under 16.4 mV (signoff run, trim).
+
 
 Eye and peaking with the leaves extracted
 -----------------------------------------

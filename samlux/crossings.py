@@ -37,8 +37,8 @@ def table_rows(path):
     return header, body
 
 
-def run_bench(bench, corner, config=CONFIG, runs=RUNS):
-    out = runs / corner / (bench if config == CONFIG else f"{Path(config).stem}_{bench}")
+def run_bench(bench, corner, config=CONFIG, runs=RUNS, folder=None):
+    out = runs / corner / (folder or bench)
     if out.exists():
         subprocess.run(["rm", "-rf", str(out)], check=True)
     command = ["signoff", "sim", str(config), bench, "--corner", corner, "--out", str(out)]
@@ -68,7 +68,8 @@ def main():
     jobs = [(corner, config, bench) for corner in CORNERS
             for config, bench in [*((CONFIG, bench) for bench in BENCHES), *LEAF_BENCHES]]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = list(pool.map(lambda job: run_bench(job[2], job[0], job[1]), jobs))
+        results = list(pool.map(lambda job: run_bench(job[2], job[0], job[1], folder=f"{Path(job[1]).stem}_{job[2]}"),
+                                jobs))
     for (corner, config, bench), (command, table, error) in zip(jobs, results):
         commands.append(command)
         if error:

@@ -80,7 +80,7 @@ Each leaf passes DRC in the kit's deck and LVS on its own configuration, and its
 | Leaf | LVS | Row | Limit | Figures, typ / slow_hot / slow_cold / fast_cold / slow_hot_bcs | Status |
 |---|---|---|---|---|---|
 | samlux_core | 179 devices, 11 ports | core_transimpedance at tia_out | at least 64.5 dBOhm | 65.94 / 66.70 / 66.76 / 65.10 / 64.88 | met |
-| samlux_core | | core_bandwidth at tia_out | at least 2.45 GHz | 2.47 / 2.15 / 2.45 / 2.79 / 2.45 | missed at slow_hot, listed |
+| samlux_core | | core_bandwidth at tia_out | at least 2.45 GHz | 2.47 / 2.15 / 2.447 / 2.79 / 2.447 | missed at slow_hot, slow_cold and slow_hot_bcs, listed |
 | samlux_output | 11 devices, 7 ports | output_bandwidth into the lines | at least 3.4 GHz | 2.23 / 2.03 / 1.87 / 2.46 / 2.47 (gain 2.3 / 0.9 / -0.3 / 3.9 / 1.8 dB) | missed at every corner, listed |
 | bias | 16 devices, 4 ports | bias_startup, held-zero start | at most 500 ns | 15.8 / 20.9 / 16.1 / 11.4 / 18.9 | met |
 
