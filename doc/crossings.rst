@@ -33,79 +33,79 @@ failures included.
      - eye
      - vertical eye, 4 Gb/s PRBS7 of 50 uA peak-to-peak, differential at the line termination
      - at least 60
-     - 75.371 mV
+     - 74.412 mV
      - met
    * - fast_hot_low
      - eye
      - supply power with the bias current, during the PRBS7 pattern
      - at most 35
-     - 15.597 mW
+     - 15.595 mW
      - met
    * - fast_hot_low
      - eye_ripple
      - vertical eye as eye_height, with 20 mV peak to peak of 150 MHz ripple on vdd; the project's own row
      - at least 60
-     - 74.311 mV
+     - 73.38 mV
      - met
    * - fast_hot_low
      - ac
      - differential transimpedance at the line termination
      - at least 66
-     - 69.413 dBOhm
+     - 69.412 dBOhm
      - met
    * - fast_hot_low
      - ac
      - -3 dB bandwidth of the transimpedance
      - at least 2
-     - 1.3807 GHz
+     - 1.3593 GHz
      - missed
    * - fast_hot_low
      - ac
      - closed-loop peaking of the TIA
      - at most 1
-     - 0.0732 dB
+     - 0.07476 dB
      - met
    * - fast_hot_low
      - ac
      - bandwidth_stretch
      - at least 3
-     - 1.3807 GHz
+     - 1.3593 GHz
      - missed (stretch)
    * - fast_hot_low
      - loop
      - TIA loop phase margin
      - at least 55
-     - 72.225 deg
+     - 72.956 deg
      - met
    * - fast_hot_low
      - noise
      - input-referred noise, rms to 2 GHz, both TIAs counted
      - at most 0.6
-     - 0.23041 uA
+     - 0.22858 uA
      - met
    * - fast_hot_low
      - noise
      - noise_stretch
      - at most 0.35
-     - 0.23041 uA
+     - 0.22858 uA
      - met (stretch)
    * - fast_hot_low
      - s22
      - differential output reflection, 1 MHz to 2 GHz
      - at most -10
-     - -13.656 dB
+     - -13.662 dB
      - met
    * - fast_hot_low
      - supply
      - differential output per volt on vdd, worst from 10 MHz to 2 GHz, dark, mid-scale code; the project's own row
      - at most -10.5
-     - -25.827 dB
+     - -25.925 dB
      - met
    * - fast_hot_low
      - supply
      - as supply_rejection_dark, with 50 uA drawn out of iin; the project's own row
      - at most -10.5
-     - -12.452 dB
+     - -12.663 dB
      - met
    * - fast_hot_low
      - floors
@@ -147,13 +147,13 @@ failures included.
      - core_ac
      - main TIA at tia_out at 100 MHz, extracted core with the photodiode and 134 fF of gain stage input on each output; the project's own limit, the TIA's share of the chain's 66 dBOhm with the gain stage and buffer budgeted at +1.5 dB
      - at least 64.5
-     - 66.537 dBOhm
+     - 66.536 dBOhm
      - met
    * - fast_hot_low
      - core_ac
      - -3 dB bandwidth of the main TIA at tia_out, extracted core as above; the project's own limit, the TIA's share of the chain's 2 GHz against the later poles
      - at least 2.45
-     - 1.7835 GHz
+     - 1.7554 GHz
      - missed
    * - fast_hot_low
      - output_ac
@@ -183,79 +183,79 @@ failures included.
      - eye
      - vertical eye, 4 Gb/s PRBS7 of 50 uA peak-to-peak, differential at the line termination
      - at least 60
-     - 78.239 mV
+     - 77.125 mV
      - met
    * - slow_cold_bcs
      - eye
      - supply power with the bias current, during the PRBS7 pattern
      - at most 35
-     - 12.303 mW
+     - 12.302 mW
      - met
    * - slow_cold_bcs
      - eye_ripple
      - vertical eye as eye_height, with 20 mV peak to peak of 150 MHz ripple on vdd; the project's own row
      - at least 60
-     - 75.118 mV
+     - 74.043 mV
      - met
    * - slow_cold_bcs
      - ac
      - differential transimpedance at the line termination
      - at least 66
-     - 65.685 dBOhm
+     - 65.684 dBOhm
      - missed
    * - slow_cold_bcs
      - ac
      - -3 dB bandwidth of the transimpedance
      - at least 2
-     - 2.0978 GHz
+     - 2.0777 GHz
      - met
    * - slow_cold_bcs
      - ac
      - closed-loop peaking of the TIA
      - at most 1
-     - 1.0665 dB
-     - missed
+     - 0.92487 dB
+     - met
    * - slow_cold_bcs
      - ac
      - bandwidth_stretch
      - at least 3
-     - 2.0978 GHz
+     - 2.0777 GHz
      - missed (stretch)
    * - slow_cold_bcs
      - loop
      - TIA loop phase margin
      - at least 55
-     - 55.644 deg
+     - 56.404 deg
      - met
    * - slow_cold_bcs
      - noise
      - input-referred noise, rms to 2 GHz, both TIAs counted
      - at most 0.6
-     - 0.24086 uA
+     - 0.23878 uA
      - met
    * - slow_cold_bcs
      - noise
      - noise_stretch
      - at most 0.35
-     - 0.24086 uA
+     - 0.23878 uA
      - met (stretch)
    * - slow_cold_bcs
      - s22
      - differential output reflection, 1 MHz to 2 GHz
      - at most -10
-     - -13.787 dB
+     - -13.798 dB
      - met
    * - slow_cold_bcs
      - supply
      - differential output per volt on vdd, worst from 10 MHz to 2 GHz, dark, mid-scale code; the project's own row
      - at most -10.5
-     - -16.276 dB
+     - -16.381 dB
      - met
    * - slow_cold_bcs
      - supply
      - as supply_rejection_dark, with 50 uA drawn out of iin; the project's own row
      - at most -10.5
-     - -9.9211 dB
+     - -9.9749 dB
      - missed
    * - slow_cold_bcs
      - floors
@@ -297,13 +297,13 @@ failures included.
      - core_ac
      - main TIA at tia_out at 100 MHz, extracted core with the photodiode and 134 fF of gain stage input on each output; the project's own limit, the TIA's share of the chain's 66 dBOhm with the gain stage and buffer budgeted at +1.5 dB
      - at least 64.5
-     - 64.948 dBOhm
+     - 64.947 dBOhm
      - met
    * - slow_cold_bcs
      - core_ac
      - -3 dB bandwidth of the main TIA at tia_out, extracted core as above; the project's own limit, the TIA's share of the chain's 2 GHz against the later poles
      - at least 2.45
-     - 2.7876 GHz
+     - 2.7711 GHz
      - met
    * - slow_cold_bcs
      - output_ac
@@ -321,31 +321,31 @@ failures included.
 Runs
 ----
 
-- ``signoff sim crossings/samlux.toml function --corner fast_hot_low --out build/crossings/fast_hot_low/function``
-- ``signoff sim crossings/samlux.toml eye --corner fast_hot_low --out build/crossings/fast_hot_low/eye``
-- ``signoff sim crossings/samlux.toml eye_ripple --corner fast_hot_low --out build/crossings/fast_hot_low/eye_ripple``
-- ``signoff sim crossings/samlux.toml ac --corner fast_hot_low --out build/crossings/fast_hot_low/ac``
-- ``signoff sim crossings/samlux.toml loop --corner fast_hot_low --out build/crossings/fast_hot_low/loop``
-- ``signoff sim crossings/samlux.toml noise --corner fast_hot_low --out build/crossings/fast_hot_low/noise``
-- ``signoff sim crossings/samlux.toml s22 --corner fast_hot_low --out build/crossings/fast_hot_low/s22``
-- ``signoff sim crossings/samlux.toml supply --corner fast_hot_low --out build/crossings/fast_hot_low/supply``
-- ``signoff sim crossings/samlux.toml floors --corner fast_hot_low --out build/crossings/fast_hot_low/floors``
-- ``signoff sim crossings/samlux.toml dac --corner fast_hot_low --out build/crossings/fast_hot_low/dac``
-- ``signoff sim crossings/samlux.toml startup --corner fast_hot_low --out build/crossings/fast_hot_low/startup``
+- ``signoff sim crossings/samlux.toml function --corner fast_hot_low --out build/crossings/fast_hot_low/samlux_function``
+- ``signoff sim crossings/samlux.toml eye --corner fast_hot_low --out build/crossings/fast_hot_low/samlux_eye``
+- ``signoff sim crossings/samlux.toml eye_ripple --corner fast_hot_low --out build/crossings/fast_hot_low/samlux_eye_ripple``
+- ``signoff sim crossings/samlux.toml ac --corner fast_hot_low --out build/crossings/fast_hot_low/samlux_ac``
+- ``signoff sim crossings/samlux.toml loop --corner fast_hot_low --out build/crossings/fast_hot_low/samlux_loop``
+- ``signoff sim crossings/samlux.toml noise --corner fast_hot_low --out build/crossings/fast_hot_low/samlux_noise``
+- ``signoff sim crossings/samlux.toml s22 --corner fast_hot_low --out build/crossings/fast_hot_low/samlux_s22``
+- ``signoff sim crossings/samlux.toml supply --corner fast_hot_low --out build/crossings/fast_hot_low/samlux_supply``
+- ``signoff sim crossings/samlux.toml floors --corner fast_hot_low --out build/crossings/fast_hot_low/samlux_floors``
+- ``signoff sim crossings/samlux.toml dac --corner fast_hot_low --out build/crossings/fast_hot_low/samlux_dac``
+- ``signoff sim crossings/samlux.toml startup --corner fast_hot_low --out build/crossings/fast_hot_low/samlux_startup``
 - ``signoff sim crossings/samlux_core.toml core_ac --corner fast_hot_low --out build/crossings/fast_hot_low/samlux_core_core_ac``
 - ``signoff sim crossings/samlux_output.toml output_ac --corner fast_hot_low --out build/crossings/fast_hot_low/samlux_output_output_ac``
 - ``signoff sim crossings/bias.toml bias_startup --corner fast_hot_low --out build/crossings/fast_hot_low/bias_bias_startup``
-- ``signoff sim crossings/samlux.toml function --corner slow_cold_bcs --out build/crossings/slow_cold_bcs/function``
-- ``signoff sim crossings/samlux.toml eye --corner slow_cold_bcs --out build/crossings/slow_cold_bcs/eye``
-- ``signoff sim crossings/samlux.toml eye_ripple --corner slow_cold_bcs --out build/crossings/slow_cold_bcs/eye_ripple``
-- ``signoff sim crossings/samlux.toml ac --corner slow_cold_bcs --out build/crossings/slow_cold_bcs/ac``
-- ``signoff sim crossings/samlux.toml loop --corner slow_cold_bcs --out build/crossings/slow_cold_bcs/loop``
-- ``signoff sim crossings/samlux.toml noise --corner slow_cold_bcs --out build/crossings/slow_cold_bcs/noise``
-- ``signoff sim crossings/samlux.toml s22 --corner slow_cold_bcs --out build/crossings/slow_cold_bcs/s22``
-- ``signoff sim crossings/samlux.toml supply --corner slow_cold_bcs --out build/crossings/slow_cold_bcs/supply``
-- ``signoff sim crossings/samlux.toml floors --corner slow_cold_bcs --out build/crossings/slow_cold_bcs/floors``
-- ``signoff sim crossings/samlux.toml dac --corner slow_cold_bcs --out build/crossings/slow_cold_bcs/dac``
-- ``signoff sim crossings/samlux.toml startup --corner slow_cold_bcs --out build/crossings/slow_cold_bcs/startup``
+- ``signoff sim crossings/samlux.toml function --corner slow_cold_bcs --out build/crossings/slow_cold_bcs/samlux_function``
+- ``signoff sim crossings/samlux.toml eye --corner slow_cold_bcs --out build/crossings/slow_cold_bcs/samlux_eye``
+- ``signoff sim crossings/samlux.toml eye_ripple --corner slow_cold_bcs --out build/crossings/slow_cold_bcs/samlux_eye_ripple``
+- ``signoff sim crossings/samlux.toml ac --corner slow_cold_bcs --out build/crossings/slow_cold_bcs/samlux_ac``
+- ``signoff sim crossings/samlux.toml loop --corner slow_cold_bcs --out build/crossings/slow_cold_bcs/samlux_loop``
+- ``signoff sim crossings/samlux.toml noise --corner slow_cold_bcs --out build/crossings/slow_cold_bcs/samlux_noise``
+- ``signoff sim crossings/samlux.toml s22 --corner slow_cold_bcs --out build/crossings/slow_cold_bcs/samlux_s22``
+- ``signoff sim crossings/samlux.toml supply --corner slow_cold_bcs --out build/crossings/slow_cold_bcs/samlux_supply``
+- ``signoff sim crossings/samlux.toml floors --corner slow_cold_bcs --out build/crossings/slow_cold_bcs/samlux_floors``
+- ``signoff sim crossings/samlux.toml dac --corner slow_cold_bcs --out build/crossings/slow_cold_bcs/samlux_dac``
+- ``signoff sim crossings/samlux.toml startup --corner slow_cold_bcs --out build/crossings/slow_cold_bcs/samlux_startup``
 - ``signoff sim crossings/samlux_core.toml core_ac --corner slow_cold_bcs --out build/crossings/slow_cold_bcs/samlux_core_core_ac``
 - ``signoff sim crossings/samlux_output.toml output_ac --corner slow_cold_bcs --out build/crossings/slow_cold_bcs/samlux_output_output_ac``
 - ``signoff sim crossings/bias.toml bias_startup --corner slow_cold_bcs --out build/crossings/slow_cold_bcs/bias_bias_startup``

@@ -19,36 +19,36 @@ The front end as now built holds the eye, the transimpedance, the peaking, the p
      - margin (deg)
    * - typ
      - 68.29
-     - 1.86
-     - 100.2
-     - 0.57
-     - 60.5
+     - 1.84
+     - 98.5
+     - 0.44
+     - 61.3
    * - slow_hot
-     - 67.64
-     - 1.63
-     - 69.1
-     - 0.49
-     - 63.0
+     - 67.63
+     - 1.61
+     - 68.1
+     - 0.36
+     - 63.8
    * - slow_cold
      - 66.50
-     - 1.74
-     - 62.9
-     - 0.50
-     - 60.0
+     - 1.71
+     - 61.9
+     - 0.35
+     - 60.9
    * - fast_cold
      - 68.96
-     - 2.09
-     - 125.1
-     - 0.61
-     - 58.2
+     - 2.06
+     - 124.1
+     - 0.49
+     - 59.0
    * - slow_hot_bcs
      - 66.66
-     - 1.92
-     - 82.6
-     - 0.95
-     - 59.1
+     - 1.90
+     - 81.6
+     - 0.83
+     - 59.8
 
-The TIA's own response, loaded by the drawn output leaf, reaches 2.08 GHz at slow_hot and 2.34 to 2.68 GHz at the other corners (signoff run, ac, tia_bw_ghz). The gain stage adds 7.3 to 9.7 dB with its pole at 2.06 to 2.75 GHz, and the follower into the line loses 5.8 to 7.6 dB with its pole at 5.9 to 8.3 GHz (signoff run, ac, gain_stage_db, buffer_line_db and their poles). The chain therefore keeps 0.73 to 0.82 of the TIA's bandwidth, and 2 GHz at slow_hot would need a TIA of about 2.6 GHz there. Drawing the output leaf lowered the gain stage's pole at slow_hot from 3.0 to 2.2 GHz, because its outputs carry 26.6 fF of wiring where 8 fF had been estimated, and the lower lift and larger C_F that won back the eye and the peaking cost the TIA about 5% at slow_hot (see Eye and peaking with the leaves extracted). Before the leaves were drawn the chain read 1.83 GHz at slow_hot.
+The TIA's own response, loaded by the drawn output leaf, reaches 2.06 GHz at slow_hot and 2.33 to 2.66 GHz at the other corners (signoff run, ac, tia_bw_ghz). The gain stage adds 7.3 to 9.7 dB with its pole at 2.06 to 2.75 GHz, and the follower into the line loses 5.8 to 7.6 dB with its pole at 5.9 to 8.3 GHz (signoff run, ac, gain_stage_db, buffer_line_db and their poles). The chain therefore keeps 0.73 to 0.82 of the TIA's bandwidth, and 2 GHz at slow_hot would need a TIA of about 2.6 GHz there. Drawing the output leaf lowered the gain stage's pole at slow_hot from 3.0 to 2.2 GHz, because its outputs carry 26.6 fF of wiring where 8 fF had been estimated, and the lower lift and larger C_F that won back the eye and the peaking cost the TIA about 6% at slow_hot (see Eye and peaking with the leaves extracted). Before the leaves were drawn the chain read 1.83 GHz at slow_hot.
 
 Limit of the TIA
 ~~~~~~~~~~~~~~~~
@@ -566,14 +566,26 @@ The eye at slow_cold is set by the compression of the '1', where xmp3 sits 100 m
      - 0.97
      - 58.0
      - 1.655
-   * - R_lift 90 um, C_F 3.05 um (taken)
+   * - R_lift 90 um, C_F 3.05 um
      - 62.9
      - 59.6
      - 0.92
      - 58.4
      - 1.630
+   * - R_lift 90 um, C_F 3.15 um (taken)
+     - 61.9
+     - 58.7
+     - 0.83
+     -
+     -
+   * - R_lift 90 um, C_F 3.3 um
+     - 60.3
+     - 57.2
+     - 0.66
+     -
+     -
 
-A wider xmp3 or a narrower xmnd3 keeps xmp3 out of triode on a '1' and wins the most eye, but each slows a node of the loop (b or out), and no C_F up to 3.15 um brought the peaking at slow_hot_bcs back under 1 dB with them. A lower lift keeps xmp3 out of triode as well, with less cost in damping, but its gain stops near R_lift of 80 um. Every point with the eye under ripple at 60 mV or more peaks over 1 dB at slow_hot_bcs, so the eye under ripple is listed in signoff/pending with its best figure on the taken point. The design takes R_lift at 90 um and C_F at 3.05 um, which costs about 5% of bandwidth at slow_hot, where that row was already locked out of reach. The scratch runs above had 10 fF of wiring on tia_out and ref_out, and the floorplan then gave 15 fF; with it this revision's signoff run reads an eye of 62.9 mV and an eye under ripple of 59.6 mV at slow_cold, 0.95 dB of peaking at slow_hot_bcs and 58.2 degrees at fast_cold. xmp3 now comes 28 mV into triode at slow_hot_bcs and 37 mV at slow_cold with 50 uA drawn (signoff sim floors on the copy), against 84 and 100 mV before.
+A wider xmp3 or a narrower xmnd3 keeps xmp3 out of triode on a '1' and wins the most eye, but each slows a node of the loop (b or out), and no C_F up to 3.15 um brought the peaking at slow_hot_bcs back under 1 dB with them. A lower lift keeps xmp3 out of triode as well, with less cost in damping, but its gain stops near R_lift of 80 um. Every point with the eye under ripple at 60 mV or more peaks over 1 dB at slow_hot_bcs, so the eye under ripple is listed in signoff/pending with its best figure on the taken point. R_lift at 90 um with C_F at 3.05 um held the eye and the peaking at the five corners, but make crossings then read 1.07 dB of peaking at the crossing slow_cold_bcs. C_F at 3.15 um brings that crossing to 0.92 dB and slow_hot_bcs to 0.83 dB for 1 mV of eye at slow_cold, and C_F at 3.3 um to 0.72 and 0.66 dB for 2.6 mV (signoff sim crossings/samlux.toml ac at slow_cold_bcs, and the rows above, on the copies). The design takes R_lift at 90 um and C_F at 3.15 um, which costs about 6% of bandwidth at slow_hot against the revision before, where that row was already locked out of reach. The scratch runs above had 10 fF of wiring on tia_out and ref_out, and the floorplan then gave 15 fF; this revision's figures are those of its signoff run (Bandwidth of the three-stage chain above). xmp3 now comes 28 mV into triode at slow_hot_bcs and 37 mV at slow_cold with 50 uA drawn (signoff sim floors on the copy), against 84 and 100 mV before.
 
 Supply ripple on a '1'
 ----------------------
@@ -590,7 +602,7 @@ The supply bench now has the lit case, and the rows supply_rejection_dark and su
 
 None lowered the worst conversion by more than 0.6 dB, and the eye under ripple moved with the eye itself rather than with the conversion, so the circuit keeps its paths as they are. The rows hold the conversion and the eye, and the lit conversion's figures at each corner are in the datasheet.
 
-On this revision the conversion reads -10.90 dB lit at worst (slow_hot_bcs) and -18.40 dB dark (slow_cold), and the eye under ripple 59.6 mV at slow_cold, 0.4 mV under its row, with 66.9 mV or more at the other corners (signoff run, supply and eye_ripple). The eye under ripple is listed in signoff/pending with the attempts above and those of Eye and peaking with the leaves extracted.
+On this revision the conversion reads -10.96 dB lit at worst (slow_hot_bcs) and -18.44 dB dark (slow_cold), and the eye under ripple 58.7 mV at slow_cold, 1.3 mV under its row, with 66.0 mV or more at the other corners (signoff run, supply and eye_ripple). At the crossing slow_cold_bcs the lit conversion reads -9.97 dB near 1.3 GHz (make crossings), which is listed. The eye under ripple is listed in signoff/pending with the attempts above and those of Eye and peaking with the leaves extracted.
 
 Bench current tolerance of the static trim
 ------------------------------------------

@@ -323,9 +323,9 @@ The chain with its core drawn was read again as netlists and waveforms, its benc
    * - R1
      - 20 mV peak to peak of 150 MHz ripple on vdd took the slow_cold eye from 63.6 to 59.6 mV. On a '1' the pair is nearly fully steered, so the TIAs' common-mode ripple and the ripple on the tail's bias become a differential signal, and the datasheet gave the rejection dark only.
      - serious
-     - The supply bench has a lit case (50 uA drawn), the rows supply_rejection_dark and supply_rejection_lit hold both at -10.5 dB or better at every corner, and the eye under 20 mV peak to peak of 150 MHz ripple is the row eye_ripple. Five attempts at lowering the conversion are recorded in doc/design_notes.rst (Supply ripple on a '1'); none lowered the worst lit figure by more than 0.6 dB, so the paths stay, and the eye under ripple, 0.4 mV short at slow_cold on the extracted leaves, is listed with its attempts.
+     - The supply bench has a lit case (50 uA drawn), the rows supply_rejection_dark and supply_rejection_lit hold both at -10.5 dB or better at every corner, and the eye under 20 mV peak to peak of 150 MHz ripple is the row eye_ripple. Five attempts at lowering the conversion are recorded in doc/design_notes.rst (Supply ripple on a '1'); none lowered the worst lit figure by more than 0.6 dB, so the paths stay, and the eye under ripple, 1.3 mV short at slow_cold on the extracted leaves, is listed with its attempts.
      - supply bench dark and lit, and the eye_ripple bench, at the five corners; the datasheet's supply table and curves
-     - yes; lit -10.90 dB at worst (slow_hot_bcs), dark -18.40 dB (slow_cold); eye under ripple 59.6 mV at slow_cold and 66.9 mV or more elsewhere, listed
+     - yes; lit -10.96 dB at worst (slow_hot_bcs), dark -18.44 dB (slow_cold); eye under ripple 58.7 mV at slow_cold and 66.0 mV or more elsewhere, listed
    * - R2
      - The unit current follows the bench current exactly, so the 5-bit window held only between about -7% and +6% of 100 uA, and no tolerance was stated.
      - serious
@@ -343,7 +343,7 @@ The chain with its core drawn was read again as netlists and waveforms, its benc
      - serious
      - The gain stage and both followers are drawn as the leaf samlux_output, whose extracted netlist stands in every whole-circuit bench. Its extraction gives 26.6 fF on each output, and the eye at slow_cold and the TIA's peaking at slow_hot_bcs were won back with a lower lift and a larger C_F (doc/design_notes.rst, Eye and peaking with the leaves extracted).
      - eye and ac benches at the five corners with the extracted leaves; signoff/samlux_output.toml with DRC, LVS and the output_bandwidth row
-     - yes; gp and gn 26.6 fF each; eye 62.9 mV at slow_cold, peaking 0.95 dB at slow_hot_bcs; output_bandwidth 1.87 to 2.47 GHz against its 3.4 GHz share, listed
+     - yes; gp and gn 26.6 fF each; eye 61.9 mV at slow_cold, peaking 0.83 dB at slow_hot_bcs and 0.92 dB at the crossing slow_cold_bcs; output_bandwidth 1.87 to 2.47 GHz against its 3.4 GHz share, listed
    * - R5
      - The 128-finger trim reference sat in the undrawn bias block, away from the DAC's unit array, so a ground difference between them moved the unit current.
      - minor
@@ -355,7 +355,7 @@ The chain with its core drawn was read again as netlists and waveforms, its benc
      - serious
      - ``make bench BENCH=NAME CORNER=CORNER`` builds the venv and the leaves' GDS and runs ``signoff sim`` with build/venv/bin first on PATH; the README names it.
      - ``make bench BENCH=model`` on a fresh clone with only the system python3 on PATH
-     - yes, on a fresh clone (see the closing checks of this revision)
+     - yes; ``make bench BENCH=model`` on a fresh clone with an empty HOME and PATH of /usr/local/bin:/usr/bin:/bin (system python3) printed model_agreement met at typ, on the revision before the last C_F change
    * - X5
      - The bandwidth row's out_of_reach entries were prose, which signoff reads as names of record files, and the pending row called that a fault of signoff.
      - minor

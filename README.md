@@ -50,14 +50,14 @@ Figures are from `signoff run` on this revision (make signoff), on each configur
 |---|---|---|---|---|---|---|
 | function_typ, bit errors | 0 | 0 | typ | extracted leaves | - | met |
 | function, bit errors | 0 | 0 | every corner | extracted leaves | - | met |
-| eye height | at least 60 mV | 62.9 mV | slow_cold | extracted leaves | 4.9% | met; the project's aim of 10% is listed |
+| eye height | at least 60 mV | 61.9 mV | slow_cold | extracted leaves | 3.1% | met; the project's aim of 10% is listed |
 | transimpedance | at least 66 dBOhm | 66.50 dBOhm | slow_cold | extracted leaves | 0.50 dB | met |
-| bandwidth | at least 2 GHz | 1.63 GHz | slow_hot | extracted leaves | -18% | out of reach on three recorded attempt groups, listed; met at fast_cold (2.09) |
-| TIA peaking | at most 1 dB | 0.95 dB | slow_hot_bcs | extracted leaves | 0.05 dB | met |
-| loop phase margin | at least 55 deg | 58.2 deg | fast_cold | leaf schematics, core's drawn wiring | 5.9% | met; the project's aim of 10% is listed |
-| input-referred noise to 2 GHz | at most 0.6 uA | 0.302 uA | slow_hot_bcs | extracted leaves | 50% | met |
-| offset after trim, 20 samples | at most 4 mV | 3.56 mV | typ | extracted leaves | 11% | met |
-| offset before trim, 20 samples | printed | 16.4 mV | fast_cold | extracted leaves | - | stretch, no limit |
+| bandwidth | at least 2 GHz | 1.61 GHz | slow_hot | extracted leaves | -20% | out of reach on three recorded attempt groups, listed; met at fast_cold (2.06) |
+| TIA peaking | at most 1 dB | 0.83 dB | slow_hot_bcs | extracted leaves | 0.17 dB | met |
+| loop phase margin | at least 55 deg | 59.0 deg | fast_cold | leaf schematics, core's drawn wiring | 7.3% | met; the project's aim of 10% is listed |
+| input-referred noise to 2 GHz | at most 0.6 uA | 0.299 uA | slow_hot_bcs | extracted leaves | 50% | met |
+| offset after trim, 20 samples | at most 4 mV | 3.63 mV | fast_cold | extracted leaves | 9.3% | met; the project's aim of 10% is listed |
+| offset before trim, 20 samples | printed | 12.6 mV | fast_cold | extracted leaves | - | stretch, no limit |
 | trim span | at least 80 mV | 86.5 mV | slow_hot_bcs | extracted leaves | 8.1% | met |
 | trim residual bound, half the largest step plus the DNL (the project's own row) | at most 4 mV | 3.73 mV | fast_cold | extracted leaves | 6.8% | met |
 | trim span at a 95 uA bench current (own row) | at least 80 mV | 82.3 mV | slow_hot_bcs | extracted leaves | 2.9% | met |
@@ -66,12 +66,12 @@ Figures are from `signoff run` on this revision (make signoff), on each configur
 | supply power | at most 35 mW | 15.8 mW | typ | extracted leaves | 55% | met |
 | start-up settling | at most 500 ns | 179.5 ns | slow_hot | extracted leaves | 64% | met |
 | floors, V_ds minus V_dsat (own row) | at least 0 mV | 17.5 mV | slow_hot_bcs, 50 uA drawn | leaf schematics | 17.5 mV | met |
-| eye under 20 mV pp of 150 MHz ripple on vdd (own row) | at least 60 mV | 59.6 mV | slow_cold | extracted leaves | -0.6% | missed at slow_cold only, listed |
-| supply rejection, dark, 10 MHz to 2 GHz (own row) | at most -10.5 dB | -18.40 dB | slow_cold | extracted leaves | 7.9 dB | met |
-| supply rejection, 50 uA drawn, 10 MHz to 2 GHz (own row) | at most -10.5 dB | -10.90 dB | slow_hot_bcs | extracted leaves | 0.40 dB | met |
-| model against transistors, TZ x BW | at most 10% | 7.43% | fast_cold | model against extracted leaves | 26% | met |
-| bandwidth stretch | at least 3 GHz | 1.63 GHz | slow_hot | extracted leaves | - | stretch, missed |
-| noise stretch | at most 0.35 uA | 0.302 uA | slow_hot_bcs | extracted leaves | 14% | stretch, met |
+| eye under 20 mV pp of 150 MHz ripple on vdd (own row) | at least 60 mV | 58.7 mV | slow_cold | extracted leaves | -2.3% | missed at slow_cold only, listed |
+| supply rejection, dark, 10 MHz to 2 GHz (own row) | at most -10.5 dB | -18.44 dB | slow_cold | extracted leaves | 7.9 dB | met |
+| supply rejection, 50 uA drawn, 10 MHz to 2 GHz (own row) | at most -10.5 dB | -10.96 dB | slow_hot_bcs | extracted leaves | 0.46 dB | met |
+| model against transistors, TZ x BW | at most 10% | 7.72% | fast_cold | model against extracted leaves | 23% | met |
+| bandwidth stretch | at least 3 GHz | 1.61 GHz | slow_hot | extracted leaves | - | stretch, missed |
+| noise stretch | at most 0.35 uA | 0.299 uA | slow_hot_bcs | extracted leaves | 15% | stretch, met |
 
 The calibration logic's five rows (loop_logic, loop_reset, loop_routed_violations, loop_setup_slack, loop_hold_slack) belong to the automatic offset-cancellation mode, which is not built yet, and are listed as such.
 
@@ -80,7 +80,7 @@ Each leaf passes DRC in the kit's deck and LVS on its own configuration, and its
 | Leaf | LVS | Row | Limit | Figures, typ / slow_hot / slow_cold / fast_cold / slow_hot_bcs | Status |
 |---|---|---|---|---|---|
 | samlux_core | 179 devices, 11 ports | core_transimpedance at tia_out | at least 64.5 dBOhm | 65.94 / 66.70 / 66.76 / 65.10 / 64.88 | met |
-| samlux_core | | core_bandwidth at tia_out | at least 2.45 GHz | 2.47 / 2.15 / 2.447 / 2.79 / 2.447 | missed at slow_hot, slow_cold and slow_hot_bcs, listed |
+| samlux_core | | core_bandwidth at tia_out | at least 2.45 GHz | 2.45 / 2.13 / 2.43 / 2.77 / 2.43 | missed at slow_hot, slow_cold and slow_hot_bcs, listed |
 | samlux_output | 11 devices, 7 ports | output_bandwidth into the lines | at least 3.4 GHz | 2.23 / 2.03 / 1.87 / 2.46 / 2.47 (gain 2.3 / 0.9 / -0.3 / 3.9 / 1.8 dB) | missed at every corner, listed |
 | bias | 16 devices, 4 ports | bias_startup, held-zero start | at most 500 ns | 15.8 / 20.9 / 16.1 / 11.4 / 18.9 | met |
 
@@ -92,7 +92,7 @@ At the crossings that no locked corner covers, doc/crossings.rst gives every row
 
 ## Error model and datasheet
 
-samlux/model.py is the chain as equations: the TIA's closed loop from its open-loop gain, poles and right-half-plane zero, R_F, C_F and C_T, with the trim DAC's side of the input behind its rppd lead, the replica's output pulled by the gain stage's tail, the gain stage's gain and poles, the buffers' gain and output impedance, the line as a distributed RLC and the far end's coupling and termination, the noise of each source with both TIAs counted, and the trim step, span and residual. The model bench (samlux/blocks.py) simulates each block on its own at the corner through the sign-off netlist, fits the parameters, and simulates the whole chain to compare the transimpedance-bandwidth product, which the model_agreement row holds to 10%. It meets it at 3.9 to 7.4% over the five corners, with the midband transimpedance within 0.09 dB of the ac bench's and the input noise within 2.1% (signoff run, model and ac). The model's blocks come from the extracted leaves, except the buffers alone, which sit inside the drawn output leaf and are taken from their schematic.
+samlux/model.py is the chain as equations: the TIA's closed loop from its open-loop gain, poles and right-half-plane zero, R_F, C_F and C_T, with the trim DAC's side of the input behind its rppd lead, the replica's output pulled by the gain stage's tail, the gain stage's gain and poles, the buffers' gain and output impedance, the line as a distributed RLC and the far end's coupling and termination, the noise of each source with both TIAs counted, and the trim step, span and residual. The model bench (samlux/blocks.py) simulates each block on its own at the corner through the sign-off netlist, fits the parameters, and simulates the whole chain to compare the transimpedance-bandwidth product, which the model_agreement row holds to 10%. It meets it at 4.0 to 7.7% over the five corners, with the midband transimpedance within 0.09 dB of the ac bench's and the input noise within 2.0% (signoff run, model and ac). The model's blocks come from the extracted leaves, except the buffers alone, which sit inside the drawn output leaf and are taken from their schematic.
 
 doc/datasheet.rst is the reference manual: every row of the specification at each corner with its source and run, the model's parameters, the error budget (offset before and after trim, noise by source, ISI and noise closure of the eye, gain error), the long PRBS7 and PRBS15 eyes, the supply rejection dark and lit, the eye against the far end's coupling, and the curves. It is written by `make datasheet` from the last `make signoff`, `make long-eyes` and `make coupling`.
 
@@ -132,15 +132,15 @@ The project needs ngspice 45, KLayout, Magic and netgen with the IHP SG13G2 PDK 
 
 | Path | Contents |
 |---|---|
-| circuits/ | one hand-written subcircuit a file: tia (with tia_amplifier and tia_feedback), trim_dac (with trim_unit), samlux_core, gain_stage, buffer, bias, samlux |
-| layout/ | samlux_core.py (the drawn core), rules.py (LU.b and wide-metal spacing), picture.py |
-| benches/ | ngspice decks: function, eye, ac, loop, noise, floors, s22, startup, supply, and core_ac for the core alone; the model bench writes its own block decks |
+| circuits/ | one hand-written subcircuit a file: tia (with tia_amplifier and tia_feedback), trim_dac (with trim_unit), trim_reference, samlux_core, gain_stage, buffer, samlux_output, bias, samlux |
+| layout/ | samlux_core.py, samlux_output.py and bias.py (one script a drawn leaf), drawing.py (the placement, via, tie and writing helpers that they share), rules.py (LU.b and wide-metal spacing), picture.py |
+| benches/ | ngspice decks: function, eye, eye_ripple, ac, loop, noise, floors, s22, startup, supply, and each leaf's own bench (core_ac, output_ac, bias_startup); the model bench writes its own block decks |
 | benches/lib/ | the shared fixture, photodiode, line (generated), off-die far end, output load, supply source, PRBS7 source (generated), the schematic top and opened TIAs (generated), trim pins for core_ac |
 | samlux/ | the error model (model.py) and its block runs (blocks.py), the long eyes, the datasheet generator, line, PRBS and schematic generators, eye measurement, trim search and DAC figures (the dac and trim benches), the crossings and coupling runs, device sweep, plots |
-| signoff/ | the locked limits, the whole circuit's configuration, the drawn core's configuration and the pending list |
-| crossings/ | the configuration of the crossings run |
+| signoff/ | the locked limits, the whole circuit's configuration, one configuration for each drawn leaf and the pending list |
+| crossings/ | the configurations of the crossings run, the whole circuit's and each leaf's |
 | tests/ | pytest tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | datasheet (generated from doc/datasheet.in.rst), design review, design notes, crossings, device table and plots |
+| doc/ | datasheet (generated from doc/datasheet.in.rst), design review, design notes, the bandwidth row's three attempt records (doc/attempts/), crossings, device table and plots |
 
 ## Ports
 
