@@ -23,7 +23,7 @@ xreflevel refin reflevel vdd vss tia
 idacmain mainin vss dc 12.6u
 idacref refin vss dc 11.9u
 
-* inputs differential about those levels, each through about the tia's own output resistance
+* inputs differential about those levels, each through 200 ohm of source resistance
 emainlevel maincopy vss mainlevel vss 1
 ereflevel refcopy vss reflevel vss 1
 vsigp sigp maincopy dc 0 ac 0.5

@@ -11,6 +11,6 @@ xmf vdd in src vss sg13_lv_nmos w=140u l=0.13u ng=28
 xms src ncgm vss vss sg13_lv_nmos w=1200u l=0.3u ng=120
 
 * series rppd, wide so that the follower sets most of the output resistance
-* s22 -11.95 dB or better up to 2 GHz, worst at fast_cold at 1 MHz
+* s22 -11.90 dB or better up to 2 GHz, worst at fast_cold (signoff run, s22)
 xrs src out vss rppd w=48u l=0.5u b=0
 .ends buffer

@@ -92,7 +92,7 @@ The model runs PRBS7 and PRBS15 at 4 Gb/s, 0 to 50 uA with 25 ps edges, for at l
 Supply rejection
 ----------------
 
-The supply bench drives vdd with an AC source and reads the differential output across the termination at the mid-scale code, dark and with 50 uA drawn out of iin, which is a '1' at full swing. On a '1' the gain stage's pair is nearly fully steered, so supply ripple that reaches the tail's current, and the difference between the lit main TIA's supply gain and the dark replica's, appear as a differential signal. The project's rows hold both cases at -10.5 dB or better, so that 20 mV peak to peak on vdd moves the differential output by at most 6 mV peak to peak, the 10% of eye margin that the project aims to keep. The eye_ripple row holds the eye at 60 mV with 20 mV peak to peak of 150 MHz ripple on vdd at every corner.
+The supply bench drives vdd with an AC source and reads the differential output across the termination at the mid-scale code, dark and with 50 uA drawn out of iin, which is a '1' at full swing. On a '1' the gain stage's pair is nearly fully steered, so supply ripple that reaches the tail's current, and the difference between the lit main TIA's supply gain and the dark replica's, appear as a differential signal. The project's rows hold both cases at -10.5 dB or better, so that 20 mV peak to peak on vdd moves the differential output by at most 6 mV peak to peak, the 10% of eye margin that the project aims to keep. The eye_ripple row asks for an eye of 60 mV with 20 mV peak to peak of 150 MHz ripple on vdd at every corner, and is missed at slow_cold, where it is listed among the open items.
 
 @supply@
 

@@ -48,7 +48,7 @@ The front end as now built holds the eye, the transimpedance, the peaking, the p
      - 0.83
      - 59.8
 
-The TIA's own response, loaded by the drawn output leaf, reaches 2.06 GHz at slow_hot and 2.33 to 2.66 GHz at the other corners (signoff run, ac, tia_bw_ghz). The gain stage adds 7.3 to 9.7 dB with its pole at 2.06 to 2.75 GHz, and the follower into the line loses 5.8 to 7.6 dB with its pole at 5.9 to 8.3 GHz (signoff run, ac, gain_stage_db, buffer_line_db and their poles). The chain therefore keeps 0.73 to 0.82 of the TIA's bandwidth, and 2 GHz at slow_hot would need a TIA of about 2.6 GHz there. Drawing the output leaf lowered the gain stage's pole at slow_hot from 3.0 to 2.2 GHz, because its outputs carry 26.6 fF of wiring where 8 fF had been estimated, and the lower lift and larger C_F that won back the eye and the peaking cost the TIA about 6% at slow_hot (see Eye and peaking with the leaves extracted). Before the leaves were drawn the chain read 1.83 GHz at slow_hot.
+The TIA's own response, loaded by the drawn output leaf, reaches 2.06 GHz at slow_hot and 2.33 to 2.66 GHz at the other corners (signoff run, ac, tia_bw_ghz). The gain stage adds 7.3 to 9.7 dB with its pole at 2.06 to 2.75 GHz, and the follower into the line loses 5.8 to 7.6 dB with its pole at 5.9 to 8.3 GHz (signoff run, ac, gain_stage_db, buffer_line_db and their poles). The chain therefore keeps 0.73 to 0.82 of the TIA's bandwidth, and 2 GHz at slow_hot would need a TIA of about 2.6 GHz there. Drawing the output leaf lowered the gain stage's pole from 2.47 to 3.35 GHz over the corners (signoff run of the revision before) to 2.06 to 2.75 GHz, because its outputs carry 26.6 fF of wiring where 8 fF had been estimated, and the lower lift and larger C_F that won back the eye and the peaking cost the TIA about 6% at slow_hot (see Eye and peaking with the leaves extracted). Before the leaves were drawn the chain read 1.83 GHz at slow_hot.
 
 Limit of the TIA
 ~~~~~~~~~~~~~~~~
@@ -585,7 +585,7 @@ The eye at slow_cold is set by the compression of the '1', where xmp3 sits 100 m
      -
      -
 
-A wider xmp3 or a narrower xmnd3 keeps xmp3 out of triode on a '1' and wins the most eye, but each slows a node of the loop (b or out), and no C_F up to 3.15 um brought the peaking at slow_hot_bcs back under 1 dB with them. A lower lift keeps xmp3 out of triode as well, with less cost in damping, but its gain stops near R_lift of 80 um. Every point with the eye under ripple at 60 mV or more peaks over 1 dB at slow_hot_bcs, so the eye under ripple is listed in signoff/pending with its best figure on the taken point. R_lift at 90 um with C_F at 3.05 um held the eye and the peaking at the five corners, but make crossings then read 1.07 dB of peaking at the crossing slow_cold_bcs. C_F at 3.15 um brings that crossing to 0.92 dB and slow_hot_bcs to 0.83 dB for 1 mV of eye at slow_cold, and C_F at 3.3 um to 0.72 and 0.66 dB for 2.6 mV (signoff sim crossings/samlux.toml ac at slow_cold_bcs, and the rows above, on the copies). The design takes R_lift at 90 um and C_F at 3.15 um, which costs about 6% of bandwidth at slow_hot against the revision before, where that row was already locked out of reach. The scratch runs above had 10 fF of wiring on tia_out and ref_out, and the floorplan then gave 15 fF; this revision's figures are those of its signoff run (Bandwidth of the three-stage chain above). xmp3 now comes 28 mV into triode at slow_hot_bcs and 37 mV at slow_cold with 50 uA drawn (signoff sim floors on the copy), against 84 and 100 mV before.
+A wider xmp3 or a narrower xmnd3 keeps xmp3 out of triode on a '1' and wins the most eye, but each slows a node of the loop (b or out), and no C_F that was tried with them (up to 3.0 um with a wider xmp3, 3.15 um with a narrower xmnd3) brought the peaking at slow_hot_bcs back under 1 dB. A lower lift keeps xmp3 out of triode as well, with less cost in damping, but its gain stops near R_lift of 80 um. Every point with the eye under ripple at 60 mV or more peaks over 1 dB at slow_hot_bcs, so the eye under ripple is listed in signoff/pending with its best figure on the taken point. R_lift at 90 um with C_F at 3.05 um held the eye and the peaking at the five corners, but make crossings then read 1.07 dB of peaking at the crossing slow_cold_bcs. C_F at 3.15 um brings that crossing to 0.92 dB and slow_hot_bcs to 0.83 dB for 1 mV of eye at slow_cold, and C_F at 3.3 um to 0.72 and 0.66 dB for 2.6 mV (signoff sim crossings/samlux.toml ac at slow_cold_bcs, and the rows above, on the copies). The design takes R_lift at 90 um and C_F at 3.15 um, which costs about 6% of bandwidth at slow_hot against the revision before, where that row was already locked out of reach. The scratch runs above had 10 fF of wiring on tia_out and ref_out, and the floorplan then gave 15 fF; this revision's figures are those of its signoff run (Bandwidth of the three-stage chain above). xmp3 now comes 28 mV into triode at slow_hot_bcs and 37 mV at slow_cold with 50 uA drawn (signoff sim floors on the copy), against 84 and 100 mV before.
 
 Supply ripple on a '1'
 ----------------------
@@ -598,7 +598,7 @@ The supply bench now has the lit case, and the rows supply_rejection_dark and su
 2. xmp3 at 90 um instead of 66 um, for the same reason. The lit worst read -11.24 dB, the eye under ripple 77.9 mV, but the TIA peaked 1.57 and 1.89 dB at slow_hot and fast_cold.
 3. The tail's gate fed from ncgm through a 10 kOhm rppd (0.5 by 20 um), so that the followers' sinks, whose drains follow the supply through the loads, cannot kick the tail's gate through their C_gd. 150 MHz improved from -13.3 to -15.2 dB and the eye under ripple rose to 69.0 mV, but the worst rose to -9.55 dB at 1.4 GHz, where the filtered gate no longer holds the tail still.
 4. The constant-gm mirror and the low-V_dsat source (xmp1, xmp2 and xmsn) at l = 1 um and twice the width, for more output resistance. On the extracted leaves the lit worst moved from -10.78 to -11.37 dB and 150 MHz from -13.72 to -14.58 dB, but the longer devices lowered the core current, and the eye at slow_cold fell from 58.8 to 53.3 mV (signoff sim supply and eye, slow_cold).
-5. A cap_cmim of 5 pF and of 10 pF from ncgm to vss in the output leaf. 150 MHz improved to -15.4 and -16.4 dB, the worst stayed near -11.8 dB, and the eye under ripple moved only from 65.3 to 65.6 and 65.7 mV (schematic of this revision).
+5. A cap_cmim of 5 pF and of 10 pF from ncgm to vss in the output leaf. 150 MHz improved to -15.4 and -16.4 dB, the worst stayed near -11.8 dB, and the eye under ripple moved only from 65.3 to 65.6 and 65.7 mV (schematic of the revision of that time, before the lift and C_F changes of Eye and peaking with the leaves extracted).
 
 None lowered the worst conversion by more than 0.6 dB, and the eye under ripple moved with the eye itself rather than with the conversion, so the circuit keeps its paths as they are. The rows hold the conversion and the eye, and the lit conversion's figures at each corner are in the datasheet.
 
@@ -607,7 +607,7 @@ On this revision the conversion reads -10.96 dB lit at worst (slow_hot_bcs) and 
 Bench current tolerance of the static trim
 ------------------------------------------
 
-Every unit of the trim DAC copies the bench current exactly, so the trim step follows it, and the 5-bit window held only for about -7% to +6% of 100 uA: the span fell under 80 mV at slow_hot_bcs near 93 uA and the residual bound passed 4 mV at fast_cold near 107 uA. The static trim is therefore specified for 100 uA +-5%, and the dac bench reads all 32 codes again at 95 and 105 uA in the same session, after ``alter ibias``. On this revision the span at 95 uA is 82.3 mV at worst (slow_hot_bcs) and half the largest step plus the DNL at 105 uA is 3.95 mV at worst (slow_cold), against 86.5 mV and 3.73 mV at 100 uA (signoff run, dac). The residual bound at 105 uA keeps 1.2% of margin, so the tolerance cannot grow without a finer step, which the automatic mode's half and quarter cells give.
+Every unit of the trim DAC copies the bench current exactly, so the trim step follows it, and the 5-bit window, whose span and residual bound each sit within about 8% of their limits at 100 uA, holds only for a narrow tolerance of the bench current. The static trim is therefore specified for 100 uA +-5%, and the dac bench reads all 32 codes again at 95 and 105 uA in the same session, after ``alter ibias``. On this revision the span at 95 uA is 82.3 mV at worst (slow_hot_bcs) and half the largest step plus the DNL at 105 uA is 3.95 mV at worst (slow_cold), against 86.5 mV and 3.73 mV at 100 uA (signoff run, dac). The residual bound at 105 uA keeps 1.2% of margin, so the tolerance cannot grow without a finer step, which the automatic mode's half and quarter cells give.
 
 Drawing the output leaf and the bias block
 ------------------------------------------

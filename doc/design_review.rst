@@ -321,13 +321,13 @@ The chain with its core drawn was read again as netlists and waveforms, its benc
      - Covered by
      - Runs
    * - R1
-     - 20 mV peak to peak of 150 MHz ripple on vdd took the slow_cold eye from 63.6 to 59.6 mV. On a '1' the pair is nearly fully steered, so the TIAs' common-mode ripple and the ripple on the tail's bias become a differential signal, and the datasheet gave the rejection dark only.
+     - 20 mV peak to peak of 150 MHz ripple on vdd closes the slow_cold eye by about 4 mV (58.8 against 55.1 mV with the leaves extracted, before the repairs of this section, signoff sim eye and eye_ripple). On a '1' the pair is nearly fully steered, so the TIAs' common-mode ripple and the ripple on the tail's bias become a differential signal, and the datasheet gave the rejection dark only.
      - serious
      - The supply bench has a lit case (50 uA drawn), the rows supply_rejection_dark and supply_rejection_lit hold both at -10.5 dB or better at every corner, and the eye under 20 mV peak to peak of 150 MHz ripple is the row eye_ripple. Five attempts at lowering the conversion are recorded in doc/design_notes.rst (Supply ripple on a '1'); none lowered the worst lit figure by more than 0.6 dB, so the paths stay, and the eye under ripple, 1.3 mV short at slow_cold on the extracted leaves, is listed with its attempts.
      - supply bench dark and lit, and the eye_ripple bench, at the five corners; the datasheet's supply table and curves
      - yes; lit -10.96 dB at worst (slow_hot_bcs), dark -18.44 dB (slow_cold); eye under ripple 58.7 mV at slow_cold and 66.0 mV or more elsewhere, listed
    * - R2
-     - The unit current follows the bench current exactly, so the 5-bit window held only between about -7% and +6% of 100 uA, and no tolerance was stated.
+     - The unit current follows the bench current exactly, so the trim step does too, and no tolerance of the bench current was stated. The span and the residual bound sit within about 8% of their limits at 100 uA (signoff run, dac).
      - serious
      - The static trim is specified for 100 uA +-5% in the ports tables of the README and the datasheet. The dac bench reads every code again at 95 and 105 uA, and the rows trim_span_95ua and trim_residual_bound_105ua hold the span at 80 mV and half the largest step plus the DNL at 4 mV there.
      - dac bench at the five corners; tests/test_trim.py (the tolerance ends parsed apart from the nominal codes, a missing code at 105 uA fails)
@@ -339,7 +339,7 @@ The chain with its core drawn was read again as netlists and waveforms, its benc
      - LVS of the drawn bias (signoff/bias.toml); startup and bias_startup benches
      - yes; bias LVS 16 devices and 4 ports; bias_startup 11.4 to 20.9 ns, startup 105.7 to 179.5 ns; the missing start-up caught by bias_startup
    * - R4
-     - The gain stage's outputs carried an estimated 8 fF each. 20 fF took the slow_cold eye from 63.6 to 61.8 mV.
+     - The gain stage's outputs carried an estimated 8 fF each, on the net that sets the eye's margin. The drawn leaf's extraction gives 26.6 fF, and the slow_cold eye fell from 63.6 mV (signoff run of the revision before) to 58.8 mV (signoff sim, eye, extracted leaves).
      - serious
      - The gain stage and both followers are drawn as the leaf samlux_output, whose extracted netlist stands in every whole-circuit bench. Its extraction gives 26.6 fF on each output, and the eye at slow_cold and the TIA's peaking at slow_hot_bcs were won back with a lower lift and a larger C_F (doc/design_notes.rst, Eye and peaking with the leaves extracted).
      - eye and ac benches at the five corners with the extracted leaves; signoff/samlux_output.toml with DRC, LVS and the output_bandwidth row

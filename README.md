@@ -19,7 +19,7 @@ The front end is drawn as three leaves, each by a short klayout.db script under 
 
 | Leaf | Contents | Size | Row on the leaf alone |
 |---|---|---|---|
-| samlux_core | main and replica TIA, the replica's input capacitor, the DAC leads, the trim DAC and its reference, whose 128 fingers lie in tiers beside the unit array and share its nbias line and ground | 97.1 x 268.4 um | the TIA's transimpedance and bandwidth at tia_out |
+| samlux_core | main and replica TIA, the replica's input capacitor, the DAC leads, the trim DAC and its reference, whose 128 fingers lie in tiers beside the unit array and share its nbias line and ground | 97.2 x 268.4 um | the TIA's transimpedance and bandwidth at tia_out |
 | samlux_output | gain stage (pair interdigitated with dummies, loads split and interleaved), both followers beside their sinks with their series rppd, the two sides mirrored | 92.0 x 53.3 um | bandwidth from its input into the lines, gain printed beside it |
 | bias | constant-gm core (xm1 among the four xm2 in one row with dummies), PMOS mirror, start-up and low-V_dsat diode | 36.0 x 38.2 um | held-zero start-up |
 
