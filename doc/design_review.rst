@@ -362,3 +362,9 @@ The chain with its core drawn was read again as netlists and waveforms, its benc
      - The three attempt groups are kept as records of their own under doc/attempts/, which the locked row names, and the pending row is corrected.
      - signoff run: the bandwidth row reads as out of reach
      - yes; the row is reported unmet and recorded as out of reach
+   * - X6
+     - The documents gave neither the trim search's last comparison nor the eye stimulus's '0' level, which the offset and eye rows depend on.
+     - minor
+     - Both stated in the README and datasheet.
+     - none; the text alone changed
+     - no run

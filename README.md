@@ -50,7 +50,7 @@ Figures are from `signoff run` on this revision (make signoff), on each configur
 |---|---|---|---|---|---|---|
 | function_typ, bit errors | 0 | 0 | typ | extracted leaves | - | met |
 | function, bit errors | 0 | 0 | every corner | extracted leaves | - | met |
-| eye height | at least 60 mV | 61.9 mV | slow_cold | extracted leaves | 3.1% | met; the project's aim of 10% is listed |
+| eye height, PRBS7 from 0 to 50 uA | at least 60 mV | 61.9 mV | slow_cold | extracted leaves | 3.1% | met; the project's aim of 10% is listed |
 | transimpedance | at least 66 dBOhm | 66.50 dBOhm | slow_cold | extracted leaves | 0.50 dB | met |
 | bandwidth | at least 2 GHz | 1.61 GHz | slow_hot | extracted leaves | -20% | out of reach on three recorded attempt groups, listed; met at fast_cold (2.06) |
 | TIA peaking | at most 1 dB | 0.83 dB | slow_hot_bcs | extracted leaves | 0.17 dB | met |
@@ -148,6 +148,6 @@ The project needs ngspice 45, KLayout, Magic and netgen with the IHP SG13G2 PDK 
 |---|---|---|
 | iin | input | main TIA input, photocurrent drawn out of the pin (photodiode cathode on iin) |
 | outp, outn | output | follower outputs to the lines |
-| trim4 ... trim0 | input | trim code, CMOS levels, trim4 is the MSB; a higher code raises outp - outn |
+| trim4 ... trim0 | input | trim code, CMOS levels, trim4 is the MSB; a higher code raises outp - outn; found by a binary search on the sign, then the nearer to zero of the last code and the one above it |
 | ibias | input | 100 uA +-5% into the pin from the bench; the static trim's span and residual bound are held at 95 and 105 uA |
 | vdd, vss | supply | 1.2 V and ground |
