@@ -28,7 +28,7 @@ vdd    supply    1.2 V, 1.14 to 1.26 V
 vss    supply    ground
 ====== ========= ==============================================================================
 
-A photocurrent drawn out of iin raises outp against outn, and so does a higher trim code. The offset before trim is the mean of the offsets at the mid-scale codes 01111 and 10000, and each code step moves the output offset by the trim step given under Error model. The step follows the bench current, so the dac bench reads every code again at 95 and 105 uA: the span must hold 80 mV at 95 uA, and half the largest step plus the DNL must stay under 4 mV at 105 uA (the rows trim_span_95ua and trim_residual_bound_105ua). The code is found by a binary search on the sign of outp - outn from trim4 down, which ends on the last code at or below zero, and the code above it is then taken wherever its offset lies nearer to zero. A search on the sign alone, as a comparator-driven trim does, can leave a whole step, and the step under Error model is more than the 4 mV that the offset row allows.
+A photocurrent drawn out of iin raises outp against outn, and so does a higher trim code. The offset before trim is the mean of the offsets at the mid-scale codes 01111 and 10000, and each code step moves the output offset by the trim step given under Error model. The step follows the bench current, so the dac bench reads every code again at 95 and 105 uA: the span must hold 80 mV at 95 uA, and half the largest step plus the DNL must stay under 4 mV at 105 uA (the rows trim_span_95ua and trim_residual_bound_105ua). The code is found by a binary search on the sign of outp - outn from trim4 down, which ends on the last code at or below zero, and the code above it is then taken wherever its offset lies nearer to zero. A search on the sign alone, as a comparator-driven trim does, can leave a whole step, and while the span row holds 80 mV on each side of mid-scale, 15.5 steps, the mean step is at least 5.1 mV, above the 4 mV that the offset row allows.
 
 Output load
 -----------
@@ -54,7 +54,7 @@ Every figure in the tables below was printed by one of these runs and copied int
 Figures of the specification
 ----------------------------
 
-Each row gives its value at every corner and the netlist that produced it. The rows of the specification come first, then the project's own rows: the trim residual bound, the DC floors of every current source and sink, the eye under supply ripple, the trim span and residual bound at both ends of the bench current's tolerance, and the supply rejection dark and lit. A mismatch row (offset before and after trim) gives the worst of its 20 fixed-seed samples at each corner. The eye, eye_ripple and function rows are driven with PRBS7 at 4 Gb/s from 0 to 50 uA with 25 ps edges at code 10000, so a '0' carries no photocurrent. A '0' above zero at the same 50 uA swing, as from a source with a finite extinction ratio, drives the '1' further into the compression of the slow corners, and the eye row is not held for that source. A row that is missed at any corner is listed with its analysis in the project's open items (signoff/pending) and in the design notes.
+Each row gives its value at every corner and the netlist that produced it. The rows of the specification come first, then the project's own rows: the trim residual bound, the DC floors of every current source and sink, the eye under supply ripple, the trim span and residual bound at both ends of the bench current's tolerance, and the supply rejection dark and lit. A mismatch row (offset before and after trim) gives the worst of its 20 fixed-seed samples at each corner. The eye, eye_ripple and function rows are driven with PRBS7 at 4 Gb/s from 0 to 50 uA with 25 ps edges at code 10000, so a '0' carries no photocurrent. A '0' above zero at the same 50 uA swing, as from a source with a finite extinction ratio, raises the '1' above the 50 uA at which the slow corners already compress it, and the eye row is not held for that source. A row that is missed at any corner is listed with its analysis in the project's open items (signoff/pending) and in the design notes.
 
 @specification@
 
